@@ -1,0 +1,58 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+SETUP := $(VENV)/installed
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := tia_fb
+
+export PDK := ihp-sg13g2
+
+.PHONY: all setup schematic netlist layout signoff pytest test pending clean
+
+all: signoff
+
+# PYTHON ENVIRONMENT
+
+setup: $(SETUP)
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# VIEWS
+
+schematic: | $(SETUP)
+	$(PY) -m kakrxsizer schematic
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder, and runs started in
+# the same second clash unless undo is kept in memory.
+netlist: schematic
+	mkdir -p build/netlist "$$HOME/.xschem"
+	cd build/netlist && for cell in $(CELLS); do \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o "$$PWD" -N $$cell.spice ../../xschem/$$cell.sch || exit 1; \
+	  test -s $$cell.spice || { echo "netlist of $$cell is missing"; exit 1; }; \
+	done
+
+-include layout/layout.mk
+
+# SIGN-OFF
+
+signoff: netlist layout
+	@start=$$(date +%s); status=0; signoff run signoff/tia.toml || status=$$?; \
+	echo "signoff run signoff/tia.toml took $$(( $$(date +%s) - start )) s"; exit $$status
+
+pending:
+	@echo "Pending (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+
+pytest: | $(SETUP)
+	$(PY) -m pytest -q
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+"""Device parameters of each cell, as the schematic and the layout generator take them."""
+
+
+def _um(value):
+    return f"{value:.6g}u"
+
+
+def _mos(size):
+    return {"w": _um(size["w"]), "l": _um(size["l"]), "ng": str(size["ng"]), "m": "1"}
+
+
+def tia_fb_instances(bank):
+    """Schematic instance name to its parameters, for xschem/tia_fb.sch."""
+    instances = {}
+    unit = {"w": _um(bank["unit_w"]), "l": _um(bank["unit_l"]), "b": "0", "m": "1"}
+    for branch, count in enumerate(bank["units"]):
+        for index in range(count):
+            instances[f"R{branch}_{index}"] = dict(unit)
+    instances["RD0"] = dict(unit)
+    instances["RD1"] = dict(unit)
+
+    cf = bank["cf"]
+    for branch in range(4):
+        side = _um(cf["side"][branch])
+        instances[f"C{branch}"] = {"w": side, "l": side, "m": str(cf["count"][branch])}
+        instances[f"MN{branch}"] = _mos(bank["switch_nmos"])
+        instances[f"MP{branch}"] = _mos(bank["switch_pmos"])
+        instances[f"MNI{branch}"] = _mos(bank["inverter_nmos"])
+        instances[f"MPI{branch}"] = _mos(bank["inverter_pmos"])
+    return instances
+
+
+def _tcl_dict(size):
+    return "{" + " ".join(f"{key} {size[key]}" for key in ("w", "l", "ng")) + "}"
+
+
+def tia_fb_layout(bank, kit):
+    """Tcl variables for layout/tia_fb.tcl, in the order they are written."""
+    cf = bank["cf"]
+    return {
+        "kit": kit,
+        "unit_w": f"{bank['unit_w']:.6g}",
+        "unit_l": f"{bank['unit_l']:.6g}",
+        "units": "{" + " ".join(str(count) for count in bank["units"]) + "}",
+        "cf_side": "{" + " ".join(f"{side:.6g}" for side in cf["side"]) + "}",
+        "cf_count": "{" + " ".join(str(count) for count in cf["count"]) + "}",
+        "sw_nmos": _tcl_dict(bank["switch_nmos"]),
+        "sw_pmos": _tcl_dict(bank["switch_pmos"]),
+        "inv_nmos": _tcl_dict(bank["inverter_nmos"]),
+        "inv_pmos": _tcl_dict(bank["inverter_pmos"]),
+    }

@@ -1,0 +1,42 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the sources that make schematic reads and writes."""
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy(ROOT / name, tmp_path / name)
+    for name in ("design", "xschem", "kakrxsizer", "layout"):
+        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    return tmp_path
+
+
+def make(directory, *targets):
+    return subprocess.run(
+        ["make", "--no-print-directory", "-C", str(directory), *targets, f"PY={sys.executable}", "SETUP="],
+        capture_output=True, text=True, env=dict(os.environ), timeout=120)
+
+
+def ngspice(directory, deck):
+    """Runs a deck in its own folder with the kit's .spiceinit, and returns its 'name = value' lines."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", directory / ".spiceinit")
+    (directory / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=directory, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures

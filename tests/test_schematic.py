@@ -1,0 +1,121 @@
+import re
+
+import pytest
+
+from conftest import make
+from kakrxsizer import design, views, xschem
+
+
+def attributes(text, name):
+    for _, pairs, _ in xschem.instances(text):
+        values = dict(pairs)
+        if values.get("name") == name:
+            return values
+    raise AssertionError(f"no instance {name}")
+
+
+# SIZES REACH BOTH VIEWS
+
+def test_changed_size_reaches_schematic_and_layout_input(project):
+    sizes = project / "design" / "tia.toml"
+    patched = sizes.read_text().replace("l = 24.05", "l = 30.5").replace("w = 96.0", "w = 104.0")
+    sizes.write_text(patched)
+
+    result = make(project, "schematic")
+    assert result.returncode == 0, result.stderr
+
+    schematic = (project / "xschem" / "tia_fb.sch").read_text()
+    assert attributes(schematic, "R3_7")["l"] == "30.5u"
+    assert attributes(schematic, "RD0")["l"] == "30.5u"
+    assert attributes(schematic, "MP2")["w"] == "104u"
+    assert attributes(schematic, "MN2")["w"] == "24u"
+    layout = (project / "build" / "layout" / "tia_fb.params.tcl").read_text()
+    assert "set unit_l 30.5\n" in layout
+    assert "set sw_pmos {w 104.0 l 0.4 ng 8}\n" in layout
+
+    # no re-sizing: the design file is left as patched, and a second run changes nothing
+    assert sizes.read_text() == patched
+    result = make(project, "schematic")
+    assert "schematic unchanged" in result.stdout
+    assert (project / "xschem" / "tia_fb.sch").read_text() == schematic
+
+
+def test_missing_design_file_stops_make(project):
+    (project / "design" / "tia.toml").unlink()
+    result = make(project, "schematic")
+    assert result.returncode != 0
+    assert "design file not found" in result.stderr
+
+
+def test_garbled_design_file_stops_make(project):
+    sizes = project / "design" / "tia.toml"
+    sizes.write_text(sizes.read_text().replace("[fb.cf]", "[fb.cf"))
+    result = make(project, "schematic")
+    assert result.returncode != 0
+    assert "not valid TOML" in result.stderr
+
+
+def test_size_of_wrong_type_stops_make(project):
+    sizes = project / "design" / "tia.toml"
+    sizes.write_text(sizes.read_text().replace("w = 1.0", 'w = "1.0"'))
+    before = (project / "xschem" / "tia_fb.sch").read_text()
+    result = make(project, "schematic")
+    assert result.returncode != 0
+    assert "fb.unit.w must be a number" in result.stderr
+    assert (project / "xschem" / "tia_fb.sch").read_text() == before
+
+
+# WRITER
+
+def test_wrong_kit_is_refused(tmp_path):
+    sizes = tmp_path / "tia.toml"
+    sizes.write_text('kit = "nokit"\n')
+    with pytest.raises(design.DesignError, match="kit 'nokit'"):
+        design.load(sizes)
+
+
+def test_unsized_kit_device_is_refused(tmp_path):
+    schematic = tmp_path / "cell.sch"
+    schematic.write_text(
+        "v {xschem version=3.4.7 file_version=1.2}\n"
+        "C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=2u model=rppd}\n"
+        "C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C9 w=5u l=5u m=1}\n")
+    with pytest.raises(design.DesignError, match="kit device C9 has no size"):
+        xschem.write_parameters(schematic, {"R1": {"l": "3u"}})
+
+
+def test_size_for_absent_instance_is_refused(tmp_path):
+    schematic = tmp_path / "cell.sch"
+    schematic.write_text("C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=2u}\n")
+    with pytest.raises(design.DesignError, match="no instance named R2"):
+        xschem.write_parameters(schematic, {"R1": {"l": "3u"}, "R2": {"l": "3u"}})
+
+
+def test_quoted_and_multiline_attributes_survive(tmp_path):
+    schematic = tmp_path / "cell.sch"
+    schematic.write_text(
+        'C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=2u\nvalue="a b {c}"}\n'
+        "C {lab_pin.sym} 0 -40 3 0 {name=p1 lab=in}\n")
+    assert xschem.write_parameters(schematic, {"R1": {"l": "3u"}})
+    text = schematic.read_text()
+    assert 'name=R1 w=1u l=3u value="a b {c}"' in text
+    assert "{name=p1 lab=in}" in text
+
+
+def test_every_device_of_the_bank_is_sized():
+    bank = design.feedback_bank(design.load(design_path()), "design/tia.toml")
+    names = set(views.tia_fb_instances(bank))
+    drawn = {dict(pairs)["name"] for symbol, pairs, _ in xschem.instances(schematic_path().read_text())
+             if symbol.startswith("sg13g2_pr/")}
+    assert names == drawn
+    assert len([name for name in names if re.fullmatch(r"R\d_\d+", name)]) == 15
+
+
+def design_path():
+    from conftest import ROOT
+    return ROOT / "design" / "tia.toml"
+
+
+def schematic_path():
+    from conftest import ROOT
+    return ROOT / "xschem" / "tia_fb.sch"

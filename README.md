@@ -1,0 +1,47 @@
+# kakrxsizer
+
+kakrxsizer sizes the receive side of a capacitive ultrasound transducer front end on IHP SG13G2 and proves each sizing on a real block. Every device is `sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` or `cap_cmim` at 3.3 V. The sizes of a block live in `design/NAME.toml`. `make schematic` writes them into the xschem schematics and into the inputs of the Magic layout generators, and never re-sizes, so a changed size moves the schematic and the layout together.
+
+The first cell built is `tia_fb`, the feedback bank of the receive TIA. It has four branches of 1, 2, 4 and 8 rppd units of 6.25 kOhm, each with its feedback capacitor and a transmission gate to `out`, selected one-hot by `s0` to `s3`. Its sizes in `design/tia.toml` are starting values worked out from the kit's models, until the sizing tool writes that file. `doc/cells.rst` describes the cell, and `doc/design_review.rst` keeps the design review of the plan.
+
+## Commands
+
+Both commands do all the set-up on a fresh machine. They create a Python environment in `build/venv` and install the package with its dependencies from PyPI.
+
+| command | what it does |
+|---|---|
+| `make signoff` | the main job: writes the sizes of `design/tia.toml` into the views, builds the netlist and the layout of `tia_fb` from source, and runs `signoff run signoff/tia.toml` on them |
+| `make test` | pytest, then the main job, then prints `signoff/pending` |
+
+`.ci/run` checks that the tools are on PATH and runs `make test`. It passes with an empty HOME.
+
+## Sign-off
+
+Sign-off is the `signoff` command of the machine, which the project needs and does not contain. It judges what the project has built against `signoff/tia.limits.toml`, a copy of the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. Today the cells, benches and faults that are not built yet stand there, so the verdict is OPEN.
+
+## What the project needs
+
+| tool | used for |
+|---|---|
+| Python 3.11 or newer | the package (numpy, scipy, pandas, spicelib, jinja2, matplotlib, pytest, all installed from PyPI) |
+| xschem | netlists, with the kit's xschemrc |
+| ngspice | the tests' simulations, with the kit's `.spiceinit` |
+| Magic | the layout generators, with the kit's device generators |
+| KLayout | the GDS fix-up step and the kit's DRC deck |
+| signoff | sign-off |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, symbols, device generators and rule decks |
+
+## Files
+
+| path | contents |
+|---|---|
+| `kakrxsizer/` | the Python package: design file reader, schematic and layout parameter writers |
+| `design/tia.toml` | sizes of the receive TIA |
+| `xschem/` | schematics and symbols |
+| `layout/` | Magic layout generators and their Makefile fragment |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases |
+| `study/` | short simulation studies behind the design review, not run by CI |
+| `doc/` | cell descriptions and the design review |
+
+Everything that is built goes to `build/` and is never committed.
