@@ -37,7 +37,7 @@ netlist: schematic
 	  test -s $$cell.spice || { echo "netlist of $$cell is missing"; exit 1; }; \
 	done
 
--include layout/layout.mk
+include layout/layout.mk
 
 # SIGN-OFF
 

@@ -1,0 +1,15 @@
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: build/layout/tia_fb.gds
+
+# Magic reads its script from the project root and would wait on stdin after a
+# Tcl error, so stdin is closed and a missing raw GDS stops the rule.
+build/layout/tia_fb.gds: layout/tia_fb.tcl layout/extblock.py build/layout/tia_fb.params.tcl
+	rm -f build/layout/tia_fb.magic.gds $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_fb.tcl < /dev/null
+	test -f build/layout/tia_fb.magic.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/tia_fb.magic.gds $@
