@@ -34,13 +34,16 @@ def _get(table, dotted, path):
     return value
 
 
-def _number(table, dotted, path, low=0.0):
-    value = _get(table, dotted, path)
+def _positive(value, label, path):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DesignError(f"{path}: {dotted} must be a number, not {value!r}")
-    if value <= low:
-        raise DesignError(f"{path}: {dotted} must be above {low}, not {value}")
+        raise DesignError(f"{path}: {label} must be a number, not {value!r}")
+    if value <= 0:
+        raise DesignError(f"{path}: {label} must be above 0, not {value}")
     return value
+
+
+def _number(table, dotted, path):
+    return _positive(_get(table, dotted, path), dotted, path)
 
 
 def _list(table, dotted, path, length):
@@ -70,7 +73,7 @@ def feedback_bank(design, path="design"):
     for key in ("c_pf", "side", "count"):
         values = _list(design, f"fb.cf.{key}", path, 4)
         for index in range(4):
-            _number({"v": values[index]}, "v", f"{path}: fb.cf.{key}[{index}]")
+            _positive(values[index], f"fb.cf.{key}[{index}]", path)
         cf[key] = values
     for index, count in enumerate(cf["count"]):
         if isinstance(count, float) and not count.is_integer():

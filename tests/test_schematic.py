@@ -67,6 +67,14 @@ def test_size_of_wrong_type_stops_make(project):
 
 # WRITER
 
+def test_negative_capacitor_side_is_refused(tmp_path):
+    sizes = tmp_path / "tia.toml"
+    text = (design_path()).read_text().replace("side = [27.025,", "side = [-27.025,")
+    sizes.write_text(text)
+    with pytest.raises(design.DesignError, match=r"fb.cf.side\[0\] must be above 0"):
+        design.feedback_bank(design.load(sizes), str(sizes))
+
+
 def test_wrong_kit_is_refused(tmp_path):
     sizes = tmp_path / "tia.toml"
     sizes.write_text('kit = "nokit"\n')
