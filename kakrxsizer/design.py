@@ -46,6 +46,12 @@ def _number(table, dotted, path):
     return _positive(_get(table, dotted, path), dotted, path)
 
 
+def _whole(value, label, path):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DesignError(f"{path}: {label} must be a whole number of 1 or more, not {value!r}")
+    return value
+
+
 def _list(table, dotted, path, length):
     value = _get(table, dotted, path)
     if not isinstance(value, list) or len(value) != length:
@@ -57,7 +63,7 @@ def _mos(table, dotted, path):
     return {
         "w": _number(table, f"{dotted}.w", path),
         "l": _number(table, f"{dotted}.l", path),
-        "ng": int(_number(table, f"{dotted}.ng", path)),
+        "ng": _whole(_get(table, f"{dotted}.ng", path), f"{dotted}.ng", path),
     }
 
 
@@ -66,19 +72,15 @@ def feedback_bank(design, path="design"):
     settings = _list(design, "fb.settings", path, 4)
     units = _list(design, "fb.units", path, 4)
     for index, count in enumerate(units):
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            raise DesignError(f"{path}: fb.units[{index}] must be a whole number of units, not {count!r}")
+        _whole(count, f"fb.units[{index}]", path)
 
     cf = {}
     for key in ("c_pf", "side", "count"):
         values = _list(design, f"fb.cf.{key}", path, 4)
+        check = _whole if key == "count" else _positive
         for index in range(4):
-            _positive(values[index], f"fb.cf.{key}[{index}]", path)
+            check(values[index], f"fb.cf.{key}[{index}]", path)
         cf[key] = values
-    for index, count in enumerate(cf["count"]):
-        if isinstance(count, float) and not count.is_integer():
-            raise DesignError(f"{path}: fb.cf.count[{index}] must be whole, not {count}")
-    cf["count"] = [int(count) for count in cf["count"]]
 
     return {
         "settings": settings,

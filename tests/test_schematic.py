@@ -75,6 +75,14 @@ def test_negative_capacitor_side_is_refused(tmp_path):
         design.feedback_bank(design.load(sizes), str(sizes))
 
 
+def test_fractional_finger_count_is_refused(tmp_path):
+    sizes = tmp_path / "tia.toml"
+    text = design_path().read_text().replace("w = 24.0, l = 0.45, ng = 4", "w = 24.0, l = 0.45, ng = 4.5")
+    sizes.write_text(text)
+    with pytest.raises(design.DesignError, match=r"fb.switch.nmos.ng must be a whole number"):
+        design.feedback_bank(design.load(sizes), str(sizes))
+
+
 def test_wrong_kit_is_refused(tmp_path):
     sizes = tmp_path / "tia.toml"
     sizes.write_text('kit = "nokit"\n')
