@@ -1,0 +1,162 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kakrxsizer import spice
+
+CASES = Path(__file__).parent / "cases"
+
+SWEEP = """* five-point sweep of a divider
+r1 a d 1k
+r2 d 0 1k
+va a 0 0
+.control
+set num_threads=1
+save v(d)
+dc va 0 0.4 0.1
+write sweep.raw
+.endc
+.end
+"""
+
+
+# CORNERS
+
+def test_corner_sections_follow_the_limits_file():
+    known = spice.corners()
+    assert list(known) == ["typical", "slow_cold", "fast_hot"]
+    assert (known["typical"].mos, known["typical"].res, known["typical"].cap, known["typical"].temp) == \
+        ("mos_tt", "res_typ", "cap_typ", 27)
+    assert (known["slow_cold"].mos, known["slow_cold"].res, known["slow_cold"].cap, known["slow_cold"].temp) == \
+        ("mos_ss", "res_wcs", "cap_wcs", 0)
+    assert (known["fast_hot"].mos, known["fast_hot"].res, known["fast_hot"].cap, known["fast_hot"].temp) == \
+        ("mos_ff", "res_bcs", "cap_bcs", 85)
+    assert known["slow_cold"].lines() == [
+        ".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs", ".temp 0"]
+
+
+def test_corner_not_in_the_limits_file_fails():
+    with pytest.raises(spice.SpiceError, match="'slow_hot' is not in tia.limits.toml .*typical, slow_cold, fast_hot"):
+        spice.corner("slow_hot")
+
+
+def test_missing_or_garbled_limits_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="limits file not found"):
+        spice.corners(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]]\nname = \"typical\"\ntemp = \n")
+    with pytest.raises(spice.SpiceError, match="not valid TOML"):
+        spice.corners(garbled)
+    incomplete = tmp_path / "incomplete.toml"
+    incomplete.write_text("[[corner]]\nname = \"typical\"\nvdd = 3.3\n")
+    with pytest.raises(spice.SpiceError, match="incomplete"):
+        spice.corners(incomplete)
+
+
+# KIT
+
+def test_unknown_kit_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="kit 'nokit' is not one this tool simulates"):
+        spice.kit_folder("nokit")
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        spice.run(SWEEP, tmp_path, kit="nokit")
+
+
+def test_kit_missing_under_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="has no ngspice set-up"):
+        spice.model_hash("ihp-sg13g2")
+
+
+# RUNS
+
+def test_run_reads_back_a_sweep(tmp_path):
+    result = spice.run(SWEEP, tmp_path)
+    assert (tmp_path / ".spiceinit").is_file()
+    vectors = spice.read_raw(tmp_path / "sweep.raw", ["v(d)"], 5)
+    assert vectors["v(d)"].tolist() == pytest.approx([0, 0.05, 0.1, 0.15, 0.2])
+    assert "Note: No compatibility mode selected" in result.log
+
+
+def test_run_without_one_thread_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="num_threads=1"):
+        spice.run(SWEEP.replace("set num_threads=1\n", ""), tmp_path)
+
+
+def test_run_with_an_unknown_device_fails(tmp_path):
+    deck = SWEEP.replace("r2 d 0 1k", "xr d 0 no_such_cell")
+    with pytest.raises(spice.SpiceError, match="deck.log"):
+        spice.run(deck, tmp_path)
+
+
+def test_run_with_a_floating_node_fails(tmp_path):
+    deck = SWEEP.replace("r2 d 0 1k", "c2 d e 1p\nc3 e 0 1p\ni3 e 0 1u")
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: iteration limit reached",
+    "run simulation(s) aborted",
+    "Error: (vd) Timestep too small",
+    "Warning: singular matrix:  check node d",
+    "Error: no such vector v(e)",
+    "gmin stepping failed",
+])
+def test_log_that_reports_a_failed_run_fails(line):
+    log = f"Circuit: * sweep\nDoing analysis at TEMP = 27.000000\n{line}\nNo. of Data Rows : 5\n"
+    with pytest.raises(spice.SpiceError, match="deck.log: "):
+        spice.check_log(log, "deck.log")
+
+
+def test_log_of_a_clean_run_passes(tmp_path):
+    result = spice.run(SWEEP, tmp_path)
+    spice.check_log(result.log)
+
+
+# FIGURES AND RAW FILES
+
+def test_figures_are_parsed_and_missing_or_garbled_ones_fail():
+    log = "flicker_exponent = 1.152000e+00\ncount = nan\nlabel = abc\n"
+    assert spice.figures(log, ["flicker_exponent"]) == {"flicker_exponent": 1.152}
+    with pytest.raises(spice.SpiceError, match="no figure gain"):
+        spice.figures(log, ["gain"])
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        spice.figures(log, ["count"])
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.figures(log, ["label"])
+
+
+def test_raw_file_with_fewer_points_than_the_sweep_fails(tmp_path):
+    spice.run(SWEEP, tmp_path)
+    with pytest.raises(spice.SpiceError, match="5 points where the sweep has 6"):
+        spice.read_raw(tmp_path / "sweep.raw", ["v(d)"], 6)
+    with pytest.raises(spice.SpiceError, match="no vector v\\(e\\)"):
+        spice.read_raw(tmp_path / "sweep.raw", ["v(e)"], 5)
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    spice.run(SWEEP, tmp_path)
+    data = (tmp_path / "sweep.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-20])
+    with pytest.raises(spice.SpiceError, match="cut.raw"):
+        spice.read_raw(tmp_path / "cut.raw", ["v(d)"], 5)
+
+
+@pytest.mark.parametrize("name", ["garbled.raw", "notraw.raw"])
+def test_garbled_raw_file_fails(name):
+    with pytest.raises(spice.SpiceError, match="unreadable raw file"):
+        spice.read_raw(CASES / name, ["v(d)"], 4)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="raw file not found"):
+        spice.read_raw(tmp_path / "sweep.raw", ["v(d)"], 5)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+        spice.ngspice_version()
