@@ -4,10 +4,11 @@ PY := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia_fb
+JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup schematic netlist layout signoff pytest test pending clean
+.PHONY: all setup tables schematic netlist layout signoff pytest test pending clean
 
 all: signoff
 
@@ -20,6 +21,12 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# GM/ID TABLES
+
+tables: | $(SETUP)
+	@start=$$(date +%s); $(PY) -m kakrxsizer tables --jobs $(JOBS) || exit 1; \
+	echo "make tables took $$(( $$(date +%s) - start )) s with $(JOBS) jobs"
 
 # VIEWS
 
@@ -49,10 +56,10 @@ pending:
 	@echo "Pending (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-pytest: | $(SETUP)
+pytest: tables
 	$(PY) -m pytest -q
 
-test: pytest signoff pending
+test: tables pytest signoff pending
 
 clean:
 	rm -rf build

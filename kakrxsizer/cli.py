@@ -1,10 +1,11 @@
 """Command line of kakrxsizer."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from . import design, views, xschem
+from . import design, lookup, spice, tables as gmid, views, xschem
 
 
 def schematic(arguments):
@@ -16,6 +17,13 @@ def schematic(arguments):
     print(f"tia_fb: schematic {'updated' if changed else 'unchanged'}, layout parameters written")
 
 
+def tables(arguments):
+    corners = None if arguments.corner is None else [arguments.corner]
+    paths = gmid.build(corners, folder=arguments.tables, workers=arguments.jobs, force=arguments.force)
+    for path in paths:
+        print(f"tables: chart {gmid.chart(lookup.Table.read(path), arguments.plots)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kakrxsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -24,10 +32,17 @@ def main(argv=None):
     write.add_argument("--xschem", default="xschem")
     write.add_argument("--layout", default="build/layout")
     write.set_defaults(run=schematic)
+    sweep = commands.add_parser("tables", help="build the gm/ID tables of the hv devices from ngspice sweeps")
+    sweep.add_argument("--corner", help="one corner of the limits file (default: all)")
+    sweep.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+    sweep.add_argument("--tables", default="build/tables")
+    sweep.add_argument("--plots", default="build/plots")
+    sweep.add_argument("--force", action="store_true", help="sweep again even where a table is current")
+    sweep.set_defaults(run=tables)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except design.DesignError as error:
+    except (design.DesignError, spice.SpiceError, lookup.TableError) as error:
         print(f"kakrxsizer: {error}", file=sys.stderr)
         return 1
     return 0

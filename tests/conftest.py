@@ -40,3 +40,19 @@ def ngspice(directory, deck):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+@pytest.fixture(scope="session")
+def gmid_table():
+    """The built gm/ID table of a device at a corner. make tables builds them, and a
+    missing table fails the test that asks for it."""
+    from kakrxsizer import tables
+
+    loaded = {}
+
+    def table(device, corner):
+        if (device, corner) not in loaded:
+            loaded[(device, corner)] = tables.load(device, corner)
+        return loaded[(device, corner)]
+
+    return table

@@ -1,0 +1,183 @@
+"""Interpolation in a gm/ID table, and the bias for a wanted gm/ID."""
+
+import json
+import math
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+from scipy.sparse.linalg import spsolve
+
+AXES = ("l", "vsb", "vds", "vgs")
+UNITS = {"l": "um", "vsb": "V", "vds": "V", "vgs": "V"}
+DERIVED = ("gm_id", "id_w", "ft", "gm_gds")
+
+# Each axis is interpolated by a cubic through the four grid points around the
+# request. Length is interpolated on a log scale.
+WINDOW = 4
+EDGE = 1e-9
+
+
+class TableError(Exception):
+    pass
+
+
+class RangeError(TableError):
+    pass
+
+
+class Table:
+    def __init__(self, arrays, meta, source="table"):
+        self.meta = meta
+        self.source = source
+        try:
+            self.device = meta["device"]
+            self.corner = meta["corner"]
+            self.stored = tuple(meta["stored"])
+            self.intensive = tuple(meta["intensive"])
+            self.axes = {name: np.asarray(arrays[name], dtype=float) for name in AXES}
+            self.values = {name: np.asarray(arrays[name], dtype=float) for name in self.stored}
+        except KeyError as error:
+            raise TableError(f"{source}: no {error.args[0]} in the table") from None
+        shape = tuple(axis.size for axis in self.axes.values())
+        for name, axis in self.axes.items():
+            if axis.ndim != 1 or axis.size < WINDOW or not np.all(np.diff(axis) > 0):
+                raise TableError(f"{source}: axis {name} must rise through {WINDOW} or more points")
+        for name, values in self.values.items():
+            if values.shape != shape:
+                raise TableError(f"{source}: {name} has shape {values.shape}, the axes give {shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{source}: {name} has values that are not finite")
+        self._log_axes = {name: np.log(axis) if name == "l" else axis for name, axis in self.axes.items()}
+
+    @classmethod
+    def read(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: table not found")
+        try:
+            with np.load(path, allow_pickle=False) as data:
+                arrays = {name: data[name] for name in data.files}
+            meta = json.loads(str(arrays.pop("meta")))
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{path}: unreadable table ({type(error).__name__}: {error})") from None
+        return cls(arrays, meta, str(path))
+
+    def __repr__(self):
+        return f"Table({self.device}, {self.corner})"
+
+    # LOOKUP
+
+    def __call__(self, name, *, l, vds, vsb=0.0, vgs=None, gm_id=None, w=None):
+        """A stored or derived quantity at one bias, given either vgs or gm_id.
+
+        Stored quantities other than vth are per um of width unless w (um) is given.
+        Derived quantities are gm_id (1/V), id_w (A/um), ft (Hz) and gm_gds."""
+        if (vgs is None) == (gm_id is None):
+            raise TableError("give either vgs or gm_id")
+        if gm_id is not None:
+            vgs = self.vgs_for(gm_id, l=l, vds=vds, vsb=vsb)
+        point = self._point(l=l, vsb=vsb, vds=vds, vgs=vgs)
+        if name in DERIVED:
+            return self._derived(name, point)
+        value = float(self._interpolate(self._array(name), point))
+        if w is not None and name not in self.intensive:
+            if not w > 0:
+                raise TableError(f"width w must be above 0, not {w}")
+            value *= w
+        return value
+
+    def vgs_for(self, gm_id, *, l, vds, vsb=0.0):
+        """VGS at which the device has the wanted gm/ID, on the branch above its weak-inversion peak."""
+        point = self._point(l=l, vsb=vsb, vds=vds, vgs=self.axes["vgs"][0])
+        profile = self._profile(point)
+        peak = int(np.argmax(profile))
+        branch = profile[peak:]
+        low, high = float(branch[-1]), float(branch[0])
+        where = (f"{self.device} at {self.corner}, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        if not math.isfinite(gm_id) or not low <= gm_id <= high:
+            raise RangeError(f"gm_id = {gm_id:g} 1/V is outside what {where} reaches ({low:.4g} to {high:.4g} 1/V)")
+        grid = self.axes["vgs"]
+        above = np.nonzero(branch >= gm_id)[0]
+        index = peak + int(above[-1])
+        if index == grid.size - 1:
+            return float(grid[-1])
+
+        def excess(vgs):
+            return self._derived("gm_id", self._point(l=l, vsb=vsb, vds=vds, vgs=vgs)) - gm_id
+
+        start, stop = float(grid[index]), float(grid[index + 1])
+        for end in (start, stop):
+            if abs(excess(end)) <= 1e-9 * gm_id:
+                return end
+        if excess(start) * excess(stop) > 0:
+            raise TableError(f"gm_id = {gm_id:g} 1/V: the interpolation does not bracket it between "
+                             f"VGS = {start:g} and {stop:g} V for {where}")
+        return brentq(excess, start, stop, xtol=1e-7)
+
+    def bias_for(self, gm_id, *, l, vds, vsb=0.0):
+        """(VGS in V, ID/W in A/um) for a wanted gm/ID."""
+        vgs = self.vgs_for(gm_id, l=l, vds=vds, vsb=vsb)
+        return vgs, self("id_w", l=l, vds=vds, vsb=vsb, vgs=vgs)
+
+    # INTERPOLATION
+
+    def _array(self, name):
+        if name not in self.values:
+            raise TableError(f"{self.source}: no quantity {name!r} (stored: {', '.join(self.stored)}; "
+                             f"derived: {', '.join(DERIVED)})")
+        return self.values[name]
+
+    def _point(self, **coordinates):
+        point = []
+        for name in AXES:
+            value = float(coordinates[name])
+            axis = self.axes[name]
+            if not math.isfinite(value) or value < axis[0] - EDGE or value > axis[-1] + EDGE:
+                raise RangeError(f"{name} = {value:g} {UNITS[name]} is outside the table of {self.device} "
+                                 f"at {self.corner} ({axis[0]:g} to {axis[-1]:g} {UNITS[name]})")
+            value = min(max(value, axis[0]), axis[-1])
+            start = int(np.clip(np.searchsorted(axis, value) - WINDOW // 2, 0, axis.size - WINDOW))
+            point.append((name, value, slice(start, start + WINDOW)))
+        return tuple(point)
+
+    def _interpolate(self, array, point, keep_vgs=False):
+        """Cubic interpolation on the four-point window of each axis. Positive
+        neighbourhoods are interpolated as logarithms, which follows the exponential
+        weak-inversion current; any other, as values."""
+        axes = point[:-1] if keep_vgs else point
+        grids = [self._log_axes[name][window] for name, _, window in axes]
+        coordinates = [math.log(value) if name == "l" else value for name, value, _ in axes]
+        index = tuple(window for _, _, window in axes)
+        block = array[index]
+        logarithmic = bool(np.all(block > 0))
+        if logarithmic:
+            block = np.log(block)
+        # A direct solve keeps the cubic exact at the grid points; the default iterative
+        # solver leaves errors of about 1e-7 of the value.
+        result = RegularGridInterpolator(grids, block, method="cubic", solver=spsolve)([coordinates])[0]
+        return np.exp(result) if logarithmic else result
+
+    def _derived(self, name, point):
+        current = self._interpolate(self.values["id"], point)
+        gm = self._interpolate(self.values["gm"], point)
+        if name == "id_w":
+            return float(current)
+        if name == "ft":
+            return float(gm / (2 * math.pi * self._interpolate(self.values["cgg"], point)))
+        if name == "gm_gds":
+            return float(gm / self._interpolate(self.values["gds"], point))
+        if not current > 0:
+            raise RangeError(f"gm/ID of {self.device} is not defined where ID is {current:g} A/um")
+        return float(gm / current)
+
+    def _profile(self, point):
+        """gm/ID at every VGS of the grid, interpolated in length, VSB and VDS."""
+        current = self._interpolate(self.values["id"], point, keep_vgs=True)
+        gm = self._interpolate(self.values["gm"], point, keep_vgs=True)
+        if not np.all(current > 0):
+            raise RangeError(f"gm/ID of {self.device} is not defined at VDS = {point[2][1]:g} V, "
+                             f"where ID is not above 0")
+        return gm / current
