@@ -11,7 +11,9 @@ Both commands do all the set-up on a fresh machine. They create a Python environ
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: writes the sizes of `design/tia.toml` into the views, builds the netlist and the layout of `tia_fb` from source, and runs `signoff run signoff/tia.toml` on them |
-| `make test` | pytest, then the main job, then prints `signoff/pending` |
+| `make test` | `make tables`, pytest, then the main job, then prints `signoff/pending` |
+
+`make tables` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` in ngspice at the three corners of the limits file and stores the gm/ID tables in `build/tables` and their charts in `build/plots` (`doc/tables.rst`). It runs `nproc` sweeps at once unless `JOBS=N` is given, prints its time, and sweeps again only when the models, ngspice or the grid have changed. The tests that read the tables fail where they have not been built.
 
 `.ci/run` checks that the tools are on PATH and runs `make test`. It passes with an empty HOME.
 
@@ -25,7 +27,7 @@ Sign-off is the `signoff` command of the machine, which the project needs and do
 |---|---|
 | Python 3.11 or newer | the package (numpy, scipy, pandas, spicelib, jinja2, matplotlib, pytest, all installed from PyPI) |
 | xschem | netlists, with the kit's xschemrc |
-| ngspice | the tests' simulations, with the kit's `.spiceinit` |
+| ngspice | the gm/ID sweeps and the tests' simulations, with the kit's `.spiceinit` |
 | Magic | the layout generators, with the kit's device generators |
 | KLayout | the GDS fix-up step and the kit's DRC deck |
 | signoff | sign-off |
@@ -35,13 +37,13 @@ Sign-off is the `signoff` command of the machine, which the project needs and do
 
 | path | contents |
 |---|---|
-| `kakrxsizer/` | the Python package: design file reader, schematic and layout parameter writers |
+| `kakrxsizer/` | the Python package: design file reader, ngspice runner, gm/ID tables and lookup, schematic and layout parameter writers |
 | `design/tia.toml` | sizes of the receive TIA |
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic layout generators and their Makefile fragment |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases |
+| `tests/` | pytest cases, with the inputs they read in `tests/cases/` |
 | `study/` | short simulation studies behind the design review, not run by CI |
-| `doc/` | cell descriptions and the design review |
+| `doc/` | cell descriptions, the gm/ID tables and the design review |
 
 Everything that is built goes to `build/` and is never committed.
