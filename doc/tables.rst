@@ -20,17 +20,17 @@ off, and VDS is dense where the device leaves the triode region.
    * - axis
      - points
    * - L of ``sg13_hv_nmos``
-     - 0.45, 0.5, 0.6, 0.7, 0.8, 1, 1.4, 2, 4, 8 um
+     - 0.45, 0.5, 0.6, 0.7, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
    * - L of ``sg13_hv_pmos``
-     - 0.4, 0.5, 0.6, 0.7, 0.8, 1, 1.4, 2, 4, 8 um
+     - 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1, 1.4, 2, 2.8, 4, 5.6, 8 um
    * - VGS
      - 0 to 3.3 V in 50 mV steps
    * - VDS
-     - 0 to 0.6 V in 50 mV steps, then to 3.3 V in 0.1 V steps
+     - 12.5 mV steps to 0.1 V, 25 mV to 0.3 V, 50 mV to 0.6 V and 0.1 V to 3.3 V
    * - VSB
      - 0 to 2 V in 0.125 V steps
 
-One ngspice run covers one device, corner and length, with a nested DC sweep of VGS and
+One ngspice run covers one device, corner and length, with nested DC sweeps of VGS and
 VDS for each VSB. The run loads the corner's sections of ``cornerMOShv.lib``,
 ``cornerRES.lib`` and ``cornerCAP.lib`` with the corner's temperature, and reads the PSP
 operating-point values of every bias point from the raw files.
@@ -92,19 +92,23 @@ with a quantity, L, VDS, VSB and either VGS or gm/ID, and optionally the width W
 
 Besides the stored quantities, ``gm_id`` (1/V), ``id_w`` (A/um), ``ft`` (Hz) and
 ``gm_gds`` are derived. Each axis is interpolated by a cubic through the four grid points
-around the request, with L on a log scale. Where a quantity is positive over those
-points it is interpolated as a logarithm, which follows the exponential current in weak
-inversion. A wanted gm/ID is found on the branch above the weak-inversion peak. A request
-outside the table, or a gm/ID that the device does not reach at that bias, raises an
-error that gives the range.
+around the request, with L on a log scale. L, VSB and VGS are interpolated first at each
+of the four VDS points, and VDS last, because the current and gm vanish at VDS = 0.
+Each of these steps combines its points as logarithms where they are all positive,
+which follows the exponential current in weak inversion, and as values elsewhere. A
+wanted gm/ID is found on the branch above the weak-inversion peak, from the same point
+lookups. A request outside the table, or a gm/ID that the device does not reach at that
+bias, raises an error that gives the range.
 
 Storage
 -------
 
-A table is stored as ``build/tables/CORNER-DEVICE-HASH.npz``. The hash covers the MOS
-model files, the compiled PSP model, the kit's ``.spiceinit``, the ngspice version and
-the sweep grid, so a change of any of them makes ``make tables`` sweep again and removes
-the old file. The runs use one thread each and one folder each under
+A table is stored as ``build/tables/CORNER-DEVICE-KEY.npz``. The key is a hash of the MOS
+model files, the compiled PSP model, the kit's ``.spiceinit``, the ngspice version, the
+sweep grid and the corner's entry in the limits file, so a change of any of them makes
+``make tables`` sweep again and removes the old file. The noise densities are stored in
+double precision, because they fall below the range of single precision in deep weak
+inversion, and the other quantities in single precision. The runs use one thread each and one folder each under
 ``build/tables/runs``, and ``make tables JOBS=N`` sets how many run at once.
 
 Checks
@@ -119,22 +123,25 @@ that name the corner sections themselves, so a swapped corner mapping fails them
 * ``cgg``, ``cgd`` and ``cdd`` against the currents of an AC run, within 2%, and ``sth``
   plus the flicker term against ``.noise`` at 100 kHz and 2 MHz, within 3%.
 * Eight fingers of 5 um against the table scaled by W, within 2%.
+* The inverse at a PMOS bias where the table holds gm of 0 or below at low VSG, against
+  the gm/ID of an operating point at the VSG it finds, within 2%, and lookups at VDS of
+  30 mV, within 2%.
 * gm/ID peaks at 1/(n kT/q) with n between 1.05 and 1.8 at each corner, falls with VGS
-  above the peak, and its peak falls from slow_cold to fast_hot. At VGS of 0.9 and
-  1.2 V the slow_cold current is below the typical one and that below fast_hot.
+  from 0.1 V above the peak, and its peak falls from slow_cold to fast_hot. At VGS of
+  0.9 and 1.2 V the slow_cold current is below the typical one and that below fast_hot.
 
-The lookups are closer than these bounds at the table's lengths.
 ``study/table_accuracy`` compares lookups with operating points at 150 random biases for
-each device, corner and kind of length (run of 2026-12-19, seed 11, tables of model hash
-955020df505425e2). At the table's lengths the largest error of ``id``, ``gm``, ``gds`` and
-``cgg`` was 0.9%. Between lengths it was 3.0%, in the triode region of long devices and
-in the PMOS gds between 0.4 and 0.5 um. Lengths are best taken from the table.
+each device, corner and kind of draw (run of 2026-12-19, seed 11, tables of model hash
+25ca9c0e3150c51d). At the table's lengths the largest error of ``id``, ``gm``, ``gds``
+and ``cgg`` was 1.6%, with VDS below 0.2 V included. Between lengths it was 2.2%, in gm
+and gds where the threshold rolls off below 0.7 um. Lengths are best taken from the
+table.
 
 The following cases fail and are listed under ``misses:tables:`` in ``signoff/pending``:
 
 * finger widths other than 5 um, where the narrow-width effect moves the NMOS current
   by 3.6% at 10 um and 14% at 2 um, and the PMOS current by 4.6% at 2 um;
-* five biases between table lengths from the study, with errors of 2.1% to 3.0%.
+* three biases between table lengths found by the study, with errors of 2.0% to 2.2%.
 
-On two cores (``taskset -c 0,1``, ``--jobs 2``) the 60 sweeps of the three corners took
-128 s on 2026-12-19.
+On two cores (``taskset -c 0,1`` and ``--jobs 2``) the 75 sweeps of the three corners
+took 190 s on 2026-12-19, with the tables written and the charts drawn.

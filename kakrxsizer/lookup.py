@@ -6,16 +6,14 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
-from scipy.sparse.linalg import spsolve
 
 AXES = ("l", "vsb", "vds", "vgs")
 UNITS = {"l": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 DERIVED = ("gm_id", "id_w", "ft", "gm_gds")
 
 # Each axis is interpolated by a cubic through the four grid points around the
-# request. Length is interpolated on a log scale.
+# request, length on a log scale.
 WINDOW = 4
 EDGE = 1e-9
 
@@ -91,8 +89,8 @@ class Table:
 
     def vgs_for(self, gm_id, *, l, vds, vsb=0.0):
         """VGS at which the device has the wanted gm/ID, on the branch above its weak-inversion peak."""
-        point = self._point(l=l, vsb=vsb, vds=vds, vgs=self.axes["vgs"][0])
-        profile = self._profile(point)
+        self._point(l=l, vsb=vsb, vds=vds, vgs=self.axes["vgs"][0])
+        profile = self._profile(l, vds, vsb)
         peak = int(np.argmax(profile))
         branch = profile[peak:]
         low, high = float(branch[-1]), float(branch[0])
@@ -143,22 +141,19 @@ class Table:
             point.append((name, value, slice(start, start + WINDOW)))
         return tuple(point)
 
-    def _interpolate(self, array, point, keep_vgs=False):
-        """Cubic interpolation on the four-point window of each axis. Positive
-        neighbourhoods are interpolated as logarithms, which follows the exponential
-        weak-inversion current; any other, as values."""
-        axes = point[:-1] if keep_vgs else point
-        grids = [self._log_axes[name][window] for name, _, window in axes]
-        coordinates = [math.log(value) if name == "l" else value for name, value, _ in axes]
-        index = tuple(window for _, _, window in axes)
-        block = array[index]
-        logarithmic = bool(np.all(block > 0))
-        if logarithmic:
-            block = np.log(block)
-        # A direct solve keeps the cubic exact at the grid points; the default iterative
-        # solver leaves errors of about 1e-7 of the value.
-        result = RegularGridInterpolator(grids, block, method="cubic", solver=spsolve)([coordinates])[0]
-        return np.exp(result) if logarithmic else result
+    def _interpolate(self, array, point):
+        """Cubic through the four grid points around the request on each axis. Length,
+        VSB and VGS are taken first at each of the four VDS points, and VDS last,
+        because the current and its derivatives vanish at VDS = 0. A set of points that
+        is positive throughout is combined as logarithms, which follows the exponential
+        current in weak inversion."""
+        (_, length, lengths), (_, vsb, vsbs), (_, vds, vdss), (_, vgs, vgss) = point
+        inner = (_weights(self._log_axes["l"][lengths], math.log(length)),
+                 _weights(self.axes["vsb"][vsbs], vsb),
+                 _weights(self.axes["vgs"][vgss], vgs))
+        block = array[lengths, vsbs, vdss, vgss]
+        nodes = np.array([_combine(block[:, :, index, :], inner) for index in range(WINDOW)])
+        return _combine(nodes, (_weights(self.axes["vds"][vdss], vds),))
 
     def _derived(self, name, point):
         current = self._interpolate(self.values["id"], point)
@@ -173,11 +168,30 @@ class Table:
             raise RangeError(f"gm/ID of {self.device} is not defined where ID is {current:g} A/um")
         return float(gm / current)
 
-    def _profile(self, point):
-        """gm/ID at every VGS of the grid, interpolated in length, VSB and VDS."""
-        current = self._interpolate(self.values["id"], point, keep_vgs=True)
-        gm = self._interpolate(self.values["gm"], point, keep_vgs=True)
-        if not np.all(current > 0):
-            raise RangeError(f"gm/ID of {self.device} is not defined at VDS = {point[2][1]:g} V, "
-                             f"where ID is not above 0")
-        return gm / current
+    def _profile(self, l, vds, vsb):
+        """gm/ID at every VGS of the grid, each looked up as a single point would be."""
+        try:
+            return np.array([self._derived("gm_id", self._point(l=l, vsb=vsb, vds=vds, vgs=vgs))
+                             for vgs in self.axes["vgs"]])
+        except RangeError:
+            raise RangeError(f"gm/ID of {self.device} is not defined at VDS = {vds:g} V, "
+                             f"where ID is not above 0") from None
+
+
+def _weights(nodes, x):
+    """Weights of the cubic through four nodes, at x."""
+    weights = np.ones(WINDOW)
+    for j in range(WINDOW):
+        for m in range(WINDOW):
+            if m != j:
+                weights[j] *= (x - nodes[m]) / (nodes[j] - nodes[m])
+    return weights
+
+
+def _combine(values, weights):
+    """values contracted with one weight vector for each leading axis."""
+    positive = bool(np.all(values > 0))
+    result = np.log(values) if positive else values
+    for axis_weights in weights:
+        result = np.tensordot(axis_weights, result, axes=(0, 0))
+    return math.exp(result) if positive else float(result)

@@ -20,9 +20,12 @@ from .design import KITS
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tia.limits.toml"
 
-# Counts, not seconds: DC operating point and DC sweep iterations per point
+# Counts, not seconds: DC operating point and DC sweep iterations per point. ngspice
+# retries a point past them with gmin and source stepping, which give a converged
+# point or an error line; a sweep that ends early leaves a short raw file.
 ITERATIONS_OP = 300
 ITERATIONS_SWEEP = 200
+SINGLE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
 
 # Lines of an ngspice log that mean the run did not do what the deck asked
 FAILURES = re.compile(
@@ -72,12 +75,18 @@ def corners(limits=LIMITS):
     for entry in table.get("corner", []):
         try:
             name = entry["name"]
-            found[name] = Corner(
+            numbers = [entry["temp"], entry["vdd"]]
+            if not all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in numbers):
+                raise ValueError("temp and vdd must be numbers")
+            corner = Corner(
                 name=name, temp=float(entry["temp"]), vdd=float(entry["vdd"]),
                 mos=f"mos_{entry['process']}", res=f"res_{entry.get('res', 'typ')}",
                 cap=f"cap_{entry.get('cap', 'typ')}")
         except (KeyError, TypeError, ValueError) as error:
             raise SpiceError(f"{limits}: corner entry {entry!r} is incomplete ({error})") from None
+        if name in found:
+            raise SpiceError(f"{limits}: corner {name!r} is defined twice")
+        found[name] = corner
     if not found:
         raise SpiceError(f"{limits}: no [[corner]] entries")
     return found
@@ -156,7 +165,7 @@ def run(deck, folder, kit="ihp-sg13g2"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(models / ".spiceinit", folder / ".spiceinit")
-    if "set num_threads=1" not in deck:
+    if not SINGLE_THREAD.search(deck):
         raise SpiceError("the deck must set num_threads=1 in its control block")
     (folder / "deck.sp").write_text(deck)
 
@@ -190,12 +199,17 @@ _FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 def figures(log, names, source="log"):
     """The 'name = value' lines of a log for each name asked, as finite numbers."""
     found = {}
+    repeated = set()
     for match in _FIGURE.finditer(log):
-        found.setdefault(match.group(1), match.group(2))
+        if match.group(1) in found:
+            repeated.add(match.group(1))
+        found[match.group(1)] = match.group(2)
     values = {}
     for name in names:
         if name not in found:
             raise SpiceError(f"{source}: no figure {name}")
+        if name in repeated:
+            raise SpiceError(f"{source}: figure {name} is printed more than once")
         try:
             value = float(found[name])
         except ValueError:
@@ -232,9 +246,11 @@ def read_raw(path, names, points):
         if key not in traces:
             raise SpiceError(f"{path}: no vector {name}")
         try:
-            values = np.real(np.asarray(raw.get_trace(traces[key]).get_wave(), dtype=complex))
+            values = np.asarray(raw.get_trace(traces[key]).get_wave())
         except Exception as error:
             raise SpiceError(f"{path}: vector {name} unreadable ({error})") from None
+        if np.iscomplexobj(values):
+            raise SpiceError(f"{path}: vector {name} is complex, and only real sweeps are read")
         if values.shape != (points,):
             raise SpiceError(f"{path}: vector {name} has {values.size} values where the sweep has {points}")
         if not np.all(np.isfinite(values)):

@@ -1,5 +1,7 @@
 """gm/ID tables of the hv devices, swept in ngspice at each corner of the limits file."""
 
+import dataclasses
+import hashlib
 import json
 import os
 import shutil
@@ -26,8 +28,8 @@ class Device:
 
 
 DEVICES = {
-    "sg13_hv_nmos": Device("sg13_hv_nmos", 1, (0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.4, 2.0, 4.0, 8.0)),
-    "sg13_hv_pmos": Device("sg13_hv_pmos", -1, (0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.4, 2.0, 4.0, 8.0)),
+    "sg13_hv_nmos": Device("sg13_hv_nmos", 1, (0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", -1, (0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)),
 }
 
 # SWEEP GRID
@@ -41,7 +43,7 @@ DEVICES = {
 WIDTH = 20.0
 FINGERS = 4
 VGS = np.round(np.arange(67) * 0.05, 6)
-VDS_SEGMENTS = ((0.0, 0.6, 0.05), (0.7, 3.3, 0.1))
+VDS_SEGMENTS = ((0.0, 0.1, 0.0125), (0.125, 0.3, 0.025), (0.35, 0.6, 0.05), (0.7, 3.3, 0.1))
 VDS = np.concatenate([np.round(np.arange(round((stop - start) / step) + 1) * step + start, 6)
                       for start, stop, step in VDS_SEGMENTS])
 VSB = np.round(np.arange(17) * 0.125, 6)
@@ -49,6 +51,10 @@ FLICKER = {"sfl_100k": 1e5, "sfl_2meg": 2e6}
 
 STORED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "sth", *FLICKER)
 INTENSIVE = ("vth",)
+
+# Stored as float32 but for the noise densities, which fall below its range in
+# deep weak inversion.
+NOISE = ("sth", *FLICKER)
 
 # PSP operating-point values read from each sweep. The PSP caps are intrinsic, so
 # the overlap and drain junction parts are added to give terminal capacitances.
@@ -68,8 +74,14 @@ def model_hash(kit=KIT):
     return spice.model_hash(kit, grid_description())
 
 
-def table_path(folder, device, corner, digest):
-    return Path(folder) / f"{corner}-{device}-{digest[:16]}.npz"
+def table_key(corner, kit=KIT):
+    """Hash of the models, the grid and the corner's own definition."""
+    definition = json.dumps(dataclasses.asdict(corner), sort_keys=True)
+    return hashlib.sha256((model_hash(kit) + definition).encode()).hexdigest()
+
+
+def table_path(folder, device, corner, key):
+    return Path(folder) / f"{corner}-{device}-{key[:16]}.npz"
 
 
 def device(name):
@@ -182,15 +194,15 @@ def _report(line):
 def build(corner_names=None, *, folder=TABLES, workers=2, executor=None, force=False,
           limits=spice.LIMITS, kit=KIT, progress=_report):
     """Sweeps every device at each corner named (all of the limits file by default) and
-    stores one compressed table per device and corner. A table whose model hash is
-    current is kept unless force is set. Returns the table paths."""
+    stores one compressed table per device and corner. A table whose key is current
+    is kept unless force is set. Returns the table paths."""
     known = spice.corners(limits)
     names = list(known) if corner_names is None else list(corner_names)
     for name in names:
         spice.corner(name, limits)
     if not isinstance(workers, int) or workers < 1:
         raise TableError(f"workers must be a whole number of 1 or more, not {workers!r}")
-    digest = model_hash(kit)
+    keys = {name: table_key(known[name], kit) for name in names}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -198,7 +210,7 @@ def build(corner_names=None, *, folder=TABLES, workers=2, executor=None, force=F
     tasks = []
     for corner_name in names:
         for device_name, chosen in DEVICES.items():
-            path = table_path(folder, device_name, corner_name, digest)
+            path = table_path(folder, device_name, corner_name, keys[corner_name])
             paths[(device_name, corner_name)] = path
             if path.is_file() and not force:
                 progress(f"tables: {corner_name} {device_name} is up to date")
@@ -231,11 +243,14 @@ def build(corner_names=None, *, folder=TABLES, workers=2, executor=None, force=F
         if (device_name, corner_name, chosen.lengths[0]) not in planes:
             continue
         corner = known[corner_name]
-        arrays = {name: np.stack([planes[(device_name, corner_name, length)][name] for length in chosen.lengths]).astype(np.float32)
-                  for name in STORED}
+        arrays = {}
+        for name in STORED:
+            stacked = np.stack([planes[(device_name, corner_name, length)][name] for length in chosen.lengths])
+            arrays[name] = stacked if name in NOISE else stacked.astype(np.float32)
         meta = {
             "device": device_name, "corner": corner_name, "temp": corner.temp, "mos": corner.mos,
-            "kit": kit, "hash": digest, "width": WIDTH, "fingers": FINGERS, "stored": list(STORED), "intensive": list(INTENSIVE),
+            "kit": kit, "key": keys[corner_name], "width": WIDTH, "fingers": FINGERS,
+            "stored": list(STORED), "intensive": list(INTENSIVE),
         }
         for stale in folder.glob(f"{corner_name}-{device_name}-*.npz"):
             stale.unlink()
@@ -250,14 +265,15 @@ def build(corner_names=None, *, folder=TABLES, workers=2, executor=None, force=F
 def load(device_name, corner_name, *, folder=TABLES, limits=spice.LIMITS, kit=KIT):
     """The table of a device at a corner, built from the current models."""
     device(device_name)
-    spice.corner(corner_name, limits)
-    digest = model_hash(kit)
-    path = table_path(folder, device_name, corner_name, digest)
+    corner = spice.corner(corner_name, limits)
+    key = table_key(corner, kit)
+    path = table_path(folder, device_name, corner_name, key)
     if not path.is_file():
-        raise TableError(f"no table of {device_name} at {corner_name} for the current models in {folder}; "
-                         f"run make tables")
+        raise TableError(f"no table of {device_name} at {corner_name} for the current models and corner "
+                         f"in {folder}; run make tables")
     table = Table.read(path)
-    if table.meta.get("hash") != digest or table.device != device_name or table.corner != corner_name:
+    found = [table.meta.get(name) for name in ("key", "device", "corner", "temp", "mos")]
+    if found != [key, device_name, corner_name, corner.temp, corner.mos]:
         raise TableError(f"{path}: its contents are not the table of {device_name} at {corner_name} "
                          f"for the current models")
     return table

@@ -144,7 +144,7 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_garbled_table_fails(tmp_path):
-    path = tables.table_path(tmp_path, "sg13_hv_pmos", "fast_hot", tables.model_hash())
+    path = tables.table_path(tmp_path, "sg13_hv_pmos", "fast_hot", tables.table_key(spice.corner("fast_hot")))
     path.write_bytes(b"PK\x03\x04 not a table")
     with pytest.raises(TableError, match="unreadable table"):
         tables.load("sg13_hv_pmos", "fast_hot", folder=tmp_path)

@@ -52,6 +52,15 @@ def test_missing_or_garbled_limits_file_fails(tmp_path):
     incomplete.write_text("[[corner]]\nname = \"typical\"\nvdd = 3.3\n")
     with pytest.raises(spice.SpiceError, match="incomplete"):
         spice.corners(incomplete)
+    entry = "[[corner]]\nname = \"typical\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = {}\n"
+    flag = tmp_path / "flag.toml"
+    flag.write_text(entry.format("true"))
+    with pytest.raises(spice.SpiceError, match="must be numbers"):
+        spice.corners(flag)
+    twice = tmp_path / "twice.toml"
+    twice.write_text(entry.format(27) + entry.format(85))
+    with pytest.raises(spice.SpiceError, match="'typical' is defined twice"):
+        spice.corners(twice)
 
 
 # KIT
@@ -69,6 +78,28 @@ def test_kit_missing_under_pdk_root_fails(tmp_path, monkeypatch):
         spice.model_hash("ihp-sg13g2")
 
 
+def test_model_hash_follows_each_model_file(tmp_path, monkeypatch):
+    """A copy of the kit's MOS files under another PDK_ROOT, changed one file at a time."""
+    kit = spice.kit_folder("ihp-sg13g2")
+    copy = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    files = [path.relative_to(kit) for path in spice.mos_model_files("ihp-sg13g2")]
+    for name in files:
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit / name, copy / name)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    original = spice.model_hash("ihp-sg13g2")
+    assert spice.model_hash("ihp-sg13g2") == original
+    assert spice.model_hash("ihp-sg13g2", "another grid") != original
+    for name in files:
+        before = (copy / name).read_bytes()
+        (copy / name).write_bytes(before + b"\n")
+        assert spice.model_hash("ihp-sg13g2") != original, name
+        (copy / name).write_bytes(before)
+    (copy / files[0]).unlink()
+    with pytest.raises(spice.SpiceError, match="not found"):
+        spice.model_hash("ihp-sg13g2")
+
+
 # RUNS
 
 def test_run_reads_back_a_sweep(tmp_path):
@@ -79,9 +110,10 @@ def test_run_reads_back_a_sweep(tmp_path):
     assert "Note: No compatibility mode selected" in result.log
 
 
-def test_run_without_one_thread_fails(tmp_path):
+@pytest.mark.parametrize("line", ["", "set num_threads=16\n", "* set num_threads=1\n"])
+def test_run_without_one_thread_fails(tmp_path, line):
     with pytest.raises(spice.SpiceError, match="num_threads=1"):
-        spice.run(SWEEP.replace("set num_threads=1\n", ""), tmp_path)
+        spice.run(SWEEP.replace("set num_threads=1\n", line), tmp_path)
 
 
 def test_run_with_an_unknown_device_fails(tmp_path):
@@ -92,7 +124,7 @@ def test_run_with_an_unknown_device_fails(tmp_path):
 
 def test_run_with_a_floating_node_fails(tmp_path):
     deck = SWEEP.replace("r2 d 0 1k", "c2 d e 1p\nc3 e 0 1p\ni3 e 0 1u")
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="singular matrix"):
         spice.run(deck, tmp_path)
 
 
@@ -126,6 +158,8 @@ def test_figures_are_parsed_and_missing_or_garbled_ones_fail():
         spice.figures(log, ["count"])
     with pytest.raises(spice.SpiceError, match="not a number"):
         spice.figures(log, ["label"])
+    with pytest.raises(spice.SpiceError, match="printed more than once"):
+        spice.figures(log + "flicker_exponent = 1.0\n", ["flicker_exponent"])
 
 
 def test_raw_file_with_fewer_points_than_the_sweep_fails(tmp_path):
@@ -156,7 +190,15 @@ def test_missing_raw_file_fails(tmp_path):
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
         spice.ngspice_version()
+    monkeypatch.setattr(spice.NGspiceSimulator, "spice_exe", [str(tmp_path / "ngspice")])
+    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+        spice.run(SWEEP, tmp_path)
+
+
+def test_complex_raw_file_fails(tmp_path):
+    spice.run(SWEEP.replace("dc va 0 0.4 0.1", "ac lin 3 1k 3k").replace("va a 0 0", "va a 0 ac 1"), tmp_path)
+    with pytest.raises(spice.SpiceError, match="complex"):
+        spice.read_raw(tmp_path / "sweep.raw", ["v(d)"], 3)

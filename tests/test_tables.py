@@ -63,6 +63,34 @@ def test_lookup_agrees_with_an_operating_point(tmp_path, gmid_table, device, cor
         assert table(name, **bias, w=tables.WIDTH) == pytest.approx(figures[name], rel=0.02), name
 
 
+# PMOS bias where the table holds gm <= 0 at low VSG, so the inverse must decide
+# between logarithms and values exactly as a point lookup does.
+@pytest.mark.parametrize("wanted", [8.0, 15.38, 20.0, 28.0])
+def test_inverse_agrees_with_an_operating_point(tmp_path, gmid_table, wanted):
+    bias = {"l": 1.605, "vds": 2.0827, "vsb": 1.5544}
+    table = gmid_table("sg13_hv_pmos", "typical")
+    vgs = table.vgs_for(wanted, **bias)
+    assert table("gm_id", **bias, vgs=vgs) == pytest.approx(wanted, rel=1e-6)
+    figures = operating_point(tmp_path, "sg13_hv_pmos", "typical", dict(bias, vgs=vgs))
+    assert figures["gm"] / figures["id"] == pytest.approx(wanted, rel=0.02)
+
+
+@pytest.mark.parametrize("vgs", [0.5637, 0.6137])
+def test_lookup_near_zero_vds(tmp_path, gmid_table, vgs):
+    bias = {"l": 0.5, "vsb": 0.0, "vds": 0.03, "vgs": vgs}
+    figures = operating_point(tmp_path, "sg13_hv_nmos", "typical", bias)
+    table = gmid_table("sg13_hv_nmos", "typical")
+    for name in ("id", "gm", "gds"):
+        assert table(name, **bias, w=tables.WIDTH) == pytest.approx(figures[name], rel=0.02), name
+
+
+def test_inverse_near_zero_vds(gmid_table):
+    table = gmid_table("sg13_hv_nmos", "slow_cold")
+    bias = {"l": 0.561, "vds": 0.0148, "vsb": 1.9383}
+    vgs = table.vgs_for(16.96, **bias)
+    assert table("gm_id", **bias, vgs=vgs) == pytest.approx(16.96, rel=1e-6)
+
+
 @pytest.mark.parametrize("device", DEVICES)
 def test_every_stored_quantity_agrees_with_an_operating_point(tmp_path, gmid_table, device):
     bias = POINTS[device]
@@ -175,22 +203,30 @@ def test_width_scaling_at_another_finger_width(tmp_path, gmid_table, device, w, 
         assert table(name, **bias, w=w) == pytest.approx(figures[name], rel=0.02), name
 
 
-# Biases between table lengths where study/table_accuracy found the lookup more than 2%
-# off. They are listed misses in signoff/pending.
+# Biases between table lengths where study/table_accuracy found a lookup more than 2%
+# off, on this grid or on an earlier, coarser one. Those still past 2% are listed misses.
 BETWEEN = pytest.mark.xfail(strict=True, reason="listed as misses:tables:between_lengths_* in signoff/pending")
 
 
 @pytest.mark.parametrize("device, corner, bias", [
     pytest.param("sg13_hv_nmos", "slow_cold", {"l": 6.967, "vgs": 1.4807, "vds": 0.0428, "vsb": 0.8704},
-                 marks=BETWEEN, id="nmos-long-triode"),
+                 id="nmos-long-triode"),
     pytest.param("sg13_hv_pmos", "typical", {"l": 6.429, "vgs": 1.5531, "vds": 0.058, "vsb": 0.6654},
-                 marks=BETWEEN, id="pmos-long-triode"),
+                 id="pmos-long-triode"),
     pytest.param("sg13_hv_pmos", "typical", {"l": 0.432, "vgs": 1.818, "vds": 1.7367, "vsb": 0.1369},
-                 marks=BETWEEN, id="pmos-short-saturated"),
+                 id="pmos-short-saturated"),
     pytest.param("sg13_hv_pmos", "typical", {"l": 0.42, "vgs": 1.6032, "vds": 1.1368, "vsb": 0.8417},
-                 marks=BETWEEN, id="pmos-short-saturated-2"),
+                 id="pmos-short-saturated-2"),
     pytest.param("sg13_hv_pmos", "slow_cold", {"l": 0.438, "vgs": 1.8079, "vds": 1.9459, "vsb": 0.1387},
-                 marks=BETWEEN, id="pmos-short-saturated-cold"),
+                 id="pmos-short-saturated-cold"),
+    pytest.param("sg13_hv_nmos", "fast_hot", {"l": 5.795, "vgs": 0.5719, "vds": 0.1697, "vsb": 0.0656},
+                 id="nmos-long-knee"),
+    pytest.param("sg13_hv_pmos", "typical", {"l": 0.478, "vgs": 2.4071, "vds": 1.7558, "vsb": 0.6411},
+                 marks=BETWEEN, id="pmos-short-strong"),
+    pytest.param("sg13_hv_nmos", "slow_cold", {"l": 0.66, "vgs": 0.6589, "vds": 2.3214, "vsb": 0.0988},
+                 marks=BETWEEN, id="nmos-rolloff-moderate"),
+    pytest.param("sg13_hv_pmos", "slow_cold", {"l": 0.474, "vgs": 1.7606, "vds": 1.2025, "vsb": 0.7279},
+                 marks=BETWEEN, id="pmos-short-saturated-cold-2"),
 ])
 def test_lookup_between_table_lengths(tmp_path, gmid_table, device, corner, bias):
     figures = operating_point(tmp_path, device, corner, bias)
@@ -257,13 +293,17 @@ class Finished:
         pass
 
 
+def names(folder):
+    return sorted(path.name for path in folder.glob("*.npz"))
+
+
 def test_tables_are_rebuilt_when_the_model_hash_changes(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "model_hash", lambda kit=tables.KIT: "a" * 64)
     sweeps = sum(len(device.lengths) for device in tables.DEVICES.values())
     executor = Finished()
     first = tables.build(["typical"], folder=tmp_path, executor=executor, progress=lambda line: None)
-    assert [path.name for path in first] == ["typical-sg13_hv_nmos-aaaaaaaaaaaaaaaa.npz",
-                                             "typical-sg13_hv_pmos-aaaaaaaaaaaaaaaa.npz"]
+    key = tables.table_key(spice.corner("typical"))[:16]
+    assert [path.name for path in first] == [f"typical-sg13_hv_nmos-{key}.npz", f"typical-sg13_hv_pmos-{key}.npz"]
     assert len(executor.calls) == sweeps
 
     lines = []
@@ -276,11 +316,28 @@ def test_tables_are_rebuilt_when_the_model_hash_changes(tmp_path, monkeypatch):
         tables.load("sg13_hv_nmos", "typical", folder=tmp_path)
     tables.build(["typical"], folder=tmp_path, executor=executor, progress=lambda line: None)
     assert len(executor.calls) == 2 * sweeps
-    assert sorted(path.name for path in tmp_path.glob("*.npz")) == [
-        "typical-sg13_hv_nmos-bbbbbbbbbbbbbbbb.npz", "typical-sg13_hv_pmos-bbbbbbbbbbbbbbbb.npz"]
+    key = tables.table_key(spice.corner("typical"))[:16]
+    assert names(tmp_path) == [f"typical-sg13_hv_nmos-{key}.npz", f"typical-sg13_hv_pmos-{key}.npz"]
     table = tables.load("sg13_hv_pmos", "typical", folder=tmp_path)
-    assert table.axes["l"].tolist() == [0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.4, 2.0, 4.0, 8.0]
-    assert table.values["gm"][5, 0, 0, 0] == pytest.approx(1.0)
+    assert table.axes["l"].tolist() == list(tables.DEVICES["sg13_hv_pmos"].lengths)
+    assert table.values["gm"][6, 0, 0, 0] == pytest.approx(1.0)
+
+
+def test_tables_are_rebuilt_when_a_corner_changes(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "model_hash", lambda kit=tables.KIT: "a" * 64)
+    executor = Finished()
+    tables.build(["slow_cold"], folder=tmp_path, executor=executor, progress=lambda line: None)
+    before = names(tmp_path)
+
+    limits = tmp_path / "limits.toml"
+    limits.write_text(spice.LIMITS.read_text().replace("temp = 0\n", "temp = -40\n"))
+    assert spice.corner("slow_cold", limits).temp == -40
+    with pytest.raises(TableError, match="run make tables"):
+        tables.load("sg13_hv_nmos", "slow_cold", folder=tmp_path, limits=limits)
+    tables.build(["slow_cold"], folder=tmp_path, executor=executor, limits=limits, progress=lambda line: None)
+    after = names(tmp_path)
+    assert len(after) == 2 and not set(after) & set(before)
+    assert tables.load("sg13_hv_nmos", "slow_cold", folder=tmp_path, limits=limits).meta["temp"] == -40
 
 
 def test_build_of_a_corner_not_in_the_limits_file_fails(tmp_path):

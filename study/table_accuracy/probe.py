@@ -18,7 +18,11 @@ POINTS = {
 FINGERS = ((40.0, 8), (20.0, 2), (2.0, 1))
 
 
-def random_biases(table, rng, count, between):
+# Kinds of draw: lengths of the table or between them, VDS over its range or below 0.2 V
+KINDS = {"table": (False, 3.3), "between": (True, 3.3), "table, low VDS": (False, 0.2)}
+
+
+def random_biases(table, rng, count, between, vds_top):
     lengths = table.axes["l"]
     for _ in range(count):
         if between:
@@ -26,7 +30,7 @@ def random_biases(table, rng, count, between):
         else:
             length = float(rng.choice(lengths))
         yield {"l": round(length, 3), "vgs": round(float(rng.uniform(0.2, 3.3)), 4),
-               "vds": round(float(rng.uniform(0.0, 3.3)), 4), "vsb": round(float(rng.uniform(0.0, 2.0)), 4)}
+               "vds": round(float(rng.uniform(0.0, vds_top)), 4), "vsb": round(float(rng.uniform(0.0, 2.0)), 4)}
 
 
 def operating_points(device, corner, biases, folder, shapes=None):
@@ -60,15 +64,15 @@ def main():
     arguments = parser.parse_args()
     rng = np.random.default_rng(arguments.seed)
 
-    print("| device | corner | lengths | points | id | gm | gds | cgg |")
+    print("| device | corner | draw | points | id | gm | gds | cgg |")
     print("|---|---|---|---|---|---|---|---|")
     outliers = []
     for device in tables.DEVICES:
         for corner_name in spice.corners():
             table = tables.load(device, corner_name)
             corner = spice.corner(corner_name)
-            for between in (False, True):
-                biases = list(random_biases(table, rng, arguments.count, between))
+            for kind, (between, vds_top) in KINDS.items():
+                biases = list(random_biases(table, rng, arguments.count, between, vds_top))
                 with tempfile.TemporaryDirectory() as folder:
                     figures = operating_points(device, corner, biases, folder)
                 worst = dict.fromkeys(QUANTITIES, 0.0)
@@ -82,8 +86,7 @@ def main():
                         worst[name] = max(worst[name], abs(error))
                         if abs(error) > 0.02:
                             outliers.append((device, corner_name, name, error, bias))
-                where = "between" if between else "table"
-                print(f"| {device} | {corner_name} | {where} | {used} | "
+                print(f"| {device} | {corner_name} | {kind} | {used} | "
                       + " | ".join(f"{worst[name]:.2%}" for name in QUANTITIES) + " |", flush=True)
 
     print()
