@@ -97,16 +97,18 @@ of the four VDS points, and VDS last, because the current and gm vanish at VDS =
 Each of these steps combines its points as logarithms where they are all positive,
 which follows the exponential current in weak inversion, and as values elsewhere. A
 wanted gm/ID is found on the branch above the weak-inversion peak, from the same point
-lookups. A request outside the table, or a gm/ID that the device does not reach at that
-bias, raises an error that gives the range.
+lookups, over the grid points that carry at least 0.1 nA/um. Further down, the PMOS gm
+turns negative at high VSD and its ratio to the current means nothing. A request
+outside the table, or a gm/ID that the device does not reach at that bias, raises an
+error that gives the range.
 
 Storage
 -------
 
 A table is stored as ``build/tables/CORNER-DEVICE-KEY.npz``. The key is a hash of the MOS
 model files, the compiled PSP model, the kit's ``.spiceinit``, the ngspice version, the
-sweep grid and the corner's entry in the limits file, so a change of any of them makes
-``make tables`` sweep again and removes the old file. The noise densities are stored in
+sweep grid, and the MOS section and temperature of the corner, so a change of any of
+them makes ``make tables`` sweep again and removes the old file. The noise densities are stored in
 double precision, because they fall below the range of single precision in deep weak
 inversion, and the other quantities in single precision. The runs use one thread each and one folder each under
 ``build/tables/runs``, and ``make tables JOBS=N`` sets how many run at once.
@@ -124,8 +126,9 @@ that name the corner sections themselves, so a swapped corner mapping fails them
   plus the flicker term against ``.noise`` at 100 kHz and 2 MHz, within 3%.
 * Eight fingers of 5 um against the table scaled by W, within 2%.
 * The inverse at a PMOS bias where the table holds gm of 0 or below at low VSG, against
-  the gm/ID of an operating point at the VSG it finds, within 2%, and lookups at VDS of
-  30 mV, within 2%.
+  the gm/ID of an operating point at the VSG it finds, within 2%, and a gm/ID above the
+  weak-inversion limit, which must fail.
+* Lookups at VDS of 8, 20 and 30 mV in weak and strong inversion, within 2%.
 * gm/ID peaks at 1/(n kT/q) with n between 1.05 and 1.8 at each corner, falls with VGS
   from 0.1 V above the peak, and its peak falls from slow_cold to fast_hot. At VGS of
   0.9 and 1.2 V the slow_cold current is below the typical one and that below fast_hot.
@@ -141,7 +144,8 @@ The following cases fail and are listed under ``misses:tables:`` in ``signoff/pe
 
 * finger widths other than 5 um, where the narrow-width effect moves the NMOS current
   by 3.6% at 10 um and 14% at 2 um, and the PMOS current by 4.6% at 2 um;
-* three biases between table lengths found by the study, with errors of 2.0% to 2.2%.
+* three biases between table lengths, with errors of 2.0% to 2.2%, two from the run
+  above and one from a run of the study on an earlier grid.
 
 On two cores (``taskset -c 0,1`` and ``--jobs 2``) the 75 sweeps of the three corners
 took 190 s on 2026-12-19, with the tables written and the charts drawn.

@@ -16,6 +16,7 @@ DERIVED = ("gm_id", "id_w", "ft", "gm_gds")
 # request, length on a log scale.
 WINDOW = 4
 EDGE = 1e-9
+FLOOR = 1e-10  # A/um, least current density at which the inverse looks for a gm/ID
 
 
 class TableError(Exception):
@@ -88,10 +89,17 @@ class Table:
         return value
 
     def vgs_for(self, gm_id, *, l, vds, vsb=0.0):
-        """VGS at which the device has the wanted gm/ID, on the branch above its weak-inversion peak."""
+        """VGS at which the device has the wanted gm/ID, on the branch above its weak-inversion
+        peak. Grid points below FLOOR are left out, because the PMOS gm turns negative there
+        at high VSD and its ratio to the current means nothing."""
         self._point(l=l, vsb=vsb, vds=vds, vgs=self.axes["vgs"][0])
-        profile = self._profile(l, vds, vsb)
-        peak = int(np.argmax(profile))
+        profile, current = self._profile(l, vds, vsb)
+        usable = np.nonzero(current >= FLOOR)[0]
+        if usable.size < 2:
+            raise RangeError(f"{self.device} at {self.corner} carries less than {FLOOR:g} A/um at "
+                             f"L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V over the whole VGS range")
+        first = int(usable[0])
+        peak = first + int(np.argmax(profile[first:]))
         branch = profile[peak:]
         low, high = float(branch[-1]), float(branch[0])
         where = (f"{self.device} at {self.corner}, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
@@ -113,7 +121,11 @@ class Table:
         if excess(start) * excess(stop) > 0:
             raise TableError(f"gm_id = {gm_id:g} 1/V: the interpolation does not bracket it between "
                              f"VGS = {start:g} and {stop:g} V for {where}")
-        return brentq(excess, start, stop, xtol=1e-7)
+        vgs = brentq(excess, start, stop, xtol=1e-9)
+        if abs(excess(vgs)) > 1e-6 * gm_id:
+            raise TableError(f"gm_id = {gm_id:g} 1/V: no VGS between {start:g} and {stop:g} V gives it "
+                             f"for {where}")
+        return vgs
 
     def bias_for(self, gm_id, *, l, vds, vsb=0.0):
         """(VGS in V, ID/W in A/um) for a wanted gm/ID."""
@@ -144,7 +156,7 @@ class Table:
     def _interpolate(self, array, point):
         """Cubic through the four grid points around the request on each axis. Length,
         VSB and VGS are taken first at each of the four VDS points, and VDS last,
-        because the current and its derivatives vanish at VDS = 0. A set of points that
+        because the current, gm and gmb are 0 at VDS = 0. A set of points that
         is positive throughout is combined as logarithms, which follows the exponential
         current in weak inversion."""
         (_, length, lengths), (_, vsb, vsbs), (_, vds, vdss), (_, vgs, vgss) = point
@@ -169,13 +181,14 @@ class Table:
         return float(gm / current)
 
     def _profile(self, l, vds, vsb):
-        """gm/ID at every VGS of the grid, each looked up as a single point would be."""
-        try:
-            return np.array([self._derived("gm_id", self._point(l=l, vsb=vsb, vds=vds, vgs=vgs))
-                             for vgs in self.axes["vgs"]])
-        except RangeError:
+        """gm/ID and ID/W at every VGS of the grid, each looked up as a single point would be."""
+        points = [self._point(l=l, vsb=vsb, vds=vds, vgs=vgs) for vgs in self.axes["vgs"]]
+        current = np.array([self._interpolate(self.values["id"], point) for point in points])
+        if not np.all(current > 0):
             raise RangeError(f"gm/ID of {self.device} is not defined at VDS = {vds:g} V, "
-                             f"where ID is not above 0") from None
+                             f"where ID is not above 0")
+        gm = np.array([self._interpolate(self.values["gm"], point) for point in points])
+        return gm / current, current
 
 
 def _weights(nodes, x):

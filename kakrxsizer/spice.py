@@ -25,7 +25,8 @@ LIMITS = ROOT / "signoff" / "tia.limits.toml"
 # point or an error line; a sweep that ends early leaves a short raw file.
 ITERATIONS_OP = 300
 ITERATIONS_SWEEP = 200
-SINGLE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
+THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+CONTROL = re.compile(r"^\.control\s*$(.*?)^\.endc\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 # Lines of an ngspice log that mean the run did not do what the deck asked
 FAILURES = re.compile(
@@ -165,8 +166,9 @@ def run(deck, folder, kit="ihp-sg13g2"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(models / ".spiceinit", folder / ".spiceinit")
-    if not SINGLE_THREAD.search(deck):
-        raise SpiceError("the deck must set num_threads=1 in its control block")
+    control = CONTROL.search(deck)
+    if not control or THREADS.findall(control.group(1)) != ["1"] or len(THREADS.findall(deck)) != 1:
+        raise SpiceError("the deck must set num_threads=1 once, in its control block")
     (folder / "deck.sp").write_text(deck)
 
     # The kit's .spiceinit finds its models through PDK_ROOT and PDK.

@@ -1,6 +1,5 @@
 """gm/ID tables of the hv devices, swept in ngspice at each corner of the limits file."""
 
-import dataclasses
 import hashlib
 import json
 import os
@@ -75,8 +74,8 @@ def model_hash(kit=KIT):
 
 
 def table_key(corner, kit=KIT):
-    """Hash of the models, the grid and the corner's own definition."""
-    definition = json.dumps(dataclasses.asdict(corner), sort_keys=True)
+    """Hash of the models, the grid, and the MOS section and temperature of the corner."""
+    definition = json.dumps({"mos": corner.mos, "temp": corner.temp}, sort_keys=True)
     return hashlib.sha256((model_hash(kit) + definition).encode()).hexdigest()
 
 
@@ -290,14 +289,16 @@ def chart(table, folder=PLOTS, vds=1.65, vsb=0.0):
     column = int(np.argmin(np.abs(table.axes["vds"] - vds)))
     row = int(np.argmin(np.abs(table.axes["vsb"] - vsb)))
     figure, (left, middle, right) = plt.subplots(1, 3, figsize=(14, 4.4), layout="constrained")
+    colours = plt.cm.viridis(np.linspace(0.0, 0.9, table.axes["l"].size))
     for index, length in enumerate(table.axes["l"]):
         current = table.values["id"][index, row, column]
         gm = table.values["gm"][index, row, column]
         keep = current > 1e-12
         gm_id = gm[keep] / current[keep]
-        left.semilogx(current[keep], gm_id, label=f"L = {length:g} um")
-        middle.semilogy(gm_id, gm[keep] / (2 * np.pi * table.values["cgg"][index, row, column][keep]))
-        right.semilogy(gm_id, gm[keep] / table.values["gds"][index, row, column][keep])
+        colour = colours[index]
+        left.semilogx(current[keep], gm_id, color=colour, label=f"L = {length:g} um")
+        middle.semilogy(gm_id, gm[keep] / (2 * np.pi * table.values["cgg"][index, row, column][keep]), color=colour)
+        right.semilogy(gm_id, gm[keep] / table.values["gds"][index, row, column][keep], color=colour)
     left.set(xlabel="ID/W (A/um)", ylabel="gm/ID (1/V)")
     middle.set(xlabel="gm/ID (1/V)", ylabel="ft (Hz)")
     right.set(xlabel="gm/ID (1/V)", ylabel="gm/gds")

@@ -110,10 +110,17 @@ def test_run_reads_back_a_sweep(tmp_path):
     assert "Note: No compatibility mode selected" in result.log
 
 
-@pytest.mark.parametrize("line", ["", "set num_threads=16\n", "* set num_threads=1\n"])
+@pytest.mark.parametrize("line", ["", "set num_threads=16\n", "* set num_threads=1\n",
+                                  "set num_threads=1\nset num_threads=8\n"])
 def test_run_without_one_thread_fails(tmp_path, line):
     with pytest.raises(spice.SpiceError, match="num_threads=1"):
         spice.run(SWEEP.replace("set num_threads=1\n", line), tmp_path)
+
+
+def test_run_with_one_thread_outside_the_control_block_fails(tmp_path):
+    deck = SWEEP.replace("set num_threads=1\n", "").replace(".control\n", "set num_threads=1\n.control\n")
+    with pytest.raises(spice.SpiceError, match="in its control block"):
+        spice.run(deck, tmp_path)
 
 
 def test_run_with_an_unknown_device_fails(tmp_path):

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ngspice
 from kakrxsizer import cli, spice, tables
-from kakrxsizer.lookup import TableError
+from kakrxsizer.lookup import RangeError, TableError
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -73,6 +73,36 @@ def test_inverse_agrees_with_an_operating_point(tmp_path, gmid_table, wanted):
     assert table("gm_id", **bias, vgs=vgs) == pytest.approx(wanted, rel=1e-6)
     figures = operating_point(tmp_path, "sg13_hv_pmos", "typical", dict(bias, vgs=vgs))
     assert figures["gm"] / figures["id"] == pytest.approx(wanted, rel=0.02)
+
+
+# Deep in weak inversion at high VSD the PMOS table holds gm of 0 or below, where the
+# ratio of a combined gm to a combined current can show gm/ID far above 1/(kT/q).
+@pytest.mark.parametrize("corner, bias, wanted", [
+    ("typical", {"l": 1.3929, "vds": 0.36407, "vsb": 1.91134}, 30.776),
+    ("slow_cold", {"l": 1.8168, "vds": 0.825, "vsb": 1.844}, 60.0),
+])
+def test_inverse_beyond_the_weak_inversion_limit_fails(gmid_table, corner, bias, wanted):
+    table = gmid_table("sg13_hv_pmos", corner)
+    with pytest.raises(RangeError, match="is outside what sg13_hv_pmos"):
+        table.vgs_for(wanted, **bias)
+    limit = 1 / (BOLTZMANN_OVER_Q * (SECTIONS[corner][1] + 273.15))
+    vgs = table.vgs_for(0.6 * limit, **bias)
+    assert table("gm_id", **bias, vgs=vgs) == pytest.approx(0.6 * limit, rel=1e-6)
+
+
+# Windows that reach down to VDS = 0, where the current and gm are 0. In weak inversion
+# a lookup that combines such a window as values on every axis is 7% to 12% low.
+@pytest.mark.parametrize("device, corner, vgs", [
+    ("sg13_hv_nmos", "typical", 0.625), ("sg13_hv_nmos", "typical", 0.725), ("sg13_hv_nmos", "typical", 1.225),
+    ("sg13_hv_pmos", "slow_cold", 0.725), ("sg13_hv_pmos", "slow_cold", 0.825), ("sg13_hv_pmos", "slow_cold", 1.425),
+])
+@pytest.mark.parametrize("vds", [0.008, 0.02])
+def test_lookup_next_to_zero_vds(tmp_path, gmid_table, device, corner, vgs, vds):
+    bias = {"l": 0.55, "vsb": 0.3, "vds": vds, "vgs": vgs}
+    figures = operating_point(tmp_path, device, corner, bias)
+    table = gmid_table(device, corner)
+    for name in ("id", "gm", "gds"):
+        assert table(name, **bias, w=tables.WIDTH) == pytest.approx(figures[name], rel=0.02), name
 
 
 @pytest.mark.parametrize("vgs", [0.5637, 0.6137])
@@ -338,6 +368,12 @@ def test_tables_are_rebuilt_when_a_corner_changes(tmp_path, monkeypatch):
     after = names(tmp_path)
     assert len(after) == 2 and not set(after) & set(before)
     assert tables.load("sg13_hv_nmos", "slow_cold", folder=tmp_path, limits=limits).meta["temp"] == -40
+
+    # the MOS tables do not depend on the supply or the resistor and capacitor sections
+    other = tmp_path / "other.toml"
+    other.write_text(spice.LIMITS.read_text().replace('res = "wcs"', 'res = "typ"').replace("vdd = 3.3", "vdd = 3.0"))
+    assert spice.corner("slow_cold", other).res == "res_typ"
+    assert tables.table_key(spice.corner("slow_cold", other)) == tables.table_key(spice.corner("slow_cold"))
 
 
 def test_build_of_a_corner_not_in_the_limits_file_fails(tmp_path):

@@ -13,7 +13,7 @@ Both commands do all the set-up on a fresh machine. They create a Python environ
 | `make signoff` | the main job: writes the sizes of `design/tia.toml` into the views, builds the netlist and the layout of `tia_fb` from source, and runs `signoff run signoff/tia.toml` on them |
 | `make test` | `make tables`, pytest, then the main job, then prints `signoff/pending` |
 
-`make tables` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` in ngspice at the three corners of the limits file and stores the gm/ID tables in `build/tables` and their charts in `build/plots` (`doc/tables.rst`). It runs `nproc` sweeps at once unless `JOBS=N` is given, prints its time, and sweeps again only when the models, ngspice, the grid or a corner of the limits file have changed. The tests that read the tables fail where they have not been built.
+`make tables` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` in ngspice at the three corners of the limits file and stores the gm/ID tables in `build/tables` and their charts in `build/plots` (`doc/tables.rst`). It runs `nproc` sweeps at once unless `JOBS=N` is given, prints its time, and sweeps again only when the models, ngspice, the grid, or the MOS section or temperature of a corner have changed. The tests that read the tables fail where they have not been built.
 
 `.ci/run` checks that the tools are on PATH and runs `make test`. It passes with an empty HOME.
 
