@@ -171,10 +171,12 @@ def run(deck, folder, kit="ihp-sg13g2"):
         raise SpiceError("the deck must set num_threads=1 once, in its control block")
     (folder / "deck.sp").write_text(deck)
 
+    log_path = folder / "deck.log"
+    log_path.unlink(missing_ok=True)
+
     # The kit's .spiceinit finds its models through PDK_ROOT and PDK.
     os.environ["PDK"] = kit
     code = NGspiceSimulator.run("deck.sp", cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    log_path = folder / "deck.log"
     if not log_path.is_file():
         raise SpiceError(f"{folder}: ngspice wrote no log (exit {code})")
     log = log_path.read_text(errors="replace")
