@@ -59,7 +59,7 @@ pending:
 pytest: tables
 	$(PY) -m pytest -q
 
-test: tables pytest signoff pending
+test: pytest signoff pending
 
 clean:
 	rm -rf build
