@@ -3,12 +3,12 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := tia_fb
+CELLS := tia_fb tia_amp
 JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tables schematic netlist layout signoff pytest test pending clean
+.PHONY: all setup tables size size-commit schematic netlist layout signoff pytest test pending clean
 
 all: signoff
 
@@ -27,6 +27,15 @@ $(VENV)/installed: pyproject.toml
 tables: | $(SETUP)
 	@start=$$(date +%s); $(PY) -m kakrxsizer tables --jobs $(JOBS) || exit 1; \
 	echo "make tables took $$(( $$(date +%s) - start )) s with $(JOBS) jobs"
+
+# SIZING
+
+size: tables
+	@start=$$(date +%s); mkdir -p build/design; $(PY) -m kakrxsizer size || exit 1; \
+	echo "make size took $$(( $$(date +%s) - start )) s"
+
+size-commit: size
+	cp build/design/tia.toml design/tia.toml
 
 # VIEWS
 
@@ -48,7 +57,7 @@ include layout/layout.mk
 
 # SIGN-OFF
 
-signoff: netlist layout
+signoff: netlist layout size
 	@start=$$(date +%s); status=0; signoff run signoff/tia.toml || status=$$?; \
 	echo "signoff run signoff/tia.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -56,7 +65,7 @@ pending:
 	@echo "Pending (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-pytest: tables
+pytest: tables netlist
 	$(PY) -m pytest -q
 
 test: pytest signoff pending

@@ -37,11 +37,13 @@ part of the cell yet.
      - size in ``design/tia.toml``
      - basis
    * - rppd unit
-     - 1 x 24.05 um, 6.25 kOhm at typical
+     - 1 x 24.045 um, 6.25 kOhm at typical
      - the kit's rppd model in ngspice (``tests/test_bank_sizes.py``)
    * - feedback capacitors
-     - 2.2, 1.4, 0.9 and 0.57 pF, cap_cmim squares, the two larger as two units
-     - phase margin of the 6.25 kOhm setting (design review R1)
+     - 2.89, 1.47, 0.91 and 0.60 pF, cap_cmim squares of at most 30 um, the two larger
+       as three and two units
+     - the smallest that keeps 58 degrees of margin in the loop model at every corner
+       (design review R1, ``doc/sizing.rst``)
    * - switch NMOS, PMOS
      - 24/0.45 um in 4 fingers, 96/0.4 um in 8 fingers
      - at most 125 Ohm from 0.3 V to 2.3 V at slow_cold
@@ -52,6 +54,98 @@ part of the cell yet.
 The 15 resistor units and one dummy at each end are drawn as one interdigitated row in
 ``layout/tia_fb.tcl``, so the gain steps follow unit matching. The dummies have both ends
 on ``vss``.
+
+Amplifier ``tia_amp``
+---------------------
+
+The amplifier is an NMOS-input folded cascode with a single-ended output and an NMOS
+source follower. The sensor node ``in`` drives ``MI1``, and ``vref`` drives ``MI2``. The
+PMOS sources ``MPS1`` and ``MPS2`` fold the input currents into the PMOS cascodes, and a
+stacked NMOS cascode mirror (``MNC1``, ``MNC2``, ``MNM1``, ``MNM2``) with its diode on the
+``vref`` side returns the ``vref`` half to the high-impedance node ``hi``. A rise of
+``in`` pulls ``hi`` down, so the loop through ``tia_fb`` is negative. ``cc`` from ``hi``
+to ``vss`` sets the dominant pole, and the follower ``MF`` with its sink ``MFS`` drives
+``out``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - function
+   * - ``in``
+     - analog input
+     - sensor node, gate of ``MI1``
+   * - ``vref``
+     - analog input
+     - reference voltage, gate of ``MI2``
+   * - ``out``
+     - analog output
+     - follower output, drives 2 pF and ``tia_fb``
+   * - ``pd``
+     - digital input
+     - power-down, active high: pulls ``out`` and ``hi`` to ``vss``
+   * - ``vbn``
+     - bias input
+     - gate line of the tail and the follower sink, from an NMOS diode of one finger
+   * - ``vbp``
+     - bias input
+     - gate line of the PMOS sources, from a PMOS diode of one finger
+   * - ``vcp``
+     - bias input
+     - gate of the PMOS cascodes
+   * - ``vdd``, ``vss``
+     - supplies
+     - 3.3 V and ground
+
+The bias inputs come from pins until ``tia_bias`` is built. The reference finger currents
+of ``vbn`` and ``vbp`` (13.21 and 7.44 uA at typical) follow the constant-gm rule of the
+sizing tool at the other corners, and ``vcp`` holds the PMOS sources 0.1 V above their
+saturation edge. Both are listed per corner in ``design/tia.toml``. In power-down,
+``tia_bias`` will pull ``vbn`` to ``vss`` and ``vbp`` to ``vdd``, so every current
+source and the follower are off, and the two pull-down devices of this cell hold
+``out`` and ``hi`` at ``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size (W/L in um, fingers)
+     - role
+   * - ``MI1``, ``MI2``
+     - 60/1, 12
+     - input pair, gm/ID about 12 at typical
+   * - ``MT``
+     - 40/1, 8
+     - tail, on ``vbn``
+   * - ``MPS1``, ``MPS2``
+     - 80/1, 16
+     - PMOS sources, on ``vbp``, strong inversion for low noise
+   * - ``MPC1``, ``MPC2``
+     - 125/0.5, 25
+     - PMOS cascodes, on ``vcp``
+   * - ``MNC1``, ``MNC2``
+     - 25/0.5, 5
+     - NMOS cascodes of the mirror
+   * - ``MNM1``, ``MNM2``
+     - 15/1, 3
+     - mirror, strong inversion
+   * - ``MF``
+     - 35/0.45, 7
+     - follower
+   * - ``MFS``
+     - 105/1, 21
+     - follower sink, on ``vbn``
+   * - ``MPD``, ``MPH``
+     - 5/0.45, 1
+     - pull-downs of ``out`` and ``hi``
+   * - ``CC``
+     - 2 x 22.15 um square, 1.48 pF
+     - dominant pole
+
+Every finger is 5 um wide, as in the gm/ID tables. The sizes and the figures each was
+sized for are written by ``make size`` (``doc/sizing.rst``). The input pair is drawn
+common-centroid with dummies when the cell is laid out.
 
 Rules for cells not built yet
 -----------------------------

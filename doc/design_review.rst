@@ -29,10 +29,13 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
      - Cf of each setting is chosen for at least 58 degrees in the loop model at
        fast_hot, with the follower pole under its real load, the fold and mirror poles
        and the switch resistance. The follower is sized against the 6.25 kOhm crossover.
-       Cf becomes 2.2, 1.4, 0.9 and 0.57 pF, which ``design/tia.toml`` holds.
-     - Not yet covered. The unit test of ``kakrxsizer.loop`` against the hand-worked
-       case comes with the loop solver (step 3), and the ``pm_6k25`` rows at three
-       corners and 40 samples with the loop bench (step 6).
+       The plan put Cf at 2.2, 1.4, 0.9 and 0.57 pF. The sizing tool gives 2.89, 1.47,
+       0.91 and 0.60 pF with a smaller follower current (``doc/sizing.rst``).
+     - ``tests/test_loop.py`` holds the solver to the hand-worked case (52.2 degrees,
+       49.6 with the 600 MHz fold pole) within 1 degree. ``make size`` sizes every
+       setting for 58 degrees at every corner in the model, and
+       ``tests/test_sizing.py`` checks the committed figures. The ``pm_6k25`` rows at
+       three corners and 40 samples come with the loop bench (step 6).
    * - R2
      - vref reaches the input as strongly as the amplifier noise. An unfiltered diode
        stack gives 12 to 20 nV/rtHz against the 5.4 nV/rtHz allowed, so the 50 kOhm
@@ -43,8 +46,11 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        start-up window precharges it after a cold start. It is sized for noise at
        fast_hot with the stack, its mirror and the reference core. S1 and S2 change how
        the window is started and fed.
-     - Not yet covered. ``noise_50k`` and ``startup_ready`` rows and a schematic run of
-       vref recovery come with ``tia_bias`` (step 4).
+     - Partly covered. ``kakrxsizer.noise`` carries a vref term through
+       ``|1/Rf + j 2 pi f Ct|`` with the 5.4 nV/rtHz share, and the sizing meets its noise
+       target with it (``tests/test_noise.py``, ``doc/sizing.rst``). The ``noise_50k``
+       and ``startup_ready`` rows and a schematic run of vref recovery come with
+       ``tia_bias`` (step 4).
    * - R3
      - A start-up device too weak to restart the reference still passes the wake row,
        because ``out`` holds its value through power-down and the final value equals the
@@ -62,14 +68,15 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        fails before the named row is reached.
      - high
      - ``make schematic`` writes the schematic parameters and the layout generator's
-       input from ``design/tia.toml`` and never re-sizes. ``make size`` will write
-       ``build/design/`` only, and a ``[[rebuilt]]`` entry will hold the committed file
+       input from ``design/tia.toml`` and never re-sizes. ``make size`` writes
+       ``build/design/`` only, and a ``[[rebuilt]]`` entry holds the committed file
        equal to the freshly sized one. Fault builds run
        ``make schematic netlist layout``.
-     - ``tests/test_schematic.py``: a changed size reaches ``xschem/tia_fb.sch`` and
-       ``build/layout/tia_fb.params.tcl``, the design file is left as it was, and a
-       missing, garbled or mistyped design file stops ``make schematic``. The
-       ``[[rebuilt]]`` entry comes with ``make size`` (step 3).
+     - ``tests/test_schematic.py``: a changed size reaches ``xschem/tia_fb.sch``,
+       ``xschem/tia_amp.sch`` and ``build/layout/tia_fb.params.tcl``, the design file is
+       left as it was, and a missing, garbled or mistyped design file stops
+       ``make schematic``. The ``[[rebuilt]]`` entry of ``signoff/tia.toml`` runs in
+       every sign-off run. The fault entries come with their benches.
    * - R5
      - The capacitor fault names ``spec:pm_*``, which is no row. Without ``cc`` the
        6.25 kOhm margin is about -7 degrees, which a phase read in (-180, 180] reports
@@ -78,8 +85,9 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
      - The fault names ``spec:pm_50k`` (18 to 25 degrees without ``cc``). The loop bench
        unwraps the phase before it reads the margin, and a second entry for
        ``spec:pm_6k25`` comes with it.
-     - Not yet covered. A test of the margin measure just past 0 and just past
-       180 degrees comes with the loop solver (step 3) and the loop bench (step 6).
+     - ``tests/test_loop.py`` tests the margin measure of the solver with loops just
+       either side of 0 and of 180 degrees of margin, and one that lags by 187 degrees
+       and must read -7. The loop bench and the two fault entries come in step 6.
    * - R6
      - The ``tia`` sign-off run was estimated at 55 core-minutes, because the wake bench
        simulates four copies on 40 samples.

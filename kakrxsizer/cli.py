@@ -5,16 +5,26 @@ import os
 import sys
 from pathlib import Path
 
-from . import design, lookup, spice, tables as gmid, views, xschem
+from . import design, lookup, predict as prediction, spice, tables as gmid, tia, views, xschem
 
 
 def schematic(arguments):
     sizes = design.load(arguments.design)
     bank = design.feedback_bank(sizes, arguments.design)
+    amp = design.amplifier(sizes, arguments.design)
     changed = xschem.write_parameters(Path(arguments.xschem) / "tia_fb.sch", views.tia_fb_instances(bank))
     xschem.write_layout_parameters(
         Path(arguments.layout) / "tia_fb.params.tcl", views.tia_fb_layout(bank, sizes["kit"]), arguments.design)
     print(f"tia_fb: schematic {'updated' if changed else 'unchanged'}, layout parameters written")
+    changed = xschem.write_parameters(Path(arguments.xschem) / "tia_amp.sch", views.tia_amp_instances(amp))
+    print(f"tia_amp: schematic {'updated' if changed else 'unchanged'}")
+
+
+def size(arguments):
+    path, figures = tia.size(arguments.limits, arguments.output)
+    worst = figures["corners"]["fast_hot"]
+    print(f"size: {path} written; at fast_hot {worst['supply_ma']:.3f} mA with the bias share, "
+          f"{figures['noise']['fast_hot']['total'] * 1e12:.3f} pA/rtHz at 50 kOhm")
 
 
 def tables(arguments):
@@ -22,6 +32,15 @@ def tables(arguments):
     paths = gmid.build(corners, folder=arguments.tables, workers=arguments.jobs, force=arguments.force)
     for path in paths:
         print(f"tables: chart {gmid.chart(lookup.Table.read(path), arguments.plots)}")
+
+
+def predict(arguments):
+    rows = prediction.measure(design.load(arguments.design), spice.corners(), arguments.netlist, arguments.runs)
+    print(prediction.report(rows))
+    missed = [row for row in rows if not row.held]
+    if missed:
+        raise prediction.PredictionError(f"{len(missed)} of {len(rows)} figures are past "
+                                         f"{prediction.TOLERANCE:.0%} of their prediction")
 
 
 def main(argv=None):
@@ -39,10 +58,20 @@ def main(argv=None):
     sweep.add_argument("--plots", default="build/plots")
     sweep.add_argument("--force", action="store_true", help="sweep again even where a table is current")
     sweep.set_defaults(run=tables)
+    sizing = commands.add_parser("size", help="size tia_amp and the feedback capacitors from the tables")
+    sizing.add_argument("--limits", default=str(spice.LIMITS))
+    sizing.add_argument("--output", default="build/design/tia.toml")
+    sizing.set_defaults(run=size)
+    check = commands.add_parser("predict", help="compare the predicted gm, fu and supply current with ngspice")
+    check.add_argument("--design", default="design/tia.toml")
+    check.add_argument("--netlist", default="build/netlist")
+    check.add_argument("--runs", default="build/predict")
+    check.set_defaults(run=predict)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design.DesignError, spice.SpiceError, lookup.TableError) as error:
+    except (design.DesignError, spice.SpiceError, lookup.TableError, tia.SizingError,
+            prediction.PredictionError) as error:
         print(f"kakrxsizer: {error}", file=sys.stderr)
         return 1
     return 0

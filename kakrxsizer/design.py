@@ -93,3 +93,18 @@ def feedback_bank(design, path="design"):
         "inverter_nmos": _mos(design, "fb.inverter.nmos", path),
         "inverter_pmos": _mos(design, "fb.inverter.pmos", path),
     }
+
+
+AMP_DEVICES = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "follower", "sink", "pulldown")
+
+
+def amplifier(design, path="design"):
+    """Sizes of tia_amp, checked for presence, type and sign."""
+    return {
+        "devices": {role: _mos(design, f"amp.devices.{role}", path) for role in AMP_DEVICES},
+        "cc_side": _number(design, "amp.cc.side", path),
+        "cc_count": _whole(_get(design, "amp.cc.count", path), "amp.cc.count", path),
+        "vref": _number(design, "amp.vref", path),
+        "i_n_ua": _number(design, "amp.i_n_ua", path),
+        "i_p_ua": _number(design, "amp.i_p_ua", path),
+    }

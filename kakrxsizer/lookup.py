@@ -127,6 +127,39 @@ class Table:
                              f"for {where}")
         return vgs
 
+    def vgs_at(self, id_w, *, l, vds, vsb=0.0):
+        """VGS at which the device carries the current density id_w (A/um), on the part of
+        the VGS range where the current rises and lies above FLOOR."""
+        where = f"{self.device} at {self.corner}, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+        grid = self.axes["vgs"]
+
+        def current(vgs):
+            return self._interpolate(self.values["id"], self._point(l=l, vsb=vsb, vds=vds, vgs=vgs))
+
+        low, high = 0, grid.size - 1
+        top = current(grid[high])
+        if not math.isfinite(id_w) or not FLOOR <= id_w <= top:
+            raise RangeError(f"ID/W = {id_w:g} A/um is outside what {where} carries "
+                             f"({FLOOR:g} to {top:.4g} A/um)")
+        while high - low > 1:
+            middle = (low + high) // 2
+            if current(grid[middle]) < id_w:
+                low = middle
+            else:
+                high = middle
+
+        def excess(vgs):
+            value = current(vgs)
+            return math.log(value / id_w) if value > 0 else -math.inf
+
+        start, stop = float(grid[low]), float(grid[high])
+        if abs(excess(stop)) <= 1e-9:
+            return stop
+        if not excess(start) < 0 < excess(stop):
+            raise TableError(f"ID/W = {id_w:g} A/um: the current does not rise through it between "
+                             f"VGS = {start:g} and {stop:g} V for {where}")
+        return brentq(excess, start, stop, xtol=1e-9)
+
     def bias_for(self, gm_id, *, l, vds, vsb=0.0):
         """(VGS in V, ID/W in A/um) for a wanted gm/ID."""
         vgs = self.vgs_for(gm_id, l=l, vds=vds, vsb=vsb)
@@ -149,7 +182,7 @@ class Table:
                 raise RangeError(f"{name} = {value:g} {UNITS[name]} is outside the table of {self.device} "
                                  f"at {self.corner} ({axis[0]:g} to {axis[-1]:g} {UNITS[name]})")
             value = min(max(value, axis[0]), axis[-1])
-            start = int(np.clip(np.searchsorted(axis, value) - WINDOW // 2, 0, axis.size - WINDOW))
+            start = min(max(int(np.searchsorted(axis, value)) - WINDOW // 2, 0), axis.size - WINDOW)
             point.append((name, value, slice(start, start + WINDOW)))
         return tuple(point)
 
@@ -164,7 +197,11 @@ class Table:
                  _weights(self.axes["vsb"][vsbs], vsb),
                  _weights(self.axes["vgs"][vgss], vgs))
         block = array[lengths, vsbs, vdss, vgss]
-        nodes = np.array([_combine(block[:, :, index, :], inner) for index in range(WINDOW)])
+        positive = np.all(block > 0, axis=(0, 1, 3))
+        values = np.where(positive[None, None, :, None], np.log(np.abs(block) + (block == 0)), block)
+        nodes = np.tensordot(inner[1], np.tensordot(inner[0], values, axes=(0, 0)), axes=(0, 0))
+        nodes = nodes @ inner[2]
+        nodes = np.where(positive, np.exp(np.where(positive, nodes, 0.0)), nodes)
         return _combine(nodes, (_weights(self.axes["vds"][vdss], vds),))
 
     def _derived(self, name, point):
@@ -193,12 +230,13 @@ class Table:
 
 def _weights(nodes, x):
     """Weights of the cubic through four nodes, at x."""
-    weights = np.ones(WINDOW)
+    nodes = nodes.tolist()
+    weights = [1.0] * WINDOW
     for j in range(WINDOW):
         for m in range(WINDOW):
             if m != j:
                 weights[j] *= (x - nodes[m]) / (nodes[j] - nodes[m])
-    return weights
+    return np.array(weights)
 
 
 def _combine(values, weights):

@@ -30,6 +30,31 @@ def tia_fb_instances(bank):
     return instances
 
 
+# schematic instance of each device role, both halves of the differential pair
+AMP_INSTANCES = {
+    "input": ("MI1", "MI2"),
+    "tail": ("MT",),
+    "source": ("MPS1", "MPS2"),
+    "pcascode": ("MPC1", "MPC2"),
+    "ncascode": ("MNC1", "MNC2"),
+    "mirror": ("MNM1", "MNM2"),
+    "follower": ("MF",),
+    "sink": ("MFS",),
+    "pulldown": ("MPD", "MPH"),
+}
+
+
+def tia_amp_instances(amp):
+    """Schematic instance name to its parameters, for xschem/tia_amp.sch."""
+    instances = {}
+    for role, names in AMP_INSTANCES.items():
+        for name in names:
+            instances[name] = _mos(amp["devices"][role])
+    side = _um(amp["cc_side"])
+    instances["CC"] = {"w": side, "l": side, "m": str(amp["cc_count"])}
+    return instances
+
+
 def _tcl_dict(size):
     return "{" + " ".join(f"{key} {size[key]}" for key in ("w", "l", "ng")) + "}"
 

@@ -69,8 +69,11 @@ dc vlevel {low} {high} 0.02
 let ron = 1m/abs(i(vsense))
 let ron_max = vecmax(ron)
 let ron_min = vecmin(ron)
+meas dc ron_vref find ron at={SIZES['amp']['vref']}
 print ron_max ron_min
 .endc
 .end
 """)
     assert 10 < figures["ron_min"] < figures["ron_max"] <= BANK["switch"]["ron_max_ohm"]
+    # the sizing tool's figure from the tables, at out = vref
+    assert BANK["switch"]["ron_vref_ohm"] == pytest.approx(figures["ron_vref"], rel=0.05)

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -110,6 +112,30 @@ def test_request_with_both_or_neither_bias_fails():
         table("gm", l=1.0, vds=1.0)
     with pytest.raises(TableError, match="no quantity 'gain'"):
         table("gain", l=1.0, vds=1.0, vgs=0.5)
+
+
+# INVERSE: THE BIAS FOR A CURRENT DENSITY
+
+def test_vgs_for_a_current_density_by_hand():
+    table = synthetic()
+    # 1e-12 exp(VGS / 0.035) (1 + 0.1 x 0.5) / 2 = 1e-7 A/um
+    expected = 0.035 * math.log(1e-7 * 2 / (1e-12 * 1.05))
+    assert table.vgs_at(1e-7, l=2.0, vds=1.0, vsb=0.5) == pytest.approx(expected, abs=1e-4)
+
+
+def test_vgs_for_a_current_density_of_a_built_table_round_trips(gmid_table):
+    table = gmid_table("sg13_hv_pmos", "fast_hot")
+    vgs = table.vgs_at(2e-6, l=1.0, vds=0.45, vsb=0.3)
+    assert table("id_w", l=1.0, vds=0.45, vsb=0.3, vgs=vgs) == pytest.approx(2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("density", [0.99e-10, "top", float("nan")])
+def test_current_density_just_outside_the_table_fails(density):
+    table = synthetic()
+    top = table("id", l=1.0, vds=1.0, vsb=0.0, vgs=AXES["vgs"][-1])
+    density = top * 1.001 if density == "top" else density
+    with pytest.raises(RangeError):
+        table.vgs_at(density, l=1.0, vds=1.0, vsb=0.0)
 
 
 # RANGE EDGES OF THE BUILT TABLES

@@ -18,7 +18,7 @@ def attributes(text, name):
 
 def test_changed_size_reaches_schematic_and_layout_input(project):
     sizes = project / "design" / "tia.toml"
-    patched = sizes.read_text().replace("l = 24.05", "l = 30.5").replace("w = 96.0", "w = 104.0")
+    patched = sizes.read_text().replace("l = 24.045", "l = 30.5").replace("w = 96.0", "w = 104.0")
     sizes.write_text(patched)
 
     result = make(project, "schematic")
@@ -69,7 +69,7 @@ def test_size_of_wrong_type_stops_make(project):
 
 def test_negative_capacitor_side_is_refused(tmp_path):
     sizes = tmp_path / "tia.toml"
-    text = (design_path()).read_text().replace("side = [27.025,", "side = [-27.025,")
+    text = design_path().read_text().replace("side = [", "side = [-", 1)
     sizes.write_text(text)
     with pytest.raises(design.DesignError, match=r"fb.cf.side\[0\] must be above 0"):
         design.feedback_bank(design.load(sizes), str(sizes))
@@ -125,6 +125,42 @@ def test_every_device_of_the_bank_is_sized():
              if symbol.startswith("sg13g2_pr/")}
     assert names == drawn
     assert len([name for name in names if re.fullmatch(r"R\d_\d+", name)]) == 15
+
+
+def test_every_device_of_the_amplifier_is_sized():
+    amp = design.amplifier(design.load(design_path()), "design/tia.toml")
+    names = set(views.tia_amp_instances(amp))
+    drawn = {dict(pairs)["name"] for symbol, pairs, _ in xschem.instances(amplifier_path().read_text())
+             if symbol.startswith("sg13g2_pr/")}
+    assert names == drawn
+
+
+def test_changed_amplifier_size_reaches_its_schematic(project):
+    sizes = project / "design" / "tia.toml"
+    text = re.sub(r"^follower = .*$", "follower = { w = 50.0, l = 0.5, ng = 10 }", sizes.read_text(),
+                  flags=re.MULTILINE)
+    sizes.write_text(re.sub(r"(\[amp.cc\][^\[]*?count = )\d+", r"\g<1>3", text))
+    before = attributes((project / "xschem" / "tia_amp.sch").read_text(), "MFS")
+
+    result = make(project, "schematic")
+    assert result.returncode == 0, result.stderr
+    schematic = (project / "xschem" / "tia_amp.sch").read_text()
+    follower = attributes(schematic, "MF")
+    assert (follower["w"], follower["l"], follower["ng"]) == ("50u", "0.5u", "10")
+    assert attributes(schematic, "CC")["m"] == "3"
+    assert attributes(schematic, "MFS") == before
+
+
+def test_amplifier_without_its_compensation_capacitor_fails(tmp_path):
+    sizes = tmp_path / "tia.toml"
+    sizes.write_text(re.sub(r"\[amp.cc\][^\[#]*", "", design_path().read_text()))
+    with pytest.raises(design.DesignError, match="missing amp.cc"):
+        design.amplifier(design.load(sizes), str(sizes))
+
+
+def amplifier_path():
+    from conftest import ROOT
+    return ROOT / "xschem" / "tia_amp.sch"
 
 
 def design_path():

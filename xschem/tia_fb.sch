@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R0_0 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R0_0 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 0 -30 0 -40 {lab=in}
 C {lab_pin.sym} 0 -40 3 0 {name=p1 sig_type=std_logic lab=in}
 N 0 30 0 40 {lab=x0}
 C {lab_pin.sym} 0 40 1 0 {name=p2 sig_type=std_logic lab=x0}
-C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C0 model=cap_cmim w=27.025u l=27.025u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C0 model=cap_cmim w=25.3u l=25.3u m=3 spiceprefix=X}
 N 150 -30 150 -40 {lab=in}
 C {lab_pin.sym} 150 -40 3 0 {name=p3 sig_type=std_logic lab=in}
 N 150 30 150 40 {lab=x0}
@@ -50,17 +50,17 @@ N 320 530 320 540 {lab=vss}
 C {lab_pin.sym} 320 540 1 0 {name=p19 sig_type=std_logic lab=vss}
 N 320 500 340 500 {lab=vss}
 C {lab_pin.sym} 340 500 2 0 {name=p20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1_0 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1_0 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 600 -30 600 -40 {lab=in}
 C {lab_pin.sym} 600 -40 3 0 {name=p21 sig_type=std_logic lab=in}
 N 600 30 600 40 {lab=r1_1}
 C {lab_pin.sym} 600 40 1 0 {name=p22 sig_type=std_logic lab=r1_1}
-C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R1_1 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R1_1 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 600 70 600 60 {lab=r1_1}
 C {lab_pin.sym} 600 60 3 0 {name=p23 sig_type=std_logic lab=r1_1}
 N 600 130 600 140 {lab=x1}
 C {lab_pin.sym} 600 140 1 0 {name=p24 sig_type=std_logic lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=C1 model=cap_cmim w=21.55u l=21.55u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=C1 model=cap_cmim w=22.075u l=22.075u m=2 spiceprefix=X}
 N 750 -30 750 -40 {lab=in}
 C {lab_pin.sym} 750 -40 3 0 {name=p25 sig_type=std_logic lab=in}
 N 750 30 750 40 {lab=x1}
@@ -101,27 +101,27 @@ N 920 530 920 540 {lab=vss}
 C {lab_pin.sym} 920 540 1 0 {name=p41 sig_type=std_logic lab=vss}
 N 920 500 940 500 {lab=vss}
 C {lab_pin.sym} 940 500 2 0 {name=p42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2_0 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2_0 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1200 -30 1200 -40 {lab=in}
 C {lab_pin.sym} 1200 -40 3 0 {name=p43 sig_type=std_logic lab=in}
 N 1200 30 1200 40 {lab=r2_1}
 C {lab_pin.sym} 1200 40 1 0 {name=p44 sig_type=std_logic lab=r2_1}
-C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=R2_1 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=R2_1 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1200 70 1200 60 {lab=r2_1}
 C {lab_pin.sym} 1200 60 3 0 {name=p45 sig_type=std_logic lab=r2_1}
 N 1200 130 1200 140 {lab=r2_2}
 C {lab_pin.sym} 1200 140 1 0 {name=p46 sig_type=std_logic lab=r2_2}
-C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R2_2 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R2_2 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1200 170 1200 160 {lab=r2_2}
 C {lab_pin.sym} 1200 160 3 0 {name=p47 sig_type=std_logic lab=r2_2}
 N 1200 230 1200 240 {lab=r2_3}
 C {lab_pin.sym} 1200 240 1 0 {name=p48 sig_type=std_logic lab=r2_3}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R2_3 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R2_3 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1200 270 1200 260 {lab=r2_3}
 C {lab_pin.sym} 1200 260 3 0 {name=p49 sig_type=std_logic lab=r2_3}
 N 1200 330 1200 340 {lab=x2}
 C {lab_pin.sym} 1200 340 1 0 {name=p50 sig_type=std_logic lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=C2 model=cap_cmim w=24.44u l=24.44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=C2 model=cap_cmim w=24.58u l=24.58u m=1 spiceprefix=X}
 N 1350 -30 1350 -40 {lab=in}
 C {lab_pin.sym} 1350 -40 3 0 {name=p51 sig_type=std_logic lab=in}
 N 1350 30 1350 40 {lab=x2}
@@ -162,47 +162,47 @@ N 1520 530 1520 540 {lab=vss}
 C {lab_pin.sym} 1520 540 1 0 {name=p67 sig_type=std_logic lab=vss}
 N 1520 500 1540 500 {lab=vss}
 C {lab_pin.sym} 1540 500 2 0 {name=p68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R3_0 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R3_0 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1800 -30 1800 -40 {lab=in}
 C {lab_pin.sym} 1800 -40 3 0 {name=p69 sig_type=std_logic lab=in}
 N 1800 30 1800 40 {lab=r3_1}
 C {lab_pin.sym} 1800 40 1 0 {name=p70 sig_type=std_logic lab=r3_1}
-C {sg13g2_pr/rppd.sym} 1800 100 0 0 {name=R3_1 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 100 0 0 {name=R3_1 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1800 70 1800 60 {lab=r3_1}
 C {lab_pin.sym} 1800 60 3 0 {name=p71 sig_type=std_logic lab=r3_1}
 N 1800 130 1800 140 {lab=r3_2}
 C {lab_pin.sym} 1800 140 1 0 {name=p72 sig_type=std_logic lab=r3_2}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=R3_2 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=R3_2 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1800 170 1800 160 {lab=r3_2}
 C {lab_pin.sym} 1800 160 3 0 {name=p73 sig_type=std_logic lab=r3_2}
 N 1800 230 1800 240 {lab=r3_3}
 C {lab_pin.sym} 1800 240 1 0 {name=p74 sig_type=std_logic lab=r3_3}
-C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3_3 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R3_3 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1800 270 1800 260 {lab=r3_3}
 C {lab_pin.sym} 1800 260 3 0 {name=p75 sig_type=std_logic lab=r3_3}
 N 1800 330 1800 340 {lab=r3_4}
 C {lab_pin.sym} 1800 340 1 0 {name=p76 sig_type=std_logic lab=r3_4}
-C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=R3_4 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=R3_4 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1800 370 1800 360 {lab=r3_4}
 C {lab_pin.sym} 1800 360 3 0 {name=p77 sig_type=std_logic lab=r3_4}
 N 1800 430 1800 440 {lab=r3_5}
 C {lab_pin.sym} 1800 440 1 0 {name=p78 sig_type=std_logic lab=r3_5}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R3_5 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R3_5 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1800 470 1800 460 {lab=r3_5}
 C {lab_pin.sym} 1800 460 3 0 {name=p79 sig_type=std_logic lab=r3_5}
 N 1800 530 1800 540 {lab=r3_6}
 C {lab_pin.sym} 1800 540 1 0 {name=p80 sig_type=std_logic lab=r3_6}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=R3_6 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=R3_6 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1800 570 1800 560 {lab=r3_6}
 C {lab_pin.sym} 1800 560 3 0 {name=p81 sig_type=std_logic lab=r3_6}
 N 1800 630 1800 640 {lab=r3_7}
 C {lab_pin.sym} 1800 640 1 0 {name=p82 sig_type=std_logic lab=r3_7}
-C {sg13g2_pr/rppd.sym} 1800 700 0 0 {name=R3_7 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 700 0 0 {name=R3_7 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1800 670 1800 660 {lab=r3_7}
 C {lab_pin.sym} 1800 660 3 0 {name=p83 sig_type=std_logic lab=r3_7}
 N 1800 730 1800 740 {lab=x3}
 C {lab_pin.sym} 1800 740 1 0 {name=p84 sig_type=std_logic lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 1950 0 0 0 {name=C3 model=cap_cmim w=19.44u l=19.44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1950 0 0 0 {name=C3 model=cap_cmim w=19.92u l=19.92u m=1 spiceprefix=X}
 N 1950 -30 1950 -40 {lab=in}
 C {lab_pin.sym} 1950 -40 3 0 {name=p85 sig_type=std_logic lab=in}
 N 1950 30 1950 40 {lab=x3}
@@ -243,12 +243,12 @@ N 2120 530 2120 540 {lab=vss}
 C {lab_pin.sym} 2120 540 1 0 {name=p101 sig_type=std_logic lab=vss}
 N 2120 500 2140 500 {lab=vss}
 C {lab_pin.sym} 2140 500 2 0 {name=p102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RD0 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RD0 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N -300 -30 -300 -40 {lab=vss}
 C {lab_pin.sym} -300 -40 3 0 {name=p103 sig_type=std_logic lab=vss}
 N -300 30 -300 40 {lab=vss}
 C {lab_pin.sym} -300 40 1 0 {name=p104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -300 150 0 0 {name=RD1 w=1u l=24.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 150 0 0 {name=RD1 w=1u l=24.045u model=rppd body=vss spiceprefix=X b=0 m=1}
 N -300 120 -300 110 {lab=vss}
 C {lab_pin.sym} -300 110 3 0 {name=p105 sig_type=std_logic lab=vss}
 N -300 180 -300 190 {lab=vss}

@@ -1,0 +1,136 @@
+Sizing of the receive TIA
+=========================
+
+``make size`` sizes ``tia_amp`` and the four feedback capacitors of ``tia_fb`` from the
+gm/ID tables and writes ``build/design/tia.toml``. ``make size-commit`` copies that file
+to ``design/tia.toml``, the single source of sizes, and a ``[[rebuilt]]`` entry of
+``signoff/tia.toml`` holds the two equal in every sign-off run. The run is deterministic:
+widths are whole 5 um fingers, lengths and capacitor sides lie on the 5 nm grid, and the
+figures are written to four significant digits.
+
+Loop model
+----------
+
+``kakrxsizer.loop`` solves the small-signal network at four nodes: ``in`` with the 3 pF
+sensor, the input device and the open branches of the bank, the node between the selected
+branch and its switch, ``out`` with the 2 pF load and the junctions of the four switches,
+and the high-impedance node ``hi`` with ``cc``. The input pair drives ``hi`` through the
+fold pole, and half of its current also through the mirror pole. The follower is a
+transconductance with its own output conductance, loaded by the real network at ``out``
+rather than by an assumed pole. The loop gain is the return ratio of the input pair, and
+its phase is unwrapped from 1 kHz before the margin is read, so a loop that lags past
+180 degrees gives a negative margin. The same network driven by a current into ``in``
+gives the transimpedance, its -3 dB frequency against the 100 kHz value, and the peaking.
+
+Every device value comes from the tables at the device's own bias at each corner:
+gm, gmb, gds, and the capacitances for the poles, the switch resistance at
+``out`` = ``vref`` and the junctions. ``kakrxsizer.noise`` adds the feedback resistor at
+the corner's resistance and temperature, the input pair, the PMOS sources and the mirror
+(thermal and flicker at 2 MHz) through ``|1/Rf + j 2 pi f Ct|``, and 5.4 nV/rtHz for
+``vref`` until ``tia_bias`` is sized.
+
+The bias currents follow a constant-gm reference in weak inversion, in proportion to
+T / R of the rppd. With the rppd and cap_cmim of each corner from one ngspice run, the
+currents are 0.83 times the typical ones at slow_cold and 1.31 times at fast_hot.
+
+Procedure
+---------
+
+The targets are the limits of ``signoff/tia.limits.toml`` with the design's own margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - target
+     - where
+   * - phase margin, every setting
+     - 50 degrees
+     - 58 degrees
+     - every corner
+   * - 50 kOhm bandwidth
+     - 5 MHz
+     - 6 MHz
+     - slow_cold
+   * - noise at 2 MHz, 50 kOhm
+     - 1.2 pA/rtHz
+     - 1.0 pA/rtHz
+     - fast_hot
+   * - supply current, 0.09 mA of ``tia_bias`` included
+     - 1.5 mA
+     - 1.35 mA
+     - fast_hot
+
+The device lengths and the gm/ID of each role are fixed choices (``kakrxsizer/tia.py``).
+The input pair sits at gm/ID 12 and 1 um, and the sources and the mirror in strong
+inversion, so that their noise stays below the pair's. The search then takes, in order:
+
+#. the fewest tail fingers whose input pair meets the noise target;
+#. the largest ``cc`` that still gives 6 MHz at 50 kOhm and slow_cold;
+#. the fewest follower sink fingers with which the 6.25 kOhm setting can reach
+   58 degrees, because that setting crosses highest;
+#. the smallest feedback capacitor of each setting that holds 58 degrees at every corner.
+
+Capacitors are rounded up to the grid, ``cc`` down, and every figure is computed again on
+the rounded sizes.
+
+Result
+------
+
+These figures are from the ``make size`` run that wrote the committed ``design/tia.toml``
+on 2026-12-19.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - supply current with the bias share (mA)
+     - 0.613
+     - 0.510
+     - 0.804
+   * - input pair gm (mS)
+     - 0.653
+     - 0.594
+     - 0.713
+   * - amplifier fu into 2 pF (MHz)
+     - 54.2
+     - 45.4
+     - 64.4
+   * - least margin over the settings (degrees)
+     - 60.4
+     - 62.3
+     - 58.0
+   * - 50 kOhm bandwidth (MHz)
+     - 7.27
+     - 6.00
+     - 8.88
+   * - noise at 2 MHz, 50 kOhm (pA/rtHz)
+     - 0.906
+     - 0.877
+     - 0.982
+
+At fast_hot the noise is 0.66 pA/rtHz from the resistor, 0.67 from the amplifier
+(12.55 nV/rtHz) and 0.29 from ``vref``. The feedback capacitors came out at 2.89, 1.47,
+0.91 and 0.60 pF, close to the plan's values except at 6.25 kOhm, where the smaller
+follower current needs more.
+
+Checks
+------
+
+``tests/test_loop.py`` holds the solver to the hand-worked case of design review R1
+(52.2 degrees, and 49.6 with a 600 MHz fold pole) and to a second-order case by hand, and
+tests the margin measure just either side of 0 and 180 degrees. ``tests/test_noise.py``
+holds the resistor term to 4kT/R by hand. ``kakrxsizer predict`` (``tests/test_predict.py``)
+simulates ``tia_amp`` at each corner with ``tia_fb`` at 6.25 kOhm and ideal bias sources in
+the testbench, and compares the input pair and follower gm, fu, the supply current and
+the node voltages with the design file. In the run on the committed sizes every figure
+was within 4% (fu 3.5% low), against a tolerance of 20%.
+
+``study/loop_check`` compares the model with a loop-gain probe and the closed loop in
+ngspice. The bandwidth agreed within 1.5%. The probe's margin was 4 to 10 degrees above
+the model's at the two low settings and 0.4 degrees below it at 50 kOhm and fast_hot
+(57.6 degrees), which the loop bench of the specification will measure.

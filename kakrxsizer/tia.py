@@ -1,0 +1,788 @@
+"""Sizing of the receive TIA: the amplifier tia_amp and the feedback capacitors of tia_fb."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, noise, spice, tables
+
+SETTINGS = ("6k25", "12k5", "25k", "50k")
+UNITS = (1, 2, 4, 8)
+UNIT_OHM = 6250.0
+
+FINGER = 5.0      # um, finger width of the gm/ID tables
+GRID = 0.005      # um
+VREF = 1.3        # V, until tia_bias sets it
+SENSOR = 3e-12    # F, the sensor model of every testbench
+LOAD = 2e-12      # F at out
+WIRE_IN = 0.1e-12
+WIRE_OUT = 0.1e-12
+NOISE_AT = 2e6    # Hz
+REFERENCE_NOISE = 5.4e-9  # V/rtHz, the plan's share for vref until tia_bias is sized
+BIAS_CURRENT = 0.09e-3    # A at typical, the plan's share for tia_bias
+HEADROOM = 0.05   # V that each device keeps above 2 ID / gm
+PARK = 0.1        # V above 2 ID / gm at which vcp parks the PMOS sources
+
+# Device choices: length and gm/ID at typical. The input pair at 1 um keeps its
+# flicker noise near a fifth of its noise at 2 MHz. The current sources and the
+# mirror sit in strong inversion, so their noise stays below the input pair's.
+INPUT = {"l": 1.0, "gm_id": 12.0}
+SINK = {"l": 1.0, "gm_id": 8.0}       # tail and follower sink, on vbn
+SOURCE = {"l": 1.0, "gm_id": 6.0}     # PMOS fold sources, on vbp
+PCASCODE = {"l": 0.5, "gm_id": 12.0}
+NCASCODE = {"l": 0.5, "gm_id": 12.0}
+MIRROR = {"l": 1.0, "gm_id": 6.0}
+FOLLOWER = {"l": 0.45, "gm_id": 8.0}
+FOLD = 1.3        # fold current over input branch current
+PULLDOWN = {"w": 5.0, "l": 0.45, "ng": 1}
+
+# Feedback bank parts that the sizing does not change
+SWITCH_NMOS = {"w": 24.0, "l": 0.45, "ng": 4}
+SWITCH_PMOS = {"w": 96.0, "l": 0.4, "ng": 8}
+INVERTER_NMOS = {"w": 2.0, "l": 0.45, "ng": 1}
+INVERTER_PMOS = {"w": 4.0, "l": 0.4, "ng": 1}
+SWING = (0.3, 2.3)
+SWITCH_LIMIT = 125.0  # Ohm at slow_cold, 2% of the 6.25 kOhm setting
+
+# cap_cmim: 1.5 fF/um2 and 40 aF/um of edge at typical, no side above 30 um
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 40e-18
+CMIM_SIDE = 30.0
+
+SEARCH = np.logspace(3, 10, 351)  # Hz, the search grid; figures use loop.FREQUENCIES
+
+
+class SizingError(Exception):
+    pass
+
+
+# LIMITS AND TARGETS
+
+@dataclass(frozen=True)
+class Targets:
+    margin: float      # degrees at every setting and corner
+    bandwidth: float   # Hz, 50 kOhm at slow_cold
+    noise: float       # A/rtHz at 2 MHz, 50 kOhm, fast_hot
+    supply: float      # A at fast_hot, bias share included
+
+
+def targets(limits=spice.LIMITS):
+    """The specification's limits with the design's own margins: 8 degrees of phase
+    margin and 20% of bandwidth for mismatch and extraction, and noise and supply
+    current 1/1.2 and 0.9 of their maxima."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])}
+    try:
+        margin = max(rows[f"pm_{setting}"]["min"] for setting in SETTINGS)
+        return Targets(margin=margin + 8.0,
+                       bandwidth=rows["bw_50k"]["min"] * 1.2e6,
+                       noise=rows["noise_50k"]["max"] / 1.2 * 1e-12,
+                       supply=rows["idd_active"]["max"] * 0.9e-3)
+    except KeyError as error:
+        raise SizingError(f"{limits}: no limit {error.args[0]}") from None
+
+
+# PASSIVES AT EACH CORNER
+
+@dataclass(frozen=True)
+class Passives:
+    unit_ohm: float    # one rppd unit of the bank
+    cap_scale: float   # cap_cmim against its typical value
+    current_scale: float  # constant-gm currents against typical
+
+
+def unit_length(w=1.0, sheet=260.0, contact=35.0):
+    """Length of the 6.25 kOhm rppd unit from the kit's model constants at typical."""
+    return round(((UNIT_OHM - contact / w) * (w + 0.006) / sheet) / GRID) * GRID
+
+
+def passives(corners, folder, unit_w=1.0, unit_l=None):
+    """rppd unit and cap_cmim at each corner, from one ngspice run each. A constant-gm
+    reference in weak inversion gives a current in proportion to T / R, which sets the
+    current scale."""
+    unit_l = unit_length(unit_w) if unit_l is None else unit_l
+    measured = {}
+    for corner in corners.values():
+        deck = "\n".join([
+            f"* rppd unit and cap_cmim at {corner.name}", *corner.lines(),
+            "vr a 0 1",
+            f"xr a 0 0 rppd w={unit_w}u l={unit_l}u b=0 m=1",
+            "vc c 0 dc 0 ac 1",
+            "xc c 0 cap_cmim w=20u l=20u m=1",
+            ".control", "set num_threads=1", "op",
+            "let unit_ohm = 1/abs(i(vr))", "print unit_ohm",
+            "ac lin 1 1meg 1meg",
+            "let cmim_ff = abs(imag(i(vc)))/(2*pi*1e6)*1e15", "print cmim_ff",
+            ".endc", ".end", ""])
+        run = spice.run(deck, Path(folder) / f"passives-{corner.name}")
+        measured[corner.name] = (corner, run.figures(["unit_ohm", "cmim_ff"]))
+    if "typical" not in measured:
+        raise SizingError("the limits file has no typical corner")
+    typical, figures = measured["typical"]
+    found = {}
+    for name, (corner, values) in measured.items():
+        kelvin = (corner.temp + noise.KELVIN) / (typical.temp + noise.KELVIN)
+        found[name] = Passives(
+            unit_ohm=values["unit_ohm"],
+            cap_scale=values["cmim_ff"] / figures["cmim_ff"],
+            current_scale=kelvin * figures["unit_ohm"] / values["unit_ohm"])
+    return found
+
+
+# CAP_CMIM GEOMETRY
+
+def cmim(side, count=1):
+    """Capacitance (F) of count squares of cap_cmim at typical."""
+    return count * (CMIM_AREA * side * side + 4 * CMIM_EDGE * side)
+
+
+def cmim_for(capacitance, up=True):
+    """(side in um, count) of the fewest equal squares nearest to capacitance, with the
+    side on the grid above it (or below it, when up is false)."""
+    count = 1
+    while cmim(CMIM_SIDE, count) < capacitance:
+        count += 1
+    each = capacitance / count
+    edge = 4 * CMIM_EDGE
+    side = (-edge + math.sqrt(edge * edge + 4 * CMIM_AREA * each)) / (2 * CMIM_AREA)
+    steps = side / GRID
+    steps = math.ceil(steps - 1e-6) if up else math.floor(steps + 1e-6)
+    return round(steps * GRID, 3), count
+
+
+# DEVICES
+
+def fingers(width):
+    return max(1, int(math.ceil(width / FINGER - 1e-9)))
+
+
+@dataclass
+class Device:
+    kind: str          # "nmos" or "pmos"
+    l: float
+    ng: int
+    bias: dict = field(default_factory=dict)  # per corner: vgs, vds, vsb, id
+
+    @property
+    def w(self):
+        return self.ng * FINGER
+
+    def size(self):
+        return {"w": round(self.w, 3), "l": self.l, "ng": self.ng}
+
+
+ROLES = ("input", "tail", "source", "ncascode", "mirror")
+
+
+class Tables:
+    """The gm/ID tables of both devices at every corner."""
+
+    def __init__(self, corners):
+        self.corners = corners
+        self.table = {(kind, name): tables.load(f"sg13_hv_{kind}", name)
+                      for kind in ("nmos", "pmos") for name in corners}
+        self.density = {}
+
+    def __call__(self, kind, corner):
+        return self.table[(kind, corner)]
+
+
+def _density(book, kind, choice, vds, vsb=0.0, corner="typical"):
+    key = (kind, choice["l"], choice["gm_id"], vds, vsb, corner)
+    if key not in book.density:
+        book.density[key] = book(kind, corner).bias_for(choice["gm_id"], l=choice["l"], vds=vds, vsb=vsb)[1]
+    return book.density[key]
+
+
+# OPERATING POINT OF THE AMPLIFIER
+
+@dataclass
+class Core:
+    """Devices of the folded cascode, with the reference finger currents of vbn and vbp."""
+    input: Device
+    tail: Device
+    source: Device
+    pcascode: Device
+    ncascode: Device
+    mirror: Device
+    i_n: float   # A in one finger of a vbn device at typical
+    i_p: float   # A in one finger of a vbp device at typical
+
+
+def size_core(book, tail_fingers):
+    i_n = round(_density(book, "nmos", SINK, vds=0.4) * FINGER * 1e8) / 1e8
+    i_p = round(_density(book, "pmos", SOURCE, vds=0.5) * FINGER * 1e8) / 1e8
+    branch = tail_fingers * i_n / 2
+    fold = FOLD * branch
+    return Core(
+        input=Device("nmos", INPUT["l"], 2 * math.ceil(
+            branch / _density(book, "nmos", INPUT, vds=1.5, vsb=0.4) / FINGER / 2 - 1e-9)),
+        tail=Device("nmos", SINK["l"], tail_fingers),
+        source=Device("pmos", SOURCE["l"], max(1, round((branch + fold) / i_p))),
+        pcascode=Device("pmos", PCASCODE["l"], fingers(fold / _density(book, "pmos", PCASCODE, vds=0.5, vsb=0.4))),
+        ncascode=Device("nmos", NCASCODE["l"], fingers(fold / _density(book, "nmos", NCASCODE, vds=1.0, vsb=0.8))),
+        mirror=Device("nmos", MIRROR["l"], fingers(fold / _density(book, "nmos", MIRROR, vds=0.9))),
+        i_n=i_n, i_p=i_p)
+
+
+def size_follower(book, core, sink_fingers):
+    current = sink_fingers * core.i_n
+    follower = Device("nmos", FOLLOWER["l"], fingers(
+        current / _density(book, "nmos", FOLLOWER, vds=2.0, vsb=VREF)))
+    return follower, Device("nmos", SINK["l"], sink_fingers)
+
+
+def _small(book, device, corner):
+    """gm, gmb, gds, cgg, cgs, cgd, cdd, sid of a biased device at a corner."""
+    table = book(device.kind, corner)
+    bias = device.bias[corner]
+    point = {"l": device.l, "vds": bias["vds"], "vsb": bias["vsb"], "vgs": bias["vgs"]}
+    values = {name: table(name, **point, w=device.w) for name in ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "sth")}
+    values["sid"] = values.pop("sth") + table(f"sfl_{int(NOISE_AT / 1e6)}meg", **point, w=device.w)
+    return values
+
+
+def _saturated(book, device, corner, name):
+    bias = device.bias[corner]
+    small = _small(book, device, corner)
+    needed = 2 * small["id"] / small["gm"] + HEADROOM
+    if bias["vds"] < needed:
+        raise SizingError(f"{name} leaves saturation at {corner}: VDS {bias['vds']:.3f} V, needs {needed:.3f} V")
+
+
+def bias_core(book, core, corner, scale, vdd):
+    """Reference gate voltages, currents and node voltages of the folded cascode at one
+    corner. The reference finger currents follow the constant-gm scale, and each mirrored
+    device carries the current its own VDS gives at the reference's gate voltage."""
+    nmos, pmos = book("nmos", corner), book("pmos", corner)
+    i_n, i_p = core.i_n * scale, core.i_p * scale
+    vbn = _diode(nmos, i_n, SINK["l"])
+    vbp = _diode(pmos, i_p, SOURCE["l"])
+
+    # vcp parks the PMOS sources just above their saturation edge
+    vsd = 0.5
+    for _ in range(30):
+        source_current = pmos("id", l=core.source.l, vds=vsd, vsb=0.0, vgs=vbp, w=core.source.w)
+        gm = pmos("gm", l=core.source.l, vds=vsd, vsb=0.0, vgs=vbp, w=core.source.w)
+        new = 2 * source_current / gm + PARK
+        if abs(new - vsd) < 1e-6:
+            break
+        vsd = new
+    fold_node = vdd - vsd
+    core.source.bias[corner] = {"vgs": vbp, "vds": vsd, "vsb": 0.0, "id": source_current}
+
+    tail = 0.4
+    for _ in range(60):
+        tail_current = nmos("id", l=core.tail.l, vds=tail, vsb=0.0, vgs=vbn, w=core.tail.w)
+        branch = tail_current / 2
+        vgs = nmos.vgs_at(branch / core.input.w, l=core.input.l, vds=fold_node - tail, vsb=tail)
+        new = VREF - vgs
+        if abs(new - tail) < 1e-7:
+            break
+        tail = 0.5 * (tail + new)
+    else:
+        raise SizingError(f"the tail node does not settle at {corner}")
+    core.tail.bias[corner] = {"vgs": vbn, "vds": tail, "vsb": 0.0, "id": tail_current}
+    core.input.bias[corner] = {"vgs": vgs, "vds": fold_node - tail, "vsb": tail, "id": branch}
+
+    fold = source_current - branch
+    if not fold > 0:
+        raise SizingError(f"the fold current is {fold:g} A at {corner}")
+    vgs_m = _diode(nmos, fold / core.mirror.ng, core.mirror.l)
+    core.mirror.bias[corner] = {"vgs": vgs_m, "vds": vgs_m, "vsb": 0.0, "id": fold}
+    vgs_c = vgs_m
+    for _ in range(30):
+        new = nmos.vgs_at(fold / core.ncascode.w, l=core.ncascode.l, vds=vgs_c, vsb=vgs_m)
+        if abs(new - vgs_c) < 1e-6:
+            break
+        vgs_c = new
+    core.ncascode.bias[corner] = {"vgs": vgs_c, "vds": vgs_c, "vsb": vgs_m, "id": fold}
+    return {"vbn": vbn, "vbp": vdd - vbp, "tail": tail, "fold": fold_node, "mirror": vgs_m + vgs_c,
+            "source_current": source_current}
+
+
+def bias_follower(book, core, follower, sink, corner, point, vdd):
+    """The follower and its sink, the node hi, the cascode gate vcp and the supply current,
+    then a saturation check of every device at one corner."""
+    nmos, pmos = book("nmos", corner), book("pmos", corner)
+    vbn, fold_node, fold = point["vbn"], point["fold"], core.ncascode.bias[corner]["id"]
+    sink_current = nmos("id", l=sink.l, vds=VREF, vsb=0.0, vgs=vbn, w=sink.w)
+    sink.bias[corner] = {"vgs": vbn, "vds": VREF, "vsb": 0.0, "id": sink_current}
+    vgs_f = nmos.vgs_at(sink_current / follower.w, l=follower.l, vds=vdd - VREF, vsb=VREF)
+    high = VREF + vgs_f
+    follower.bias[corner] = {"vgs": vgs_f, "vds": vdd - VREF, "vsb": VREF, "id": sink_current}
+
+    vsd = core.source.bias[corner]["vds"]
+    vsg = pmos.vgs_at(fold / core.pcascode.w, l=core.pcascode.l, vds=fold_node - high, vsb=vsd)
+    core.pcascode.bias[corner] = {"vgs": vsg, "vds": fold_node - high, "vsb": vsd, "id": fold}
+    mirror_side = core.mirror.bias[corner]["vgs"]
+    core.ncascode.bias[corner]["vds"] = high - mirror_side
+
+    checks = [(core.input, "input pair"), (core.tail, "tail"), (core.source, "PMOS source"),
+              (core.pcascode, "PMOS cascode"), (core.ncascode, "NMOS cascode"), (core.mirror, "mirror"),
+              (follower, "follower"), (sink, "follower sink")]
+    for device, name in checks:
+        _saturated(book, device, corner, name)
+    if fold_node - point["mirror"] < 2 * fold / _small(book, core.pcascode, corner)["gm"] + HEADROOM:
+        raise SizingError(f"the mirror side PMOS cascode leaves saturation at {corner}")
+    return {**point, "high": high, "vcp": fold_node - vsg,
+            "supply": 2 * point["source_current"] + sink_current}
+
+
+def _diode(table, current, length):
+    """VGS of a diode-connected finger (VDS = VGS) carrying current."""
+    vgs = 0.8
+    for _ in range(50):
+        new = table.vgs_at(current / FINGER, l=length, vds=vgs, vsb=0.0)
+        if abs(new - vgs) < 1e-7:
+            return new
+        vgs = new
+    raise SizingError(f"diode of {table.device} at {table.corner} does not settle")
+
+
+# SMALL-SIGNAL MODEL
+
+def bank_parasitics(book, corner, vdd):
+    """On-resistance and one side's junctions of a bank switch, on and off, at out = VREF."""
+    nmos, pmos = book("nmos", corner), book("pmos", corner)
+    wn, wp = SWITCH_NMOS["w"], SWITCH_PMOS["w"]
+    parts = {}
+    for state, (vgs_n, vgs_p) in {"on": (vdd - VREF, VREF), "off": (0.0, 0.0)}.items():
+        n = {"l": SWITCH_NMOS["l"], "vds": 0.0, "vsb": VREF, "vgs": vgs_n}
+        p = {"l": SWITCH_PMOS["l"], "vds": 0.0, "vsb": vdd - VREF, "vgs": vgs_p}
+        parts[state] = nmos("cdd", **n, w=wn) + pmos("cdd", **p, w=wp)
+        if state == "on":
+            parts["rsw"] = 1 / (nmos("gds", **n, w=wn) + pmos("gds", **p, w=wp))
+    return parts
+
+
+def _off(book, kind, l, w, vds, vsb, corner):
+    return book(kind, corner)("cdd", l=l, vds=vds, vsb=vsb, vgs=0.0, w=w)
+
+
+@dataclass
+class Stage:
+    """Small-signal parts of the amplifier at one corner."""
+    amplifier: loop.Amplifier
+    cin: float        # F of the input device at in
+    cout: float       # F of the amplifier's own devices at out
+    voltage_noise: float
+
+
+def stage(book, core, follower, sink, cc, corner):
+    small = {name: _small(book, device, corner) for name, device in (
+        ("input", core.input), ("source", core.source), ("pcascode", core.pcascode),
+        ("ncascode", core.ncascode), ("mirror", core.mirror), ("follower", follower), ("sink", sink))}
+    i, s, pc, nc, m, f, k = (small[name] for name in (
+        "input", "source", "pcascode", "ncascode", "mirror", "follower", "sink"))
+    high = follower.bias[corner]["vgs"] + VREF
+    pull_high = _off(book, "nmos", PULLDOWN["l"], PULLDOWN["w"], high, 0.0, corner)
+    pull_out = _off(book, "nmos", PULLDOWN["l"], PULLDOWN["w"], VREF, 0.0, corner)
+
+    up = pc["gds"] * (s["gds"] + i["gds"]) / (pc["gm"] + pc["gmb"] + pc["gds"])
+    down = nc["gds"] * m["gds"] / (nc["gm"] + nc["gmb"] + nc["gds"])
+    gf = f["gm"] + f["gmb"] + f["gds"] + k["gds"]
+    gain = f["gm"] / gf
+    chigh = cc + pc["cdd"] + nc["cdd"] + f["cgg"] - gain * f["cgs"] + pull_high
+    fold_c = s["cdd"] + i["cdd"] + pc["cgs"] + pc["cdd"]
+    fold = (pc["gm"] + pc["gmb"]) / (2 * math.pi * fold_c)
+    gate_m = 2 * m["cgg"] + m["cdd"] + nc["cdd"]
+    gate_c = 2 * nc["cgg"] + pc["cdd"] + nc["cdd"]
+    tau = gate_m / m["gm"] + gate_c * (1 / (nc["gm"] + nc["gmb"]) + 1 / m["gm"])
+    amplifier = loop.Amplifier(gm=i["gm"], gout=up + down, chigh=chigh, gm_follower=f["gm"], gf=gf,
+                               follower_gain=gain, fold=fold, mirror=1 / (2 * math.pi * tau))
+    return Stage(amplifier=amplifier,
+                 cin=i["cgg"] - i["cgs"] / 2,
+                 cout=k["cdd"] + f["cdd"] + pull_out,
+                 voltage_noise=noise.amplifier(i["gm"], [i["sid"], s["sid"], m["sid"]]))
+
+
+def feedback(stage_, bank, part, cf, setting):
+    """The loop's feedback network for one setting: cf lists the bank's four capacitors (F)
+    at the corner."""
+    index = SETTINGS.index(setting)
+    open_branches = sum(c * bank["off"] / (c + bank["off"]) for j, c in enumerate(cf) if j != index)
+    return loop.Feedback(
+        rf=UNITS[index] * part.unit_ohm, cf=cf[index],
+        cin=SENSOR + WIRE_IN + stage_.cin + open_branches,
+        rsw=bank["rsw"], cx=bank["on"],
+        cload=LOAD + WIRE_OUT + stage_.cout + bank["on"] + 3 * bank["off"])
+
+
+def open_loop(amplifier, cload, frequencies=loop.FREQUENCIES):
+    """vout / vin of the amplifier alone with cload at out, inverted so that it is positive
+    at low frequency."""
+    f = np.asarray(frequencies)
+    s = 2j * math.pi * f
+    gm = amplifier.gm / (1 + 1j * f / amplifier.fold) * 0.5 * (1 + 1 / (1 + 1j * f / amplifier.mirror))
+    return gm / (amplifier.gout + s * amplifier.chigh) * amplifier.gm_follower / (amplifier.gf + s * cload)
+
+
+# SEARCH
+
+PLAN_CF = (2.2e-12, 1.4e-12, 0.9e-12, 0.57e-12)  # F, the plan's values, a start for the open branches
+CF_STEPS = 0.1e-12 * 1.04 ** np.arange(0, 110)  # F, 0.1 pF to about 7 pF
+CORNER_ORDER = ("fast_hot", "typical", "slow_cold")
+
+
+class Sizer:
+    def __init__(self, limits=spice.LIMITS, folder="build/design/runs"):
+        self.limits = Path(limits)
+        self.corners = spice.corners(limits)
+        missing = set(CORNER_ORDER) - set(self.corners)
+        if missing:
+            raise SizingError(f"{limits}: no corner {', '.join(sorted(missing))}")
+        self.goal = targets(limits)
+        self.book = Tables(self.corners)
+        self.passives = passives(self.corners, folder, unit_l=unit_length())
+        self.vdd = {name: corner.vdd for name, corner in self.corners.items()}
+        self.bank = {name: bank_parasitics(self.book, name, self.vdd[name]) for name in self.corners}
+        self._stages = {}
+        self._cores = {}
+
+    # stages with cc left out, cached on the finger counts
+    def stages(self, tail_fingers, sink_fingers):
+        key = (tail_fingers, sink_fingers)
+        if key not in self._stages:
+            core = size_core(self.book, tail_fingers)
+            follower, sink = size_follower(self.book, core, sink_fingers)
+            points, stages = {}, {}
+            for name in self.corners:
+                if (tail_fingers, name) not in self._cores:
+                    point = bias_core(self.book, core, name, self.passives[name].current_scale, self.vdd[name])
+                    biases = {role: dict(getattr(core, role).bias[name]) for role in ROLES}
+                    self._cores[(tail_fingers, name)] = (point, biases)
+                point, biases = self._cores[(tail_fingers, name)]
+                for role in ROLES:
+                    getattr(core, role).bias[name] = dict(biases[role])
+                points[name] = bias_follower(self.book, core, follower, sink, name, point, self.vdd[name])
+                stages[name] = stage(self.book, core, follower, sink, 0.0, name)
+            self._stages[key] = (core, follower, sink, points, stages)
+        return self._stages[key]
+
+    def amplifier(self, stages, cc, corner):
+        base = stages[corner].amplifier
+        chigh = base.chigh + cc * self.passives[corner].cap_scale
+        return loop.Amplifier(**{**base.__dict__, "chigh": chigh})
+
+    def network(self, stages, cf, setting, corner):
+        scale = self.passives[corner].cap_scale
+        return feedback(stages[corner], self.bank[corner], self.passives[corner],
+                        [c * scale for c in cf], setting)
+
+    def margin(self, stages, cc, cf, setting, corners=CORNER_ORDER, frequencies=SEARCH):
+        """Least phase margin over the corners; stops at the first corner under the target."""
+        least = math.inf
+        for corner in corners:
+            amplifier = self.amplifier(stages, cc, corner)
+            try:
+                value = loop.margin(frequencies, loop.loop_gain(
+                    amplifier, self.network(stages, cf, setting, corner), frequencies))[1]
+            except loop.LoopError:
+                return -math.inf
+            least = min(least, value)
+            if least < self.goal.margin:
+                break
+        return least
+
+    def smallest_cf(self, stages, cc, cf, setting):
+        """Smallest feedback capacitor (F) of one setting that holds the target margin at every
+        corner, or None."""
+        index = SETTINGS.index(setting)
+
+        def trial(value):
+            values = list(cf)
+            values[index] = value
+            return self.margin(stages, cc, values, setting) >= self.goal.margin
+
+        previous = None
+        for value in CF_STEPS:
+            if trial(value):
+                if previous is None:
+                    return float(value)
+                low, high = previous, float(value)
+                for _ in range(12):
+                    middle = math.sqrt(low * high)
+                    low, high = (low, middle) if trial(middle) else (middle, high)
+                return high
+            previous = float(value)
+        return None
+
+    def bandwidth(self, stages, cc, cf, setting="50k", corner="slow_cold", frequencies=SEARCH):
+        amplifier = self.amplifier(stages, cc, corner)
+        return loop.bandwidth(frequencies, loop.transimpedance(
+            amplifier, self.network(stages, cf, setting, corner), frequencies))[1]
+
+    def follower_for(self, tail_fingers, cc, start):
+        """Fewest follower sink fingers, from start up, with which the 6.25 kOhm setting
+        reaches the target margin, and that setting's capacitor."""
+        for sink_fingers in range(start, 8 * start + 200):
+            stages = self.stages(tail_fingers, sink_fingers)[4]
+            cf = self.smallest_cf(stages, cc, PLAN_CF, "6k25")
+            if cf is not None:
+                return sink_fingers, cf
+            if self.supply(tail_fingers, sink_fingers) > self.goal.supply:
+                return None
+        return None
+
+    def supply(self, tail_fingers, sink_fingers, corner="fast_hot"):
+        points = self.stages(tail_fingers, sink_fingers)[3]
+        return points[corner]["supply"] + BIAS_CURRENT * self.passives[corner].current_scale
+
+    def noise(self, stages, cf, corner="fast_hot"):
+        network = self.network(stages, cf, "50k", corner)
+        return noise.input_current(
+            NOISE_AT, rf=network.rf, ct=network.cin + network.cf, temp=self.corners[corner].temp,
+            amplifier_voltage=stages[corner].voltage_noise, reference_voltage=REFERENCE_NOISE)
+
+    def fit(self, tail_fingers):
+        """Compensation, follower and feedback capacitors for one input pair: the largest cc
+        that still gives the 50 kOhm bandwidth at slow_cold, the fewest follower fingers
+        that let the 6.25 kOhm setting reach its margin, and the smallest capacitor of
+        each setting that holds the margin."""
+        def attempt(cc, start):
+            found = self.follower_for(tail_fingers, cc, start)
+            if found is None:
+                return None
+            sink_fingers = found[0]
+            stages = self.stages(tail_fingers, sink_fingers)[4]
+            cf50 = self.smallest_cf(stages, cc, PLAN_CF, "50k")
+            if cf50 is None:
+                return None
+            cf = list(PLAN_CF)
+            cf[3] = cf50
+            return sink_fingers, self.bandwidth(stages, cc, cf)
+
+        slow, sink_fingers = None, 1
+        for cc in 10e-12 * 0.9 ** np.arange(0, 40):
+            outcome = attempt(float(cc), sink_fingers)
+            if outcome is None:
+                raise SizingError(f"with {tail_fingers} tail fingers and cc {cc * 1e12:.3g} pF no follower "
+                                  f"within the supply target gives every setting {self.goal.margin:g} degrees")
+            if outcome[1] >= self.goal.bandwidth:
+                fast = float(cc)
+                break
+            slow, sink_fingers = float(cc), outcome[0]
+        else:
+            raise SizingError(f"no cc down to {cc * 1e12:.3g} pF gives the 50 kOhm bandwidth")
+        if slow is not None:
+            for _ in range(8):
+                middle = math.sqrt(slow * fast)
+                outcome = attempt(middle, sink_fingers)
+                if outcome is not None and outcome[1] >= self.goal.bandwidth:
+                    fast = middle
+                else:
+                    slow = middle
+
+        side, count = cmim_for(fast / self.passives["typical"].cap_scale, up=False)
+        cc = cmim(side, count)
+        sink_fingers, _ = self.follower_for(tail_fingers, cc, 1) or (None, None)
+        if sink_fingers is None:
+            raise SizingError(f"cc of {cc * 1e12:.3g} pF after rounding leaves no follower")
+        stages = self.stages(tail_fingers, sink_fingers)[4]
+
+        cf = list(PLAN_CF)
+        for _ in range(2):
+            found = []
+            for setting in SETTINGS:
+                value = self.smallest_cf(stages, cc, cf, setting)
+                if value is None:
+                    raise SizingError(f"no feedback capacitor gives {setting} its margin")
+                found.append(cmim(*cmim_for(value)))
+            cf = found
+
+        # the search grid is coarser than the figures' grid
+        for _ in range(20):
+            short = [index for index, setting in enumerate(SETTINGS)
+                     if self.margin(stages, cc, cf, setting, frequencies=loop.FREQUENCIES) < self.goal.margin]
+            if not short:
+                break
+            for index in short:
+                side_cf, count_cf = cmim_for(cf[index])
+                cf[index] = cmim(side_cf + GRID, count_cf)
+        else:
+            raise SizingError("the feedback capacitors do not settle on the figures' grid")
+        return Choice(tail_fingers=tail_fingers, sink_fingers=sink_fingers, cc=(side, count), cf=cf)
+
+    def run(self):
+        for tail_fingers in range(4, 400, 2):
+            stages = self.stages(tail_fingers, 2 * tail_fingers)[4]
+            if self.noise(stages, [*PLAN_CF[:3], 0.5e-12]).total > self.goal.noise:
+                continue
+            chosen = self.fit(tail_fingers)
+            figures = self.figures(chosen)
+            if figures["noise"]["fast_hot"]["total"] <= self.goal.noise:
+                break
+        else:
+            raise SizingError("no input pair meets the noise target")
+        supply = figures["corners"]["fast_hot"]["supply_ma"]
+        if supply > self.goal.supply * 1e3:
+            raise SizingError(f"the supply current at fast_hot is {supply:.3f} mA, above the target "
+                              f"{self.goal.supply * 1e3:.3f} mA")
+        return chosen, figures
+
+    def figures(self, chosen):
+        core, follower, sink, points, stages = self.stages(chosen.tail_fingers, chosen.sink_fingers)
+        cc = cmim(*chosen.cc)
+        corners, settings, noise_terms = {}, {}, {}
+        for name in self.corners:
+            amplifier = self.amplifier(stages, cc, name)
+            point = points[name]
+            fu = loop.margin(loop.FREQUENCIES, open_loop(amplifier, LOAD))[0]
+            corners[name] = {
+                "supply_ma": (point["supply"] + BIAS_CURRENT * self.passives[name].current_scale) * 1e3,
+                "amp_supply_ma": point["supply"] * 1e3,
+                "gm_input_ms": amplifier.gm * 1e3,
+                "gm_follower_ms": amplifier.gm_follower * 1e3,
+                "fu_mhz": fu / 1e6,
+                "i_n_ua": core.i_n * self.passives[name].current_scale * 1e6,
+                "i_p_ua": core.i_p * self.passives[name].current_scale * 1e6,
+                **{f"{node}_v": point[node] for node in ("vbn", "vbp", "vcp", "tail", "fold", "high", "mirror")},
+            }
+            for setting in SETTINGS:
+                result = loop.solve(amplifier, self.network(stages, chosen.cf, setting, name))
+                settings[(setting, name)] = {
+                    "tz_kohm": result.tz / 1e3, "bw_mhz": result.bandwidth / 1e6,
+                    "peaking_db": result.peaking, "crossover_mhz": result.crossover / 1e6,
+                    "pm_deg": result.margin}
+            terms = self.noise(stages, chosen.cf, name)
+            noise_terms[name] = {"resistor": terms.resistor, "amplifier": terms.amplifier,
+                                 "reference": terms.reference, "total": terms.total,
+                                 "amplifier_nv": stages[name].voltage_noise * 1e9}
+        return {"core": core, "follower": follower, "sink": sink, "corners": corners,
+                "settings": settings, "noise": noise_terms}
+
+
+@dataclass(frozen=True)
+class Choice:
+    tail_fingers: int
+    sink_fingers: int
+    cc: tuple
+    cf: list
+
+
+# DESIGN FILE
+
+def _number(value, digits=4):
+    text = f"{value:.{digits}g}"
+    return text if any(mark in text for mark in ".en") else text + ".0"
+
+
+def _size(device):
+    return device if isinstance(device, dict) else device.size()
+
+
+def _inline(size):
+    size = _size(size)
+    return f"{{ w = {_number(size['w'], 6)}, l = {_number(size['l'], 6)}, ng = {size['ng']} }}"
+
+
+def _list(values, digits=4):
+    return "[" + ", ".join(_number(value, digits) for value in values) + "]"
+
+
+def render(sizer, chosen, figures):
+    """The text of build/design/tia.toml."""
+    core, follower, sink = figures["core"], figures["follower"], figures["sink"]
+    corners = list(sizer.corners)
+    sides = [cmim_for(value) for value in chosen.cf]
+    cc_side, cc_count = chosen.cc
+    least = [min(figures["settings"][(setting, name)]["pm_deg"] for name in corners) for setting in SETTINGS]
+    goal = sizer.goal
+    lines = [
+        "# Sizes of the receive TIA, written by `kakrxsizer size` (make size) from the gm/ID",
+        "# tables and the limits in signoff/tia.limits.toml. make size-commit copies the file",
+        "# to design/tia.toml. Edit the sizing, not this file.",
+        "",
+        'kit = "ihp-sg13g2"',
+        "",
+        "[targets]",
+        f"margin_deg = {_number(goal.margin)}      # every setting and corner",
+        f"bw_50k_mhz = {_number(goal.bandwidth / 1e6)}      # slow_cold",
+        f"noise_50k_pa = {_number(goal.noise * 1e12)}    # 2 MHz, fast_hot",
+        f"supply_ma = {_number(goal.supply * 1e3)}      # fast_hot, with {_number(BIAS_CURRENT * 1e3)} mA at typical for tia_bias",
+        "",
+        "# FEEDBACK BANK",
+        "",
+        "[fb]",
+        "settings = [" + ", ".join(f'"{setting}"' for setting in SETTINGS) + "]",
+        "units = [" + ", ".join(str(count) for count in UNITS) + "]",
+        f"swing = {_list(SWING)}",
+        "",
+        "[fb.unit]",
+        "w = 1.0",
+        f"l = {_number(unit_length(), 6)}",
+        f"r_ohm = {_number(sizer.passives['typical'].unit_ohm, 5)}          # ngspice, typical",
+        "",
+        "[fb.cf]",
+        f"c_pf = {_list([cmim(*item) * 1e12 for item in sides])}",
+        f"side = {_list([item[0] for item in sides], 6)}",
+        "count = [" + ", ".join(str(item[1]) for item in sides) + "]",
+        f"margin_deg = {_list(least, 3)}    # least over the corners",
+        "",
+        "[fb.switch]",
+        f"nmos = {_inline(SWITCH_NMOS)}",
+        f"pmos = {_inline(SWITCH_PMOS)}",
+        f"ron_max_ohm = {_number(SWITCH_LIMIT)}",
+        f"ron_vref_ohm = {_number(sizer.bank['slow_cold']['rsw'], 3)}      # slow_cold at out = vref; the swing is beyond the tables' VSB",
+        "",
+        "[fb.inverter]",
+        f"nmos = {_inline(INVERTER_NMOS)}",
+        f"pmos = {_inline(INVERTER_PMOS)}",
+        "",
+        "# AMPLIFIER",
+        "",
+        "[amp]",
+        f"vref = {_number(VREF)}",
+        f"i_n_ua = {_number(core.i_n * 1e6, 5)}        # one finger of vbn, typical",
+        f"i_p_ua = {_number(core.i_p * 1e6, 5)}         # one finger of vbp, typical",
+        "",
+        "[amp.devices]",
+        f"input = {_inline(core.input)}",
+        f"tail = {_inline(core.tail)}",
+        f"source = {_inline(core.source)}",
+        f"pcascode = {_inline(core.pcascode)}",
+        f"ncascode = {_inline(core.ncascode)}",
+        f"mirror = {_inline(core.mirror)}",
+        f"follower = {_inline(follower)}",
+        f"sink = {_inline(sink)}",
+        f"pulldown = {_inline(PULLDOWN)}",
+        "",
+        "[amp.cc]",
+        f"c_pf = {_number(cmim(cc_side, cc_count) * 1e12)}",
+        f"side = {_number(cc_side, 6)}",
+        f"count = {cc_count}",
+        "",
+        "# FIGURES IN THE MODEL",
+    ]
+    for name in corners:
+        values = figures["corners"][name]
+        terms = figures["noise"][name]
+        part = sizer.passives[name]
+        lines += ["", f"[figures.{name}]",
+                  f"current_scale = {_number(part.current_scale)}",
+                  f"cap_scale = {_number(part.cap_scale)}",
+                  f"unit_ohm = {_number(part.unit_ohm, 5)}"]
+        lines += [f"{key} = {_number(value)}" for key, value in values.items()]
+        for setting in SETTINGS:
+            result = figures["settings"][(setting, name)]
+            # the peaking is read to a thousandth of a dB, below which it is rounding noise
+            result = {**result, "peaking_db": round(result["peaking_db"], 3) + 0.0}
+            lines += [f"{key.replace('_', f'_{setting}_', 1)} = {_number(value)}" for key, value in result.items()]
+        lines += [f"noise_50k_pa = {_number(terms['total'] * 1e12)}",
+                  f"noise_50k_resistor_pa = {_number(terms['resistor'] * 1e12)}",
+                  f"noise_50k_amplifier_pa = {_number(terms['amplifier'] * 1e12)}",
+                  f"noise_50k_reference_pa = {_number(terms['reference'] * 1e12)}",
+                  f"amplifier_nv = {_number(terms['amplifier_nv'])}"]
+    return "\n".join(lines) + "\n"
+
+
+def size(limits=spice.LIMITS, output="build/design/tia.toml"):
+    output = Path(output)
+    sizer = Sizer(limits, output.parent / "runs")
+    chosen, figures = sizer.run()
+    text = render(sizer, chosen, figures)
+    output.write_text(text)
+    return output, figures

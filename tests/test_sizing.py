@@ -1,0 +1,102 @@
+import re
+import tomllib
+
+import pytest
+
+from conftest import ROOT
+from kakrxsizer import tia
+
+SIZES = tomllib.loads((ROOT / "design" / "tia.toml").read_text())
+FIGURES = SIZES["figures"]
+LIMITS = (ROOT / "signoff" / "tia.limits.toml").read_text()
+
+
+# TARGETS FROM THE LIMITS
+
+def test_targets_from_the_limits():
+    goal = tia.targets(ROOT / "signoff" / "tia.limits.toml")
+    assert goal.margin == 58.0
+    assert goal.bandwidth == pytest.approx(6.0e6)
+    assert goal.noise == pytest.approx(1.0e-12)
+    assert goal.supply == pytest.approx(1.35e-3)
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    limits = tmp_path / "tia.limits.toml"
+    limits.write_text(LIMITS.replace('name = "bw_50k"\n', 'name = "bw_50k_old"\n'))
+    with pytest.raises(tia.SizingError, match="bw_50k"):
+        tia.targets(limits)
+
+
+def test_supply_target_out_of_reach_fails(tmp_path):
+    limits = tmp_path / "tia.limits.toml"
+    limits.write_text(re.sub(r'(name = "idd_active"\nfigure = "op.idd_active"\nmax = )1.5', r"\g<1>0.1", LIMITS))
+    assert tia.targets(limits).supply == pytest.approx(0.09e-3)
+    with pytest.raises(tia.SizingError, match="supply"):
+        tia.Sizer(limits, tmp_path / "runs").run()
+
+
+# CAP_CMIM GEOMETRY BY HAND
+
+def test_capacitor_of_one_square_by_hand():
+    # 1.5 fF/um2 x 20 um x 20 um + 4 x 20 um x 40 aF/um = 603.2 fF
+    assert tia.cmim(20.0) == pytest.approx(603.2e-15)
+
+
+def test_capacitor_rounded_to_the_grid_both_ways():
+    # 1 pF: 1.5e-3 s^2 + 1.6e-4 s = 1 gives s = 25.7678 um
+    assert tia.cmim_for(1e-12) == (25.77, 1)
+    assert tia.cmim_for(1e-12, up=False) == (25.765, 1)
+    assert tia.cmim(25.765) < 1e-12 < tia.cmim(25.77)
+
+
+def test_capacitor_above_one_square_of_30_um_is_split():
+    assert tia.cmim(30.0) < 1.4e-12
+    assert tia.cmim_for(1.4e-12)[1] == 2
+    assert tia.cmim_for(2.745e-12)[1] == 3
+
+
+# CORNERS OF THE PASSIVES BY HAND
+
+def rppd_unit(sheet, delta):
+    """The unit from the kit's rppd constants: sheet over w + 6 nm with tc1 170e-6 and
+    tc2 0.4e-6, and 35 Ohm um of contacts with tc1rc -950e-6."""
+    body = sheet * SIZES["fb"]["unit"]["l"] / 1.006 * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2)
+    return body + 35.0 * (1 - 950e-6 * delta)
+
+
+@pytest.mark.parametrize("corner, sheet, temp, cap", [
+    ("typical", 260.0, 27.0, 1.0), ("slow_cold", 286.0, 0.0, 1.1), ("fast_hot", 234.0, 85.0, 0.9)])
+def test_passives_and_current_scale_by_hand(corner, sheet, temp, cap):
+    unit = rppd_unit(sheet, temp - 27.0)
+    figures = FIGURES[corner]
+    assert figures["unit_ohm"] == pytest.approx(unit, rel=0.002)
+    assert figures["cap_scale"] == pytest.approx(cap, rel=0.002)
+    # constant-gm current in proportion to T / R
+    scale = (temp + 273.15) / 300.15 * rppd_unit(260.0, 0.0) / unit
+    assert figures["current_scale"] == pytest.approx(scale, rel=0.003)
+
+
+def test_constant_gm_current_rises_about_31_percent_at_fast_hot():
+    assert FIGURES["fast_hot"]["current_scale"] == pytest.approx(1.31, abs=0.01)
+
+
+# THE COMMITTED SIZES
+
+def test_sizes_sit_on_the_layout_grid():
+    for role, size in SIZES["amp"]["devices"].items():
+        assert size["w"] == pytest.approx(5.0 * size["ng"]), role
+        assert round(size["l"] / 0.005, 6) == round(size["l"] / 0.005), role
+    for side in [*SIZES["fb"]["cf"]["side"], SIZES["amp"]["cc"]["side"], SIZES["fb"]["unit"]["l"]]:
+        assert abs(side / 0.005 - round(side / 0.005)) < 1e-6
+
+
+def test_committed_sizes_meet_their_targets_in_the_model():
+    targets = SIZES["targets"]
+    for corner in ("typical", "slow_cold", "fast_hot"):
+        for setting in ("6k25", "12k5", "25k", "50k"):
+            assert FIGURES[corner][f"pm_{setting}_deg"] >= targets["margin_deg"] - 0.005, (corner, setting)
+    assert FIGURES["slow_cold"]["bw_50k_mhz"] >= targets["bw_50k_mhz"]
+    assert FIGURES["fast_hot"]["noise_50k_pa"] <= targets["noise_50k_pa"]
+    assert FIGURES["fast_hot"]["supply_ma"] <= targets["supply_ma"]
+

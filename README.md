@@ -2,7 +2,7 @@
 
 kakrxsizer sizes the receive side of a capacitive ultrasound transducer front end on IHP SG13G2 and proves each sizing on a real block. Every device is `sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` or `cap_cmim` at 3.3 V. The sizes of a block live in `design/NAME.toml`. `make schematic` writes them into the xschem schematics and into the inputs of the Magic layout generators, and never re-sizes, so a changed size moves the schematic and the layout together.
 
-The first cell built is `tia_fb`, the feedback bank of the receive TIA. It has four branches of 1, 2, 4 and 8 rppd units of 6.25 kOhm, each with its feedback capacitor and a transmission gate to `out`, selected one-hot by `s0` to `s3`. Its sizes in `design/tia.toml` are starting values worked out from the kit's models, until the sizing tool writes that file. `doc/cells.rst` describes the cell, and `doc/design_review.rst` keeps the design review of the plan.
+The receive TIA is built cell by cell. `tia_fb` is the feedback bank, with four branches of 1, 2, 4 and 8 rppd units of 6.25 kOhm, each with its feedback capacitor and a transmission gate to `out`, selected one-hot by `s0` to `s3`. It is drawn in xschem and laid out in Magic. `tia_amp` is the amplifier, an NMOS-input folded cascode with a source follower, drawn in xschem and not laid out yet. The sizing tool computes the sizes of both (`doc/sizing.rst`). `doc/cells.rst` describes the cells, and `doc/design_review.rst` keeps the design review of the plan.
 
 ## Commands
 
@@ -10,10 +10,12 @@ Both commands do all the set-up on a fresh machine. They create a Python environ
 
 | command | what it does |
 |---|---|
-| `make signoff` | the main job: writes the sizes of `design/tia.toml` into the views, builds the netlist and the layout of `tia_fb` from source, and runs `signoff run signoff/tia.toml` on them |
-| `make test` | `make tables`, pytest, then the main job, then prints `signoff/pending` |
+| `make signoff` | the main job: writes the sizes of `design/tia.toml` into the views, builds the netlists and the layout of `tia_fb` from source, sizes the TIA afresh into `build/design/tia.toml`, and runs `signoff run signoff/tia.toml` on them |
+| `make test` | `make tables` and `make netlist`, pytest, then the main job, then prints `signoff/pending` |
 
 `make tables` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` in ngspice at the three corners of the limits file and stores the gm/ID tables in `build/tables` and their charts in `build/plots` (`doc/tables.rst`). It runs `nproc` sweeps at once unless `JOBS=N` is given, prints its time, and sweeps again only when the models, ngspice, the grid, or the MOS section or temperature of a corner have changed. The tests that read the tables fail where they have not been built.
+
+`make size` sizes `tia_amp` and the feedback capacitors from the tables and the limits, writes `build/design/tia.toml` with the figure each size was sized for, and prints its time. `make size-commit` copies that file to `design/tia.toml`, which `make schematic` and the layout generators read without re-sizing. Sign-off holds the committed file equal to the one sized afresh, so a change of the sizing or the models must be followed by `make size-commit`. `build/venv/bin/python -m kakrxsizer predict` compares the predicted gm, fu, supply current and node voltages of `tia_amp` with ngspice at each corner, after `make netlist`.
 
 `.ci/run` checks that the tools are on PATH and runs `make test`. It passes with an empty HOME.
 
@@ -37,8 +39,8 @@ Sign-off is the `signoff` command of the machine, which the project needs and do
 
 | path | contents |
 |---|---|
-| `kakrxsizer/` | the Python package: design file reader, ngspice runner, gm/ID tables and lookup, schematic and layout parameter writers |
-| `design/tia.toml` | sizes of the receive TIA |
+| `kakrxsizer/` | the Python package: design file reader, ngspice runner, gm/ID tables and lookup, loop and noise solver, sizing, prediction check, schematic and layout parameter writers |
+| `design/tia.toml` | sizes of the receive TIA, written by `make size-commit` |
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic layout generators and their Makefile fragment |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
