@@ -40,7 +40,7 @@ part of the cell yet.
      - 1 x 24.045 um, 6.25 kOhm at typical
      - the kit's rppd model in ngspice (``tests/test_bank_sizes.py``)
    * - feedback capacitors
-     - 2.89, 1.47, 0.91 and 0.60 pF, cap_cmim squares of at most 30 um, the two larger
+     - 2.96, 1.48, 0.91 and 0.60 pF, cap_cmim squares of at most 30 um, the two larger
        as three and two units
      - the smallest that keeps 58 degrees of margin in the loop model at every corner
        (design review R1, ``doc/sizing.rst``)
@@ -114,7 +114,7 @@ source and the follower are off, and the two pull-down devices of this cell hold
      - role
    * - ``MI1``, ``MI2``
      - 60/1, 12
-     - input pair, gm/ID about 12 at typical
+     - input pair, gm/ID 12.9 at typical
    * - ``MT``
      - 40/1, 8
      - tail, on ``vbn``
@@ -140,7 +140,7 @@ source and the follower are off, and the two pull-down devices of this cell hold
      - 5/0.45, 1
      - pull-downs of ``out`` and ``hi``
    * - ``CC``
-     - 2 x 22.15 um square, 1.48 pF
+     - 2 x 22.115 um square, 1.47 pF
      - dominant pole
 
 Every finger is 5 um wide, as in the gm/ID tables. The sizes and the figures each was

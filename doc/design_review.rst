@@ -29,7 +29,7 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
      - Cf of each setting is chosen for at least 58 degrees in the loop model at
        fast_hot, with the follower pole under its real load, the fold and mirror poles
        and the switch resistance. The follower is sized against the 6.25 kOhm crossover.
-       The plan put Cf at 2.2, 1.4, 0.9 and 0.57 pF. The sizing tool gives 2.89, 1.47,
+       The plan put Cf at 2.2, 1.4, 0.9 and 0.57 pF. The sizing tool gives 2.96, 1.48,
        0.91 and 0.60 pF with a smaller follower current (``doc/sizing.rst``).
      - ``tests/test_loop.py`` holds the solver to the hand-worked case (52.2 degrees,
        49.6 with the 600 MHz fold pole) within 1 degree. ``make size`` sizes every

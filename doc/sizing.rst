@@ -63,8 +63,9 @@ The targets are the limits of ``signoff/tia.limits.toml`` with the design's own 
      - fast_hot
 
 The device lengths and the gm/ID of each role are fixed choices (``kakrxsizer/tia.py``).
-The input pair sits at gm/ID 12 and 1 um, and the sources and the mirror in strong
-inversion, so that their noise stays below the pair's. The search then takes, in order:
+The input pair is sized for gm/ID 12 at 1 um (12.9 once its width is rounded to an even
+number of fingers), and the sources and the mirror sit in strong inversion, which holds
+the drain noise of each near the pair's. The search then takes, in order:
 
 #. the fewest tail fingers whose input pair meets the noise target;
 #. the largest ``cc`` that still gives 6 MHz at 50 kOhm and slow_cold;
@@ -97,9 +98,9 @@ on 2026-12-19.
      - 0.594
      - 0.713
    * - amplifier fu into 2 pF (MHz)
-     - 54.2
-     - 45.4
-     - 64.4
+     - 54.3
+     - 45.5
+     - 64.5
    * - least margin over the settings (degrees)
      - 60.4
      - 62.3
@@ -114,7 +115,7 @@ on 2026-12-19.
      - 0.982
 
 At fast_hot the noise is 0.66 pA/rtHz from the resistor, 0.67 from the amplifier
-(12.55 nV/rtHz) and 0.29 from ``vref``. The feedback capacitors came out at 2.89, 1.47,
+(12.55 nV/rtHz) and 0.29 from ``vref``. The feedback capacitors came out at 2.96, 1.48,
 0.91 and 0.60 pF, close to the plan's values except at 6.25 kOhm, where the smaller
 follower current needs more.
 
@@ -131,6 +132,10 @@ the node voltages with the design file. In the run on the committed sizes every 
 was within 4% (fu 3.5% low), against a tolerance of 20%.
 
 ``study/loop_check`` compares the model with a loop-gain probe and the closed loop in
-ngspice. The bandwidth agreed within 1.5%. The probe's margin was 4 to 10 degrees above
-the model's at the two low settings and 0.4 degrees below it at 50 kOhm and fast_hot
-(57.6 degrees), which the loop bench of the specification will measure.
+ngspice. The bandwidth agreed within 1.5%. The probe's margin lay between 0.4 degrees
+above and 1.7 degrees below the model's, lowest at 50 kOhm, where fast_hot gave
+56.3 degrees against the model's 58.0. The model leaves out part of the capacitance at
+the mirror node and part of the follower's loss near 50 MHz, which also leave the
+amplifier's fu 3.5% low in ngspice. The
+8 degrees that the target keeps above the limit are meant for mismatch and extraction,
+so about a fifth of them is spent on the model.

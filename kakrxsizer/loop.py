@@ -136,9 +136,10 @@ def _log_crossing(frequencies, values, level, index):
 def margin(frequencies, loop):
     """(crossover in Hz, phase margin in degrees) of a sampled loop gain.
 
-    The phase is unwrapped from the lowest frequency, where it must lie in
-    (-180, 180] degrees, so a loop that lags by more than 180 degrees at its
-    crossover gives a negative margin, never one near 360."""
+    At the lowest frequency the loop gain must lie within 90 degrees of 0, as a negative
+    feedback loop does below its first pole or just past it. The phase is unwrapped
+    from there, so a loop that lags by more than 180 degrees at its crossover gives a
+    negative margin, never one near 360."""
     frequencies = np.asarray(frequencies, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if frequencies.ndim != 1 or frequencies.size < 2 or loop.shape != frequencies.shape:
@@ -150,6 +151,9 @@ def margin(frequencies, loop):
     size = np.abs(loop)
     if not size[0] > 1:
         raise LoopError(f"the loop gain is {size[0]:.3g} at {frequencies[0]:.3g} Hz, not above 1")
+    if not loop[0].real > 0:
+        raise LoopError(f"the loop gain has a phase of {math.degrees(np.angle(loop[0])):.1f} degrees at "
+                        f"{frequencies[0]:.3g} Hz: positive feedback, or the lowest frequency lies past its poles")
     below = np.nonzero(size <= 1)[0]
     if below.size == 0:
         raise LoopError(f"the loop gain stays above 1 up to {frequencies[-1]:.3g} Hz")
@@ -202,4 +206,21 @@ def worst(results, figure, least=True):
             raise LoopError(f"{figure} of {key} is {value!r}, not a finite number")
         if chosen is None or (value < chosen[1] if least else value > chosen[1]):
             chosen = (key, value)
+    return chosen
+
+
+def least_over(keys, evaluate, floor=-math.inf):
+    """(key, value) of the least evaluate(key) over keys, stopping at the first value
+    below floor, where the rest cannot change a verdict against it."""
+    chosen = None
+    for key in keys:
+        value = evaluate(key)
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise LoopError(f"{key}: {value!r} is not a number")
+        if chosen is None or value < chosen[1]:
+            chosen = (key, value)
+        if value < floor:
+            break
+    if chosen is None:
+        raise LoopError("nothing to take the least from")
     return chosen

@@ -27,8 +27,8 @@ HEADROOM = 0.05   # V that each device keeps above 2 ID / gm
 PARK = 0.1        # V above 2 ID / gm at which vcp parks the PMOS sources
 
 # Device choices: length and gm/ID at typical. The input pair at 1 um keeps its
-# flicker noise near a fifth of its noise at 2 MHz. The current sources and the
-# mirror sit in strong inversion, so their noise stays below the input pair's.
+# flicker noise near 15% of its noise power at 2 MHz. The current sources and the
+# mirror sit in strong inversion, which holds each one's noise near the input pair's.
 INPUT = {"l": 1.0, "gm_id": 12.0}
 SINK = {"l": 1.0, "gm_id": 8.0}       # tail and follower sink, on vbn
 SOURCE = {"l": 1.0, "gm_id": 6.0}     # PMOS fold sources, on vbp
@@ -173,7 +173,7 @@ class Device:
         return {"w": round(self.w, 3), "l": self.l, "ng": self.ng}
 
 
-ROLES = ("input", "tail", "source", "ncascode", "mirror")
+ROLES = ("input", "tail", "source", "ncascode_mir", "mirror")
 
 
 class Tables:
@@ -204,9 +204,12 @@ class Core:
     input: Device
     tail: Device
     source: Device
-    pcascode: Device
-    ncascode: Device
-    mirror: Device
+    pcascode: Device          # to hi
+    ncascode: Device          # to hi
+    mirror: Device            # diode, vref side
+    pcascode_mir: Device      # the same devices on the mirror side
+    ncascode_mir: Device
+    mirror_out: Device
     i_n: float   # A in one finger of a vbn device at typical
     i_p: float   # A in one finger of a vbp device at typical
 
@@ -216,14 +219,20 @@ def size_core(book, tail_fingers):
     i_p = round(_density(book, "pmos", SOURCE, vds=0.5) * FINGER * 1e8) / 1e8
     branch = tail_fingers * i_n / 2
     fold = FOLD * branch
+    pcascode = fingers(fold / _density(book, "pmos", PCASCODE, vds=0.5, vsb=0.4))
+    ncascode = fingers(fold / _density(book, "nmos", NCASCODE, vds=1.0, vsb=0.8))
+    mirror = fingers(fold / _density(book, "nmos", MIRROR, vds=0.9))
     return Core(
         input=Device("nmos", INPUT["l"], 2 * math.ceil(
             branch / _density(book, "nmos", INPUT, vds=1.5, vsb=0.4) / FINGER / 2 - 1e-9)),
         tail=Device("nmos", SINK["l"], tail_fingers),
         source=Device("pmos", SOURCE["l"], max(1, round((branch + fold) / i_p))),
-        pcascode=Device("pmos", PCASCODE["l"], fingers(fold / _density(book, "pmos", PCASCODE, vds=0.5, vsb=0.4))),
-        ncascode=Device("nmos", NCASCODE["l"], fingers(fold / _density(book, "nmos", NCASCODE, vds=1.0, vsb=0.8))),
-        mirror=Device("nmos", MIRROR["l"], fingers(fold / _density(book, "nmos", MIRROR, vds=0.9))),
+        pcascode=Device("pmos", PCASCODE["l"], pcascode),
+        ncascode=Device("nmos", NCASCODE["l"], ncascode),
+        mirror=Device("nmos", MIRROR["l"], mirror),
+        pcascode_mir=Device("pmos", PCASCODE["l"], pcascode),
+        ncascode_mir=Device("nmos", NCASCODE["l"], ncascode),
+        mirror_out=Device("nmos", MIRROR["l"], mirror),
         i_n=i_n, i_p=i_p)
 
 
@@ -298,7 +307,7 @@ def bias_core(book, core, corner, scale, vdd):
         if abs(new - vgs_c) < 1e-6:
             break
         vgs_c = new
-    core.ncascode.bias[corner] = {"vgs": vgs_c, "vds": vgs_c, "vsb": vgs_m, "id": fold}
+    core.ncascode_mir.bias[corner] = {"vgs": vgs_c, "vds": vgs_c, "vsb": vgs_m, "id": fold}
     return {"vbn": vbn, "vbp": vdd - vbp, "tail": tail, "fold": fold_node, "mirror": vgs_m + vgs_c,
             "source_current": source_current}
 
@@ -307,7 +316,7 @@ def bias_follower(book, core, follower, sink, corner, point, vdd):
     """The follower and its sink, the node hi, the cascode gate vcp and the supply current,
     then a saturation check of every device at one corner."""
     nmos, pmos = book("nmos", corner), book("pmos", corner)
-    vbn, fold_node, fold = point["vbn"], point["fold"], core.ncascode.bias[corner]["id"]
+    vbn, fold_node, fold = point["vbn"], point["fold"], core.mirror.bias[corner]["id"]
     sink_current = nmos("id", l=sink.l, vds=VREF, vsb=0.0, vgs=vbn, w=sink.w)
     sink.bias[corner] = {"vgs": vbn, "vds": VREF, "vsb": 0.0, "id": sink_current}
     vgs_f = nmos.vgs_at(sink_current / follower.w, l=follower.l, vds=vdd - VREF, vsb=VREF)
@@ -317,16 +326,31 @@ def bias_follower(book, core, follower, sink, corner, point, vdd):
     vsd = core.source.bias[corner]["vds"]
     vsg = pmos.vgs_at(fold / core.pcascode.w, l=core.pcascode.l, vds=fold_node - high, vsb=vsd)
     core.pcascode.bias[corner] = {"vgs": vsg, "vds": fold_node - high, "vsb": vsd, "id": fold}
-    mirror_side = core.mirror.bias[corner]["vgs"]
-    core.ncascode.bias[corner]["vds"] = high - mirror_side
+    mirror_node = point["mirror"]
+    core.pcascode_mir.bias[corner] = {
+        "vgs": pmos.vgs_at(fold / core.pcascode.w, l=core.pcascode.l, vds=fold_node - mirror_node, vsb=vsd),
+        "vds": fold_node - mirror_node, "vsb": vsd, "id": fold}
+
+    # the cascode on the hi side settles its source m1 for the fold current
+    vgs_c = core.ncascode_mir.bias[corner]["vgs"]
+    for _ in range(30):
+        inner = mirror_node - vgs_c
+        new = nmos.vgs_at(fold / core.ncascode.w, l=core.ncascode.l, vds=high - inner, vsb=inner)
+        if abs(new - vgs_c) < 1e-6:
+            break
+        vgs_c = new
+    inner = mirror_node - vgs_c
+    core.ncascode.bias[corner] = {"vgs": vgs_c, "vds": high - inner, "vsb": inner, "id": fold}
+    vgs_m = core.mirror.bias[corner]["vgs"]
+    core.mirror_out.bias[corner] = {"vgs": vgs_m, "vds": inner, "vsb": 0.0,
+                                    "id": nmos("id", l=core.mirror.l, vds=inner, vsb=0.0, vgs=vgs_m, w=core.mirror.w)}
 
     checks = [(core.input, "input pair"), (core.tail, "tail"), (core.source, "PMOS source"),
               (core.pcascode, "PMOS cascode"), (core.ncascode, "NMOS cascode"), (core.mirror, "mirror"),
-              (follower, "follower"), (sink, "follower sink")]
+              (core.pcascode_mir, "mirror side PMOS cascode"), (core.ncascode_mir, "mirror side NMOS cascode"),
+              (core.mirror_out, "mirror output"), (follower, "follower"), (sink, "follower sink")]
     for device, name in checks:
         _saturated(book, device, corner, name)
-    if fold_node - point["mirror"] < 2 * fold / _small(book, core.pcascode, corner)["gm"] + HEADROOM:
-        raise SizingError(f"the mirror side PMOS cascode leaves saturation at {corner}")
     return {**point, "high": high, "vcp": fold_node - vsg,
             "supply": 2 * point["source_current"] + sink_current}
 
@@ -372,25 +396,26 @@ class Stage:
 
 
 def stage(book, core, follower, sink, cc, corner):
-    small = {name: _small(book, device, corner) for name, device in (
-        ("input", core.input), ("source", core.source), ("pcascode", core.pcascode),
-        ("ncascode", core.ncascode), ("mirror", core.mirror), ("follower", follower), ("sink", sink))}
-    i, s, pc, nc, m, f, k = (small[name] for name in (
-        "input", "source", "pcascode", "ncascode", "mirror", "follower", "sink"))
+    i, s, pc, nc, m, pcm, ncm, mo, f, k = (_small(book, device, corner) for device in (
+        core.input, core.source, core.pcascode, core.ncascode, core.mirror,
+        core.pcascode_mir, core.ncascode_mir, core.mirror_out, follower, sink))
     high = follower.bias[corner]["vgs"] + VREF
     pull_high = _off(book, "nmos", PULLDOWN["l"], PULLDOWN["w"], high, 0.0, corner)
     pull_out = _off(book, "nmos", PULLDOWN["l"], PULLDOWN["w"], VREF, 0.0, corner)
 
     up = pc["gds"] * (s["gds"] + i["gds"]) / (pc["gm"] + pc["gmb"] + pc["gds"])
-    down = nc["gds"] * m["gds"] / (nc["gm"] + nc["gmb"] + nc["gds"])
+    down = nc["gds"] * mo["gds"] / (nc["gm"] + nc["gmb"] + nc["gds"])
     gf = f["gm"] + f["gmb"] + f["gds"] + k["gds"]
     gain = f["gm"] / gf
     chigh = cc + pc["cdd"] + nc["cdd"] + f["cgg"] - gain * f["cgs"] + pull_high
     fold_c = s["cdd"] + i["cdd"] + pc["cgs"] + pc["cdd"]
     fold = (pc["gm"] + pc["gmb"]) / (2 * math.pi * fold_c)
-    gate_m = 2 * m["cgg"] + m["cdd"] + nc["cdd"]
-    gate_c = 2 * nc["cgg"] + pc["cdd"] + nc["cdd"]
-    tau = gate_m / m["gm"] + gate_c * (1 / (nc["gm"] + nc["gmb"]) + 1 / m["gm"])
+    # mirror: the node mir looks into the diode MNC2 on top of the diode MNM2
+    stack = ncm["gm"] + ncm["gds"]
+    into_mir = 1 / stack + (stack + ncm["gmb"]) / (stack * m["gm"])
+    at_mir = nc["cgg"] + ncm["cgg"] + ncm["cdd"] - 2 * ncm["cgd"] + pcm["cdd"]
+    at_m2 = mo["cgg"] + m["cgg"] + m["cdd"] + ncm["cdd"]
+    tau = at_mir * into_mir + at_m2 / m["gm"]
     amplifier = loop.Amplifier(gm=i["gm"], gout=up + down, chigh=chigh, gm_follower=f["gm"], gf=gf,
                                follower_gain=gain, fold=fold, mirror=1 / (2 * math.pi * tau))
     return Stage(amplifier=amplifier,
@@ -434,6 +459,7 @@ class Sizer:
         missing = set(CORNER_ORDER) - set(self.corners)
         if missing:
             raise SizingError(f"{limits}: no corner {', '.join(sorted(missing))}")
+        self.order = (*CORNER_ORDER, *(name for name in self.corners if name not in CORNER_ORDER))
         self.goal = targets(limits)
         self.book = Tables(self.corners)
         self.passives = passives(self.corners, folder, unit_l=unit_length())
@@ -472,20 +498,17 @@ class Sizer:
         return feedback(stages[corner], self.bank[corner], self.passives[corner],
                         [c * scale for c in cf], setting)
 
-    def margin(self, stages, cc, cf, setting, corners=CORNER_ORDER, frequencies=SEARCH):
-        """Least phase margin over the corners; stops at the first corner under the target."""
-        least = math.inf
-        for corner in corners:
-            amplifier = self.amplifier(stages, cc, corner)
+    def margin(self, stages, cc, cf, setting, frequencies=SEARCH):
+        """Least phase margin over the corners; stops at the first corner under the target.
+        A loop without a crossover counts as no margin at all."""
+        def margin_at(corner):
             try:
-                value = loop.margin(frequencies, loop.loop_gain(
-                    amplifier, self.network(stages, cf, setting, corner), frequencies))[1]
+                return loop.margin(frequencies, loop.loop_gain(
+                    self.amplifier(stages, cc, corner), self.network(stages, cf, setting, corner), frequencies))[1]
             except loop.LoopError:
                 return -math.inf
-            least = min(least, value)
-            if least < self.goal.margin:
-                break
-        return least
+
+        return loop.least_over(self.order, margin_at, self.goal.margin)[1]
 
     def smallest_cf(self, stages, cc, cf, setting):
         """Smallest feedback capacitor (F) of one setting that holds the target margin at every
@@ -516,15 +539,16 @@ class Sizer:
             amplifier, self.network(stages, cf, setting, corner), frequencies))[1]
 
     def follower_for(self, tail_fingers, cc, start):
-        """Fewest follower sink fingers, from start up, with which the 6.25 kOhm setting
-        reaches the target margin, and that setting's capacitor."""
-        for sink_fingers in range(start, 8 * start + 200):
+        """Fewest follower sink fingers, from start up and within the supply target, with
+        which the 6.25 kOhm setting reaches the target margin, and that setting's capacitor.
+        None where the supply target runs out first."""
+        sink_fingers = start
+        while self.supply(tail_fingers, sink_fingers) <= self.goal.supply:
             stages = self.stages(tail_fingers, sink_fingers)[4]
             cf = self.smallest_cf(stages, cc, PLAN_CF, "6k25")
             if cf is not None:
                 return sink_fingers, cf
-            if self.supply(tail_fingers, sink_fingers) > self.goal.supply:
-                return None
+            sink_fingers += 1
         return None
 
     def supply(self, tail_fingers, sink_fingers, corner="fast_hot"):
@@ -545,12 +569,15 @@ class Sizer:
         def attempt(cc, start):
             found = self.follower_for(tail_fingers, cc, start)
             if found is None:
-                return None
+                raise SizingError(
+                    f"with {tail_fingers} tail fingers and cc {cc * 1e12:.3g} pF no follower within the supply "
+                    f"target of {self.goal.supply * 1e3:.3g} mA gives 6.25 kOhm {self.goal.margin:g} degrees")
             sink_fingers = found[0]
             stages = self.stages(tail_fingers, sink_fingers)[4]
             cf50 = self.smallest_cf(stages, cc, PLAN_CF, "50k")
             if cf50 is None:
-                return None
+                raise SizingError(f"with cc {cc * 1e12:.3g} pF no feedback capacitor gives 50 kOhm "
+                                  f"{self.goal.margin:g} degrees")
             cf = list(PLAN_CF)
             cf[3] = cf50
             return sink_fingers, self.bandwidth(stages, cc, cf)
@@ -558,9 +585,6 @@ class Sizer:
         slow, sink_fingers = None, 1
         for cc in 10e-12 * 0.9 ** np.arange(0, 40):
             outcome = attempt(float(cc), sink_fingers)
-            if outcome is None:
-                raise SizingError(f"with {tail_fingers} tail fingers and cc {cc * 1e12:.3g} pF no follower "
-                                  f"within the supply target gives every setting {self.goal.margin:g} degrees")
             if outcome[1] >= self.goal.bandwidth:
                 fast = float(cc)
                 break
@@ -570,17 +594,30 @@ class Sizer:
         if slow is not None:
             for _ in range(8):
                 middle = math.sqrt(slow * fast)
-                outcome = attempt(middle, sink_fingers)
-                if outcome is not None and outcome[1] >= self.goal.bandwidth:
-                    fast = middle
-                else:
-                    slow = middle
+                try:
+                    good = attempt(middle, sink_fingers)[1] >= self.goal.bandwidth
+                except SizingError:
+                    good = False
+                fast, slow = (middle, slow) if good else (fast, middle)
 
+        # rounding and the finer grid of the figures can cost bandwidth, which a smaller cc buys back
         side, count = cmim_for(fast / self.passives["typical"].cap_scale, up=False)
+        for _ in range(50):
+            chosen = self.finish(tail_fingers, side, count)
+            stages = self.stages(tail_fingers, chosen.sink_fingers)[4]
+            edge = self.bandwidth(stages, cmim(side, count), chosen.cf, frequencies=loop.FREQUENCIES)
+            if edge >= self.goal.bandwidth:
+                return chosen
+            side = round(side - GRID, 3)
+        raise SizingError("the 50 kOhm bandwidth stays short of its target as cc shrinks")
+
+    def finish(self, tail_fingers, side, count):
+        """Follower and feedback capacitors for a cc on the grid."""
         cc = cmim(side, count)
-        sink_fingers, _ = self.follower_for(tail_fingers, cc, 1) or (None, None)
-        if sink_fingers is None:
-            raise SizingError(f"cc of {cc * 1e12:.3g} pF after rounding leaves no follower")
+        found = self.follower_for(tail_fingers, cc, 1)
+        if found is None:
+            raise SizingError(f"cc of {cc * 1e12:.3g} pF leaves no follower within the supply target")
+        sink_fingers = found[0]
         stages = self.stages(tail_fingers, sink_fingers)[4]
 
         cf = list(PLAN_CF)
@@ -598,13 +635,11 @@ class Sizer:
             short = [index for index, setting in enumerate(SETTINGS)
                      if self.margin(stages, cc, cf, setting, frequencies=loop.FREQUENCIES) < self.goal.margin]
             if not short:
-                break
+                return Choice(tail_fingers=tail_fingers, sink_fingers=sink_fingers, cc=(side, count), cf=cf)
             for index in short:
                 side_cf, count_cf = cmim_for(cf[index])
                 cf[index] = cmim(side_cf + GRID, count_cf)
-        else:
-            raise SizingError("the feedback capacitors do not settle on the figures' grid")
-        return Choice(tail_fingers=tail_fingers, sink_fingers=sink_fingers, cc=(side, count), cf=cf)
+        raise SizingError("the feedback capacitors do not settle on the figures' grid")
 
     def run(self):
         for tail_fingers in range(4, 400, 2):
@@ -617,10 +652,6 @@ class Sizer:
                 break
         else:
             raise SizingError("no input pair meets the noise target")
-        supply = figures["corners"]["fast_hot"]["supply_ma"]
-        if supply > self.goal.supply * 1e3:
-            raise SizingError(f"the supply current at fast_hot is {supply:.3f} mA, above the target "
-                              f"{self.goal.supply * 1e3:.3f} mA")
         return chosen, figures
 
     def figures(self, chosen):
@@ -689,7 +720,13 @@ def render(sizer, chosen, figures):
     corners = list(sizer.corners)
     sides = [cmim_for(value) for value in chosen.cf]
     cc_side, cc_count = chosen.cc
-    least = [min(figures["settings"][(setting, name)]["pm_deg"] for name in corners) for setting in SETTINGS]
+    settings = figures["settings"]
+    least = [loop.worst({name: settings[(setting, name)] for name in corners}, "pm_deg")[1] for setting in SETTINGS]
+    margin_at, margin = loop.worst(settings, "pm_deg")
+    six_at, six = loop.worst({name: settings[("6k25", name)] for name in corners}, "pm_deg")
+    bandwidth_at, bandwidth = loop.worst({name: settings[("50k", name)] for name in corners}, "bw_mhz")
+    noise_at, noise_value = loop.worst(figures["noise"], "total", least=False)
+    supply_at, supply = loop.worst(figures["corners"], "supply_ma", least=False)
     goal = sizer.goal
     lines = [
         "# Sizes of the receive TIA, written by `kakrxsizer size` (make size) from the gm/ID",
@@ -740,22 +777,28 @@ def render(sizer, chosen, figures):
         f"i_p_ua = {_number(core.i_p * 1e6, 5)}         # one finger of vbp, typical",
         "",
         "[amp.devices]",
-        f"input = {_inline(core.input)}",
+        f"input = {_inline(core.input)}    # noise_50k {_number(noise_value * 1e12)} pA/rtHz at {noise_at}",
         f"tail = {_inline(core.tail)}",
         f"source = {_inline(core.source)}",
         f"pcascode = {_inline(core.pcascode)}",
         f"ncascode = {_inline(core.ncascode)}",
         f"mirror = {_inline(core.mirror)}",
-        f"follower = {_inline(follower)}",
+        f"follower = {_inline(follower)}    # pm_6k25 {_number(six)} deg at {six_at}",
         f"sink = {_inline(sink)}",
         f"pulldown = {_inline(PULLDOWN)}",
         "",
-        "[amp.cc]",
+        f"[amp.cc]    # bw_50k {_number(bandwidth)} MHz at {bandwidth_at}",
         f"c_pf = {_number(cmim(cc_side, cc_count) * 1e12)}",
         f"side = {_number(cc_side, 6)}",
         f"count = {cc_count}",
         "",
         "# FIGURES IN THE MODEL",
+        "",
+        "[worst]",
+        f"margin_deg = {_number(margin)}    # {margin_at[0]} at {margin_at[1]}",
+        f"bw_50k_mhz = {_number(bandwidth)}    # {bandwidth_at}",
+        f"noise_50k_pa = {_number(noise_value * 1e12)}    # {noise_at}",
+        f"supply_ma = {_number(supply)}    # {supply_at}",
     ]
     for name in corners:
         values = figures["corners"][name]

@@ -58,11 +58,11 @@ def test_second_order_bandwidth_and_peaking_by_hand():
 
 # MARGIN MEASURE
 
-def delayed(margin_deg, crossover=10e6):
-    """An integrator with a delay, crossing at crossover with the given margin."""
+def delayed(margin_deg, crossover=10e6, gain=1e5):
+    """One pole and a delay, crossing at crossover with the given margin."""
     frequencies = loop.FREQUENCIES
     lag = math.radians(90 - margin_deg) * frequencies / crossover
-    return frequencies, crossover / (1j * frequencies) * np.exp(-1j * lag)
+    return frequencies, gain / (1 + 1j * frequencies * gain / crossover) * np.exp(-1j * lag)
 
 
 @pytest.mark.parametrize("wanted", [0.5, -0.5, 179.5, 180.5, -179.5, -180.5, 60.0])
@@ -86,7 +86,14 @@ def test_loop_below_one_at_the_start_fails():
 
 def test_loop_that_never_crosses_fails():
     with pytest.raises(loop.LoopError, match="stays above 1"):
-        loop.margin(loop.FREQUENCIES, 1e12 / (1j * loop.FREQUENCIES))
+        loop.margin(loop.FREQUENCIES, 1e12 / (1 + 1j * loop.FREQUENCIES))
+
+
+def test_loop_of_the_wrong_sign_fails():
+    frequencies, gain = delayed(52.0)
+    assert loop.margin(frequencies, gain)[1] == pytest.approx(52.0, abs=0.05)
+    with pytest.raises(loop.LoopError, match="positive feedback"):
+        loop.margin(frequencies, -gain)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "order"])
@@ -134,3 +141,29 @@ def test_worst_of_nothing_or_of_a_missing_value_fails():
         loop.worst({}, "margin")
     with pytest.raises(loop.LoopError, match="not a finite number"):
         loop.worst({"typical": {"margin": float("nan")}}, "margin")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_over_corners_in_both_orders(order):
+    margins = {"fast_hot": 58.2, "typical": 60.4, "slow_cold": 62.3}
+    keys = list(margins)[::order]
+    assert loop.least_over(keys, margins.get) == ("fast_hot", 58.2)
+
+
+def test_least_over_corners_stops_below_the_floor():
+    seen = []
+    margins = {"fast_hot": 57.9, "typical": 56.0, "slow_cold": 62.3}
+
+    def evaluate(key):
+        seen.append(key)
+        return margins[key]
+
+    assert loop.least_over(["slow_cold", "fast_hot", "typical"], evaluate, floor=58.0) == ("fast_hot", 57.9)
+    assert seen == ["slow_cold", "fast_hot"]
+
+
+def test_least_over_nothing_or_a_missing_value_fails():
+    with pytest.raises(loop.LoopError):
+        loop.least_over([], lambda key: 1.0)
+    with pytest.raises(loop.LoopError, match="not a number"):
+        loop.least_over(["typical"], lambda key: None)

@@ -153,7 +153,7 @@ def test_changed_amplifier_size_reaches_its_schematic(project):
 
 def test_amplifier_without_its_compensation_capacitor_fails(tmp_path):
     sizes = tmp_path / "tia.toml"
-    sizes.write_text(re.sub(r"\[amp.cc\][^\[#]*", "", design_path().read_text()))
+    sizes.write_text(re.sub(r"\[amp.cc\][^\[]*", "", design_path().read_text()))
     with pytest.raises(design.DesignError, match="missing amp.cc"):
         design.amplifier(design.load(sizes), str(sizes))
 

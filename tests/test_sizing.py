@@ -32,7 +32,7 @@ def test_supply_target_out_of_reach_fails(tmp_path):
     limits = tmp_path / "tia.limits.toml"
     limits.write_text(re.sub(r'(name = "idd_active"\nfigure = "op.idd_active"\nmax = )1.5', r"\g<1>0.1", LIMITS))
     assert tia.targets(limits).supply == pytest.approx(0.09e-3)
-    with pytest.raises(tia.SizingError, match="supply"):
+    with pytest.raises(tia.SizingError, match="no follower within the supply target of 0.09 mA"):
         tia.Sizer(limits, tmp_path / "runs").run()
 
 

@@ -43,7 +43,8 @@ def deck(corner, figures, sizes, netlists):
     lines += [f"let tv{k} = -v(x{k})/v(y{k})" for k in range(4)]
     lines += [f"alter vinj{k} acmag=0" for k in range(4)] + [f"alter iinj{k} acmag=1" for k in range(4)]
     lines += ["ac dec 100 1k 10g"]
-    lines += [f"let ti{k} = (1 + i(vinj{k}))/i(vinj{k})" for k in range(4)]
+    # current into the amplifier side over current into the bank
+    lines += [f"let ti{k} = -(1 + i(vinj{k}))/i(vinj{k})" for k in range(4)]
     # 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti)
     lines += [f"let t{k} = (ac1.tv{k}*ti{k} - 1)/(ac1.tv{k} + ti{k} + 2)" for k in range(4)]
     lines += ["wrdata loop.txt " + " ".join(f"t{k}" for k in range(4))]

@@ -11,17 +11,17 @@ The table below is the output of that command on 2026-12-19, on the sizes of the
 
 | corner | setting | margin, probe | margin, model | crossover, probe | crossover, model | bandwidth, ngspice | bandwidth, model |
 |---|---|---|---|---|---|---|---|
-| typical | 6k25 | 70.4 | 60.5 | 22.9 | 26.2 | 10.90 | 10.98 |
-| typical | 12k5 | 64.9 | 60.5 | 17.1 | 18.6 | 11.64 | 11.67 |
-| typical | 25k | 62.0 | 60.5 | 12.7 | 13.5 | 9.57 | 9.52 |
-| typical | 50k | 60.1 | 60.4 | 9.4 | 9.8 | 7.36 | 7.27 |
-| slow_cold | 6k25 | 72.2 | 62.5 | 20.0 | 22.9 | 8.85 | 8.89 |
-| slow_cold | 12k5 | 66.8 | 62.5 | 15.0 | 16.3 | 9.46 | 9.46 |
-| slow_cold | 25k | 64.0 | 62.4 | 11.3 | 11.9 | 7.85 | 7.80 |
-| slow_cold | 50k | 62.1 | 62.3 | 8.3 | 8.7 | 6.07 | 6.00 |
-| fast_hot | 6k25 | 68.1 | 58.0 | 26.1 | 29.8 | 13.73 | 13.92 |
-| fast_hot | 12k5 | 62.4 | 58.0 | 19.3 | 21.0 | 14.55 | 14.63 |
-| fast_hot | 25k | 59.5 | 58.0 | 14.3 | 15.2 | 11.80 | 11.75 |
-| fast_hot | 50k | 57.6 | 58.0 | 10.5 | 11.0 | 8.98 | 8.88 |
+| typical | 6k25 | 60.8 | 60.5 | 25.9 | 26.5 | 10.58 | 10.65 |
+| typical | 12k5 | 60.3 | 60.5 | 18.2 | 18.6 | 11.58 | 11.62 |
+| typical | 25k | 59.6 | 60.5 | 13.2 | 13.6 | 9.56 | 9.51 |
+| typical | 50k | 58.8 | 60.4 | 9.6 | 9.8 | 7.36 | 7.27 |
+| slow_cold | 6k25 | 62.9 | 62.5 | 22.6 | 23.1 | 8.61 | 8.63 |
+| slow_cold | 12k5 | 62.3 | 62.5 | 16.0 | 16.4 | 9.41 | 9.42 |
+| slow_cold | 25k | 61.6 | 62.4 | 11.7 | 12.0 | 7.84 | 7.79 |
+| slow_cold | 50k | 60.8 | 62.3 | 8.5 | 8.7 | 6.07 | 6.00 |
+| fast_hot | 6k25 | 58.3 | 58.0 | 29.5 | 30.2 | 13.32 | 13.49 |
+| fast_hot | 12k5 | 57.8 | 58.0 | 20.6 | 21.1 | 14.48 | 14.58 |
+| fast_hot | 25k | 57.1 | 58.0 | 14.9 | 15.3 | 11.78 | 11.75 |
+| fast_hot | 50k | 56.3 | 58.0 | 10.8 | 11.0 | 8.98 | 8.88 |
 
-The closed-loop bandwidth agrees within 1.5% everywhere. The probe's margin is 4 to 10 degrees above the model's at the two low settings and within 0.5 degrees at 50 kOhm, where the model is slightly optimistic. The model's crossover lies 5 to 15% above the probe's. The two do not measure the same quantity: the model's loop gain is the return ratio of the input pair, and the probe breaks the loop at `out`, where the follower's output resistance and the load meet the feedback network. The loop bench of the specification uses a probe at the same place, so the 50 kOhm setting at fast_hot is the one to watch, with 7.6 degrees above the limit of 50 in this run.
+The closed-loop bandwidth agrees within 1.5% everywhere. The probe's margin lies between 0.4 degrees above and 1.7 degrees below the model's, and is lowest at 50 kOhm. The model's crossover lies 2 to 4% above the probe's. Most of the difference is at the node `mir` of the mirror: an AC current driven into that node in ngspice sees about 150 to 200 fF up to 25 MHz, where the model counts 120 fF from the table capacitances of the devices on it, although each device's capacitance agrees with its ngspice operating point within 12%. The amplifier's fu is 3.5% low in ngspice as well (`kakrxsizer predict`), part of it from the follower, whose gain near 50 MHz came out about 2% below the model's.
