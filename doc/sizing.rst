@@ -98,9 +98,9 @@ on 2026-12-19.
      - 0.594
      - 0.713
    * - amplifier fu into 2 pF (MHz)
-     - 54.3
+     - 54.2
      - 45.5
-     - 64.5
+     - 64.4
    * - least margin over the settings (degrees)
      - 60.4
      - 62.3
@@ -129,13 +129,13 @@ holds the resistor term to 4kT/R by hand. ``kakrxsizer predict`` (``tests/test_p
 simulates ``tia_amp`` at each corner with ``tia_fb`` at 6.25 kOhm and ideal bias sources in
 the testbench, and compares the input pair and follower gm, fu, the supply current and
 the node voltages with the design file. In the run on the committed sizes every figure
-was within 4% (fu 3.5% low), against a tolerance of 20%.
+was within 4% (fu 3.3% low), against a tolerance of 20%.
 
 ``study/loop_check`` compares the model with a loop-gain probe and the closed loop in
 ngspice. The bandwidth agreed within 1.5%. The probe's margin lay between 0.4 degrees
 above and 1.7 degrees below the model's, lowest at 50 kOhm, where fast_hot gave
-56.3 degrees against the model's 58.0. The model leaves out part of the capacitance at
-the mirror node and part of the follower's loss near 50 MHz, which also leave the
-amplifier's fu 3.5% low in ngspice. The
+56.3 degrees against the model's 58.0. Most of the difference lies in the transfer from
+``in`` to ``hi`` once ``hi`` swings, likely through the gate-drain capacitance of ``MNC1``
+into the mirror node, which the model leaves out (``study/loop_check``). The
 8 degrees that the target keeps above the limit are meant for mismatch and extraction,
 so about a fifth of them is spent on the model.

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import design, lookup, predict as prediction, spice, tables as gmid, tia, views, xschem
+from . import design, lookup, loop, predict as prediction, spice, tables as gmid, tia, views, xschem
 
 
 def schematic(arguments):
@@ -71,7 +71,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (design.DesignError, spice.SpiceError, lookup.TableError, tia.SizingError,
-            prediction.PredictionError) as error:
+            loop.LoopError, prediction.PredictionError) as error:
         print(f"kakrxsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -136,8 +136,9 @@ def _log_crossing(frequencies, values, level, index):
 def margin(frequencies, loop):
     """(crossover in Hz, phase margin in degrees) of a sampled loop gain.
 
-    At the lowest frequency the loop gain must lie within 90 degrees of 0, as a negative
-    feedback loop does below its first pole or just past it. The phase is unwrapped
+    At the lowest frequency a negative feedback loop lies between 0 and -90 degrees, and an
+    inverted one between 180 and 90, so the phase there must lie between -135 and 45
+    degrees. The phase is unwrapped
     from there, so a loop that lags by more than 180 degrees at its crossover gives a
     negative margin, never one near 360."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -151,9 +152,10 @@ def margin(frequencies, loop):
     size = np.abs(loop)
     if not size[0] > 1:
         raise LoopError(f"the loop gain is {size[0]:.3g} at {frequencies[0]:.3g} Hz, not above 1")
-    if not loop[0].real > 0:
-        raise LoopError(f"the loop gain has a phase of {math.degrees(np.angle(loop[0])):.1f} degrees at "
-                        f"{frequencies[0]:.3g} Hz: positive feedback, or the lowest frequency lies past its poles")
+    start = math.degrees(np.angle(loop[0]))
+    if not -135 < start < 45:
+        raise LoopError(f"the loop gain has a phase of {start:.1f} degrees at {frequencies[0]:.3g} Hz, "
+                        f"nearer an inverted loop (90 to 180) than a negative feedback loop (0 to -90)")
     below = np.nonzero(size <= 1)[0]
     if below.size == 0:
         raise LoopError(f"the loop gain stays above 1 up to {frequencies[-1]:.3g} Hz")

@@ -279,6 +279,8 @@ def bias_core(book, core, corner, scale, vdd):
         if abs(new - vsd) < 1e-6:
             break
         vsd = new
+    else:
+        raise SizingError(f"the PMOS sources do not settle at {corner}")
     fold_node = vdd - vsd
     core.source.bias[corner] = {"vgs": vbp, "vds": vsd, "vsb": 0.0, "id": source_current}
 
@@ -307,6 +309,8 @@ def bias_core(book, core, corner, scale, vdd):
         if abs(new - vgs_c) < 1e-6:
             break
         vgs_c = new
+    else:
+        raise SizingError(f"the mirror side NMOS cascode does not settle at {corner}")
     core.ncascode_mir.bias[corner] = {"vgs": vgs_c, "vds": vgs_c, "vsb": vgs_m, "id": fold}
     return {"vbn": vbn, "vbp": vdd - vbp, "tail": tail, "fold": fold_node, "mirror": vgs_m + vgs_c,
             "source_current": source_current}
@@ -339,6 +343,8 @@ def bias_follower(book, core, follower, sink, corner, point, vdd):
         if abs(new - vgs_c) < 1e-6:
             break
         vgs_c = new
+    else:
+        raise SizingError(f"the NMOS cascode on the hi side does not settle at {corner}")
     inner = mirror_node - vgs_c
     core.ncascode.bias[corner] = {"vgs": vgs_c, "vds": high - inner, "vsb": inner, "id": fold}
     vgs_m = core.mirror.bias[corner]["vgs"]
@@ -499,14 +505,10 @@ class Sizer:
                         [c * scale for c in cf], setting)
 
     def margin(self, stages, cc, cf, setting, frequencies=SEARCH):
-        """Least phase margin over the corners; stops at the first corner under the target.
-        A loop without a crossover counts as no margin at all."""
+        """Least phase margin over the corners; stops at the first corner under the target."""
         def margin_at(corner):
-            try:
-                return loop.margin(frequencies, loop.loop_gain(
-                    self.amplifier(stages, cc, corner), self.network(stages, cf, setting, corner), frequencies))[1]
-            except loop.LoopError:
-                return -math.inf
+            return loop.margin(frequencies, loop.loop_gain(
+                self.amplifier(stages, cc, corner), self.network(stages, cf, setting, corner), frequencies))[1]
 
         return loop.least_over(self.order, margin_at, self.goal.margin)[1]
 
@@ -638,7 +640,7 @@ class Sizer:
                 return Choice(tail_fingers=tail_fingers, sink_fingers=sink_fingers, cc=(side, count), cf=cf)
             for index in short:
                 side_cf, count_cf = cmim_for(cf[index])
-                cf[index] = cmim(side_cf + GRID, count_cf)
+                cf[index] = cmim(*cmim_for(cmim(side_cf + GRID, count_cf)))
         raise SizingError("the feedback capacitors do not settle on the figures' grid")
 
     def run(self):
@@ -661,7 +663,7 @@ class Sizer:
         for name in self.corners:
             amplifier = self.amplifier(stages, cc, name)
             point = points[name]
-            fu = loop.margin(loop.FREQUENCIES, open_loop(amplifier, LOAD))[0]
+            fu = loop.margin(loop.FREQUENCIES, open_loop(amplifier, LOAD + stages[name].cout))[0]
             corners[name] = {
                 "supply_ma": (point["supply"] + BIAS_CURRENT * self.passives[name].current_scale) * 1e3,
                 "amp_supply_ma": point["supply"] * 1e3,

@@ -92,8 +92,21 @@ def test_loop_that_never_crosses_fails():
 def test_loop_of_the_wrong_sign_fails():
     frequencies, gain = delayed(52.0)
     assert loop.margin(frequencies, gain)[1] == pytest.approx(52.0, abs=0.05)
-    with pytest.raises(loop.LoopError, match="positive feedback"):
+    with pytest.raises(loop.LoopError, match="inverted"):
         loop.margin(frequencies, -gain)
+
+
+@pytest.mark.parametrize("pole", [0.01, 1e5])
+def test_loop_with_its_first_pole_far_below_or_above_the_lowest_frequency(pole):
+    frequencies = loop.FREQUENCIES
+    gain = 10e6 / pole
+    lag = math.radians(30.0) * frequencies / 10e6
+    values = gain / (1 + 1j * frequencies / pole) * np.exp(-1j * lag)
+    crossover = pole * math.sqrt(gain ** 2 - 1)
+    wanted = 180 - math.degrees(math.atan(crossover / pole)) - 30.0 * crossover / 10e6
+    assert loop.margin(frequencies, values)[1] == pytest.approx(wanted, abs=0.05)
+    with pytest.raises(loop.LoopError, match="inverted"):
+        loop.margin(frequencies, -values)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "order"])

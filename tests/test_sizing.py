@@ -28,11 +28,14 @@ def test_limits_without_a_row_fail(tmp_path):
         tia.targets(limits)
 
 
-def test_supply_target_out_of_reach_fails(tmp_path):
+@pytest.mark.parametrize("limit, target", [("0.1", "0.09"), ("0.78", "0.702")])
+def test_supply_target_out_of_reach_fails(tmp_path, limit, target):
+    # 0.09 mA is short of the bias share alone; at 0.702 mA the follower search adds
+    # sink fingers until the supply runs out
     limits = tmp_path / "tia.limits.toml"
-    limits.write_text(re.sub(r'(name = "idd_active"\nfigure = "op.idd_active"\nmax = )1.5', r"\g<1>0.1", LIMITS))
-    assert tia.targets(limits).supply == pytest.approx(0.09e-3)
-    with pytest.raises(tia.SizingError, match="no follower within the supply target of 0.09 mA"):
+    limits.write_text(re.sub(r'(name = "idd_active"\nfigure = "op.idd_active"\nmax = )1.5', rf"\g<1>{limit}", LIMITS))
+    assert tia.targets(limits).supply == pytest.approx(float(target) * 1e-3)
+    with pytest.raises(tia.SizingError, match=f"no follower within the supply target of {target} mA"):
         tia.Sizer(limits, tmp_path / "runs").run()
 
 

@@ -24,4 +24,6 @@ The table below is the output of that command on 2026-12-19, on the sizes of the
 | fast_hot | 25k | 57.1 | 58.0 | 14.9 | 15.3 | 11.78 | 11.75 |
 | fast_hot | 50k | 56.3 | 58.0 | 10.8 | 11.0 | 8.98 | 8.88 |
 
-The closed-loop bandwidth agrees within 1.5% everywhere. The probe's margin lies between 0.4 degrees above and 1.7 degrees below the model's, and is lowest at 50 kOhm. The model's crossover lies 2 to 4% above the probe's. Most of the difference is at the node `mir` of the mirror: an AC current driven into that node in ngspice sees about 150 to 200 fF up to 25 MHz, where the model counts 120 fF from the table capacitances of the devices on it, although each device's capacitance agrees with its ngspice operating point within 12%. The amplifier's fu is 3.5% low in ngspice as well (`kakrxsizer predict`), part of it from the follower, whose gain near 50 MHz came out about 2% below the model's.
+The closed-loop bandwidth agrees within 1.5% everywhere. The probe's margin lies between 0.4 degrees above and 1.7 degrees below the model's, and is lowest at 50 kOhm. The model's crossover lies 2 to 4% above the probe's.
+
+Where the difference comes from was looked at on the open-loop copy of the prediction deck at typical. At 25 MHz the transfer from `in` to `hi` lags the model by 1.15 degrees and the follower by 0.37 degrees more. An AC current driven into the mirror node `mir` of that copy, where `hi` is free to swing, sees 199 fF at 10 MHz and 166 fF at 25 MHz, while the model counts 120 fF from the table capacitances of the devices on the node. Each of those devices agrees with its ngspice operating point within 12%, so the rest is likely the gate-drain capacitance of `MNC1`, which couples the swing of `hi` back into `mir` and which the model leaves out. With `hi` held at AC ground, a run outside this study found the fold and mirror paths within 0.3 degrees of the model at 30 MHz, which fits that reading. The amplifier's fu is 3.3% low in ngspice (`kakrxsizer predict`).
