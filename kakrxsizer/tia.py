@@ -271,30 +271,24 @@ def bias_core(book, core, corner, scale, vdd):
     vbp = _diode(pmos, i_p, SOURCE["l"])
 
     # vcp parks the PMOS sources just above their saturation edge
-    vsd = 0.5
-    for _ in range(30):
-        source_current = pmos("id", l=core.source.l, vds=vsd, vsb=0.0, vgs=vbp, w=core.source.w)
-        gm = pmos("gm", l=core.source.l, vds=vsd, vsb=0.0, vgs=vbp, w=core.source.w)
-        new = 2 * source_current / gm + PARK
-        if abs(new - vsd) < 1e-6:
-            break
-        vsd = new
-    else:
-        raise SizingError(f"the PMOS sources do not settle at {corner}")
+    def source(vsd):
+        point = {"l": core.source.l, "vds": vsd, "vsb": 0.0, "vgs": vbp, "w": core.source.w}
+        return 2 * pmos("id", **point) / pmos("gm", **point) + PARK
+
+    vsd = _settle(source, 0.5, f"the PMOS sources at {corner}")
+    source_current = pmos("id", l=core.source.l, vds=vsd, vsb=0.0, vgs=vbp, w=core.source.w)
     fold_node = vdd - vsd
     core.source.bias[corner] = {"vgs": vbp, "vds": vsd, "vsb": 0.0, "id": source_current}
 
-    tail = 0.4
-    for _ in range(60):
-        tail_current = nmos("id", l=core.tail.l, vds=tail, vsb=0.0, vgs=vbn, w=core.tail.w)
-        branch = tail_current / 2
-        vgs = nmos.vgs_at(branch / core.input.w, l=core.input.l, vds=fold_node - tail, vsb=tail)
-        new = VREF - vgs
-        if abs(new - tail) < 1e-7:
-            break
-        tail = 0.5 * (tail + new)
-    else:
-        raise SizingError(f"the tail node does not settle at {corner}")
+    def input_vgs(tail):
+        branch = nmos("id", l=core.tail.l, vds=tail, vsb=0.0, vgs=vbn, w=core.tail.w) / 2
+        return nmos.vgs_at(branch / core.input.w, l=core.input.l, vds=fold_node - tail, vsb=tail)
+
+    tail = _settle(lambda tail: VREF - input_vgs(tail), 0.4, f"the tail node at {corner}",
+                   tolerance=1e-7, count=60, damping=0.5)
+    tail_current = nmos("id", l=core.tail.l, vds=tail, vsb=0.0, vgs=vbn, w=core.tail.w)
+    branch = tail_current / 2
+    vgs = input_vgs(tail)
     core.tail.bias[corner] = {"vgs": vbn, "vds": tail, "vsb": 0.0, "id": tail_current}
     core.input.bias[corner] = {"vgs": vgs, "vds": fold_node - tail, "vsb": tail, "id": branch}
 
@@ -303,14 +297,8 @@ def bias_core(book, core, corner, scale, vdd):
         raise SizingError(f"the fold current is {fold:g} A at {corner}")
     vgs_m = _diode(nmos, fold / core.mirror.ng, core.mirror.l)
     core.mirror.bias[corner] = {"vgs": vgs_m, "vds": vgs_m, "vsb": 0.0, "id": fold}
-    vgs_c = vgs_m
-    for _ in range(30):
-        new = nmos.vgs_at(fold / core.ncascode.w, l=core.ncascode.l, vds=vgs_c, vsb=vgs_m)
-        if abs(new - vgs_c) < 1e-6:
-            break
-        vgs_c = new
-    else:
-        raise SizingError(f"the mirror side NMOS cascode does not settle at {corner}")
+    vgs_c = _settle(lambda vgs: nmos.vgs_at(fold / core.ncascode.w, l=core.ncascode.l, vds=vgs, vsb=vgs_m),
+                    vgs_m, f"the mirror side NMOS cascode at {corner}")
     core.ncascode_mir.bias[corner] = {"vgs": vgs_c, "vds": vgs_c, "vsb": vgs_m, "id": fold}
     return {"vbn": vbn, "vbp": vdd - vbp, "tail": tail, "fold": fold_node, "mirror": vgs_m + vgs_c,
             "source_current": source_current}
@@ -336,15 +324,11 @@ def bias_follower(book, core, follower, sink, corner, point, vdd):
         "vds": fold_node - mirror_node, "vsb": vsd, "id": fold}
 
     # the cascode on the hi side settles its source m1 for the fold current
-    vgs_c = core.ncascode_mir.bias[corner]["vgs"]
-    for _ in range(30):
-        inner = mirror_node - vgs_c
-        new = nmos.vgs_at(fold / core.ncascode.w, l=core.ncascode.l, vds=high - inner, vsb=inner)
-        if abs(new - vgs_c) < 1e-6:
-            break
-        vgs_c = new
-    else:
-        raise SizingError(f"the NMOS cascode on the hi side does not settle at {corner}")
+    def cascode(vgs):
+        inner = mirror_node - vgs
+        return nmos.vgs_at(fold / core.ncascode.w, l=core.ncascode.l, vds=high - inner, vsb=inner)
+
+    vgs_c = _settle(cascode, core.ncascode_mir.bias[corner]["vgs"], f"the NMOS cascode on the hi side at {corner}")
     inner = mirror_node - vgs_c
     core.ncascode.bias[corner] = {"vgs": vgs_c, "vds": high - inner, "vsb": inner, "id": fold}
     vgs_m = core.mirror.bias[corner]["vgs"]
@@ -363,13 +347,20 @@ def bias_follower(book, core, follower, sink, corner, point, vdd):
 
 def _diode(table, current, length):
     """VGS of a diode-connected finger (VDS = VGS) carrying current."""
-    vgs = 0.8
-    for _ in range(50):
-        new = table.vgs_at(current / FINGER, l=length, vds=vgs, vsb=0.0)
-        if abs(new - vgs) < 1e-7:
-            return new
-        vgs = new
-    raise SizingError(f"diode of {table.device} at {table.corner} does not settle")
+    return _settle(lambda vgs: table.vgs_at(current / FINGER, l=length, vds=vgs, vsb=0.0), 0.8,
+                   f"the diode of {table.device} at {table.corner}", tolerance=1e-7, count=50)
+
+
+def _settle(update, start, what, tolerance=1e-6, count=30, damping=0.0):
+    """Fixed point of update from start, moving (1 - damping) of each step; a loop that has
+    not settled within count steps fails."""
+    value = start
+    for _ in range(count):
+        new = update(value)
+        if abs(new - value) < tolerance:
+            return value
+        value += (1 - damping) * (new - value)
+    raise SizingError(f"{what} does not settle")
 
 
 # SMALL-SIGNAL MODEL
