@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 
@@ -103,3 +104,16 @@ def test_committed_sizes_meet_their_targets_in_the_model():
     assert FIGURES["fast_hot"]["noise_50k_pa"] <= targets["noise_50k_pa"]
     assert FIGURES["fast_hot"]["supply_ma"] <= targets["supply_ma"]
 
+
+
+# FIXED POINTS OF THE BIAS LOOPS
+
+def test_bias_loop_settles_on_its_fixed_point():
+    # x = cos(x) has its fixed point at 0.739085
+    assert tia._settle(math.cos, 0.0, "cosine", tolerance=1e-9, count=200) == pytest.approx(0.739085, abs=1e-6)
+
+
+def test_bias_loop_that_swings_fails_and_damping_settles_it():
+    with pytest.raises(tia.SizingError, match="swing does not settle"):
+        tia._settle(lambda x: 1.0 - x, 0.0, "swing")
+    assert tia._settle(lambda x: 1.0 - x, 0.0, "swing", damping=0.5) == pytest.approx(0.5)
