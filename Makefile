@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := tia_fb tia_amp
+CELLS := tia_fb tia_amp tia_bias tia_dec tia
 JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
@@ -43,14 +43,16 @@ schematic: | $(SETUP)
 	$(PY) -m kakrxsizer schematic
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder, and runs started in
-# the same second clash unless undo is kept in memory.
+# the same second clash unless undo is kept in memory. The top cell finds the symbols of
+# its subcells through the library path.
 netlist: schematic
 	mkdir -p build/netlist "$$HOME/.xschem"
 	cd build/netlist && for cell in $(CELLS); do \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o "$$PWD" -N $$cell.spice ../../xschem/$$cell.sch || exit 1; \
 	  test -s $$cell.spice || { echo "netlist of $$cell is missing"; exit 1; }; \
+	  ! grep -q 'IS MISSING' $$cell.spice || { echo "netlist of $$cell lacks a subcell"; exit 1; }; \
 	done
 
 include layout/layout.mk

@@ -8,8 +8,8 @@ The bank holds the four feedback branches of the TIA between the sensor node ``i
 the output ``out``. Branch k is a resistor of 1, 2, 4 or 8 rppd units of 6.25 kOhm in
 parallel with its feedback capacitor, in series with a transmission gate on the ``out``
 side. The gates are selected one-hot, and each select drives the NMOS gate directly and
-the PMOS gate through a local inverter. The gain decoder from ``g0`` and ``g1`` is not
-part of the cell yet.
+the PMOS gate through a local inverter. The selects come from the gain decoder
+``tia_dec``.
 
 .. list-table::
    :header-rows: 1
@@ -98,13 +98,12 @@ to ``vss`` sets the dominant pole, and the follower ``MF`` with its sink ``MFS``
      - supplies
      - 3.3 V and ground
 
-The bias inputs come from pins until ``tia_bias`` is built. The reference finger currents
-of ``vbn`` and ``vbp`` (13.21 and 7.44 uA at typical) follow the constant-gm rule of the
-sizing tool at the other corners, and ``vcp`` holds the PMOS sources 0.1 V above their
-saturation edge. Both are listed per corner in ``design/tia.toml``. In power-down,
-``tia_bias`` will pull ``vbn`` to ``vss`` and ``vbp`` to ``vdd``, so every current
-source and the follower are off, and the two pull-down devices of this cell hold
-``out`` and ``hi`` at ``vss``.
+The bias inputs come from ``tia_bias``. The reference finger currents of ``vbn`` and
+``vbp`` (13.2 and 7.6 uA at typical) follow the constant-gm rule at the other corners, and
+``vcp`` holds the PMOS sources 0.1 V above their saturation edge. In power-down,
+``tia_bias`` pulls ``vbn`` to ``vss`` and ``vbp`` to ``vdd``, so every current source and
+the follower are off, and the two pull-down devices of this cell hold ``out`` and ``hi``
+at ``vss``.
 
 .. list-table::
    :header-rows: 1
@@ -147,26 +146,200 @@ Every finger is 5 um wide, as in the gm/ID tables. The sizes and the figures eac
 sized for are written by ``make size`` (``doc/sizing.rst``). The input pair is drawn
 common-centroid with dummies when the cell is laid out.
 
-Rules for cells not built yet
------------------------------
+Bias and power-down ``tia_bias``
+--------------------------------
 
-These rules come from the second review of the plan (``doc/design_review.rst``, S1 to S3)
-and hold for the cells when they are built.
+``tia_bias`` holds the constant-gm reference that sets every current of the TIA, the
+reference voltage ``vref`` with its held filter, the ready detector and delay chain that
+time the vref window, and the power-down switches.
 
-``tia_bias``
-   * The vref start-up window and the closing of the hold switch start from a signal that
-     the reference current is established, never from the release of ``pd``.
-   * The hold switch closes about 0.1 us after the stack node has settled, and a held
-     capacitor reconnects through the filter resistor without the bypass.
-   * During the window, parallel stack units are switched in at the ratio of the added
-     current, so the stack voltage stays at its final value. The boost current is sized
-     at slow_cold, where vref and the filter capacitor are largest, with a factor of two
-     in hand.
-   * The wake and start-up benches check this order of events at all three corners.
+The core is a weak-inversion constant-gm pair, ``MN1`` and ``MN2`` at 1 to 4, with the
+rppd resistor ``RS`` in the source of ``MN2`` and the PMOS mirror ``MP1``, ``MP2``. Its
+NMOS line ``na`` and PMOS line ``pb`` feed the amplifier's lines: ``vbn`` from the diode
+``MBN``, ``vbp`` from the diode ``MBP`` with ``vcp`` below it across ``RC``, and the stack
+feed ``MPS``. The start-up device ``MSU`` is a source follower from ``vdd`` into ``na``.
+Its gate ``su`` is pulled up by the weak ``MSP`` and pulled down by ``MSS`` as soon as
+``na`` carries the core's current, so the start-up current is gone once the reference
+runs (B1). ``MSH`` holds ``na`` down while ``su`` is low, which keeps the core dead when
+the start-up device cannot lift it. The ready detector copies the core current from
+``pb`` through ``MPR`` into the rppd load ``RR``, a branch that ``MSU`` does not drive,
+and a skewed inverter turns its voltage into ``ready``.
 
-``ota``
-   * The cascode and mirror poles lie at least 2.1 and 2.7 times above the GBW with the
-     1 pF load.
-   * The project's own configuration checks the unity-gain phase margin, at least
-     50 degrees with 1 pF over vcm from 0.9 V to 3.0 V at every corner, with one
-     closed-loop step as its comparison.
+``vref`` is the top plate of the filter capacitor ``CF``. The stack ``RT``, ``MB`` and
+the replica switch ``MR`` sit on the feed ``MPS``, and ``RF`` (1 MOhm) with the hold switch
+``MH`` connects the stack to ``CF``. In the window, the boost current ``MPB`` flows through
+``MBS`` into the parallel units ``RTX``, ``MBX`` with their switch ``MU`` on the ``vss``
+side, at the ratio of the boost to the feed, and the bypass ``MBY`` connects the units'
+node ``vbx`` to ``vref``. Outside the window ``vbx`` is held at ``vss`` by ``MXD1`` on
+``d1b`` and ``MXD2`` on ``d2s``, so the clamp lets go before the boost comes on.
+
+Four rppd and cap_cmim delays, each reset by ``pd``, time the window: ``start`` from
+``ready`` to ``d1``, ``lead`` from ``d1`` to ``d1s``, ``window`` from ``d1s`` to ``d2``
+and ``skew`` from ``d2`` to ``d2s``. The gates are ``boost = NOR(d1b, d2s, pd)``,
+``bypass = NOR(d1sb, d2, pd)`` and ``hold = NOR(d1sb, pd)``. ``pd`` has its own input on
+each gate, because the four delays reset at different rates, and without it the bypass
+closed for a few ns at the assertion of ``pd`` and took 66 mV off the held capacitor.
+The gates and inverters of the chain have 1 um gates, which slows their edges to a few
+ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - function
+   * - ``pd``
+     - digital input
+     - power-down, active high
+   * - ``vbn``, ``vbp``, ``vcp``
+     - bias outputs
+     - gate lines of ``tia_amp``
+   * - ``vref``
+     - analog output
+     - reference voltage, the top plate of ``CF``
+   * - ``vdd``, ``vss``
+     - supplies
+     - 3.3 V and ground
+
+The events after a release of ``pd``, with the delays at typical, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - cause
+     - state after it
+   * - ``pd`` released
+     - input
+     - ``MSU`` lifts ``na``, the reference restarts
+   * - reference established
+     - ``MSS`` pulls ``su`` down
+     - start-up device off
+   * - ``ready`` high
+     - ``RR`` above the inverter threshold
+     - start delay runs
+   * - ``d1``, 0.3 us after ready
+     - start delay
+     - boost and units on, ``MXD`` off, ``vbx`` charges to the stack voltage
+   * - ``d1s``, 0.25 us later
+     - lead delay
+     - hold switch and bypass closed, window delay runs
+   * - ``d2``, 0.3 us later
+     - window delay
+     - bypass open
+   * - ``d2s``, 35 ns later
+     - skew delay
+     - boost and units off, ``MXD`` on
+
+Asserting ``pd`` pulls ``na`` and ``vbn`` to ``vss`` and ``pb``, ``pk`` and ``vbp`` to
+``vdd``, opens the hold switch, the bypass and the boost, and resets the four delays, so
+every release gets a full window. ``CF`` keeps its charge through power-down.
+
+The start delay is 0.3 us rather than the plan's 0.1 us, because with 0.1 us the window of
+a 1 us supply ramp with ``pd`` low ended while the reference was still settling from the
+ramp, and vref was left 20 to 30 mV high at fast_hot. The lead delay is 0.25 us, because
+the boost dumps the charge of the ``MPB`` drain into ``vbx`` and lifts it by about 0.4 V,
+and the bypass must wait until ``vbx`` is back at the stack voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size in ``design/tia.toml`` at ``make size``
+     - sized for
+   * - ``MN1``, ``MN2``, ``RS``
+     - 80/2 um in 16 fingers, 320/2 um in 64, 4.5 kOhm
+     - the amplifier's finger currents at typical
+   * - ``MSU``
+     - 0.3/5 um
+     - a start-up current of about 15 uA at half of ``na``, off once the core runs
+   * - ``RT``, ``MB``
+     - 49.8 kOhm, 320/1 um in 64 fingers
+     - vref of 1.30 V at typical
+   * - ``RF``, ``CF``
+     - 1 MOhm, five 29.8 um squares (6.7 pF)
+     - 5.4 nV/rtHz of vref noise at 2 MHz and fast_hot
+   * - ``MPB``, units
+     - 10 times the feed and the stack
+     - precharge of ``CF`` from 0 V to within 5 mV of vref in the window, with 1.25 in hand
+   * - ``MU``
+     - 70/0.45 um in 14 fingers
+     - at most 20 Ohm at slow_cold
+   * - delays
+     - rppd and cap_cmim, 1.9 pF each except the 0.34 pF skew
+     - 0.3, 0.25, 0.3 and 0.035 us at typical
+   * - logic
+     - 2/1 um NMOS, 4/1 um PMOS inverters, NOR gates with 8/1 and 12/1 um PMOS
+     - static levels; the slow edges keep ngspice from stopping at them
+
+Gain decoder ``tia_dec``
+------------------------
+
+``tia_dec`` turns ``g1 g0`` into the one-hot selects of ``tia_fb``: 00 selects ``s0``
+(6.25 kOhm), 01 ``s1``, 10 ``s2`` and 11 ``s3`` (50 kOhm). Each select is a three-input
+NOR of the true or inverted gain bits and ``pd``, so every select is low, and every gain
+switch open, while ``pd`` is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - function
+   * - ``g0``, ``g1``
+     - digital inputs
+     - gain code, 3.3 V logic
+   * - ``pd``
+     - digital input
+     - power-down, active high
+   * - ``s0`` to ``s3``
+     - digital outputs
+     - selects of ``tia_fb``
+   * - ``vdd``, ``vss``
+     - supplies
+     - 3.3 V and ground
+
+Top cell ``tia``
+----------------
+
+``tia`` contains ``tia_amp``, ``tia_fb``, ``tia_bias`` and ``tia_dec``. Its symbol is
+``xschem/tia.sym``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - function
+   * - ``in``
+     - analog input
+     - sensor node
+   * - ``out``
+     - analog output
+     - transimpedance output, at vss in power-down
+   * - ``pd``
+     - digital input
+     - power-down, active high
+   * - ``g0``, ``g1``
+     - digital inputs
+     - gain code
+   * - ``vdd``, ``vss``
+     - supplies
+     - 3.3 V and ground
+
+Its figures are measured on the schematic until the cell is laid out: the ``op``,
+``wake`` and ``startup`` benches run on ``build/netlist/tia.spice``, and signoff holds the
+schematic to each row under the item ``ROW/schematic``. Every figure waits for the
+layout before it is signed off.
+
+Rules for the OTA
+-----------------
+
+These rules come from the second review of the plan (``doc/design_review.rst``, S3) and
+hold for the charge-pump OTA when it is built.
+
+* The cascode and mirror poles lie at least 2.1 and 2.7 times above the GBW with the
+  1 pF load.
+* The project's own configuration checks the unity-gain phase margin, at least 50 degrees
+  with 1 pF over vcm from 0.9 V to 3.0 V at every corner, with one closed-loop step as its
+  comparison.

@@ -5,7 +5,8 @@ The plan was reviewed twice before the blocks were built. In the first review th
 reviewers worked concrete cases by hand, with small loop models and short ngspice runs on
 the kit's hv models (R1 to R6). The second review read the plan and the specification
 only, and we ran the shortest simulation that shows each of its cases
-(S1 to S3, runs in ``study/second_review``).
+(S1 to S3, runs in ``study/second_review``). The bias section of the plan was
+changed after it, and a review of that change gave B1 to B3.
 
 Every row names the test or run that covers it. A row whose part is not built yet says
 so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row in
@@ -46,11 +47,11 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        start-up window precharges it after a cold start. It is sized for noise at
        fast_hot with the stack, its mirror and the reference core. S1 and S2 change how
        the window is started and fed.
-     - Partly covered. ``kakrxsizer.noise`` carries a vref term through
-       ``|1/Rf + j 2 pi f Ct|`` with the 5.4 nV/rtHz share, and the sizing meets its noise
-       target with it (``tests/test_noise.py``, ``doc/sizing.rst``). The ``noise_50k``
-       and ``startup_ready`` rows and a schematic run of vref recovery come with
-       ``tia_bias`` (step 4).
+     - Partly covered. ``kakrxsizer.bias`` sizes ``CF`` for 5.4 nV/rtHz of vref noise at
+       2 MHz and fast_hot from ``.noise`` of ``tia_bias``, and ``kakrxsizer.noise``
+       carries that figure through ``|1/Rf + j 2 pi f Ct|`` (``tests/test_noise.py``,
+       ``doc/sizing.rst``). The ``startup_ready`` row runs on the schematic of ``tia``
+       at three corners. The ``noise_50k`` rows come with the noise bench (issue 9).
    * - R3
      - A start-up device too weak to restart the reference still passes the wake row,
        because ``out`` holds its value through power-down and the final value equals the
@@ -60,8 +61,11 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        settled before power-down, and a run that never settles reports its whole
        remaining time. A second fault entry for the weak start-up device must fail
        ``startup_alive``.
-     - Not yet covered. The two start-up fault entries and a test of the settling
-       measure on a waveform that never settles come with the wake bench (step 4).
+     - ``benches/settle.py`` measures against the value settled before power-down and
+       gives a waveform that never settles its remaining time
+       (``tests/test_settle.py``). The fault entries ``weak_startup_wake`` and
+       ``weak_startup_alive`` of ``signoff/tia.toml`` plant a start-up device 20 times
+       longer than sized and must fail ``wake_50k`` and ``startup_alive``.
    * - R4
      - A fault patched into ``design/tia.toml`` is undone when the fault build re-sizes.
        If it does not re-size, the layout moves and the schematic does not, so LVS
@@ -95,7 +99,9 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
      - Each bench has a time budget per run, the wake bench takes no fixed maximum step
        through power-down, and CI prints the time of the whole run.
      - ``make signoff`` prints the time of ``signoff run signoff/tia.toml``, which
-       ``.ci/run`` shows. The benches and their budgets come in steps 3 to 6.
+       ``.ci/run`` shows. The ``op``, ``wake`` and ``startup`` benches take about 30,
+       60 and 25 s a run against their 1, 10 and 10 s, a listed miss in
+       ``signoff/pending``. The ac, loop and noise benches come in issue 9.
    * - S1
      - The vref window opens at the release of ``pd``, but the reference that feeds the
        stack restarts only 0.5 us later. After a burst, the bypass puts the held
@@ -108,8 +114,10 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        about 0.1 us after the stack has settled, and a held capacitor reconnects
        through the filter resistor without the bypass. With this order vref was ready
        0.53 to 0.54 us after release.
-     - Not yet covered. The rule belongs to ``tia_bias`` (step 4), where the wake and
-       start-up benches check the order of events at all three corners.
+     - The window starts from ``ready``, which ``tia_bias`` takes from a copy of the
+       reference current, through a reset delay of 0.3 us (``doc/cells.rst``). The wake
+       and start-up benches check the order of events at three corners, and the wake
+       bench on 40 samples.
    * - S2
      - Charging 20 pF in 0.3 us needs about five times the normal stack current, and
        the same two devices then sit 165 to 202 mV above the final vref. Through a
@@ -119,9 +127,14 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
      - high
      - During the window, parallel stack units are switched in at the ratio of the added
        current, so the stack voltage stays at its final value. The boost current is sized
-       for slow_cold (the highest vref and the largest capacitor) with a factor of two in
-       hand. A widened stack at 200 uA was ready after 0.69 to 0.77 us.
-     - Not yet covered. The rule belongs to ``tia_bias`` (step 4).
+       at every corner for a precharge from 0 V to within 5 mV of vref, the exponential
+       approach above the units' knee included, with 1.25 in hand in time. A widened
+       stack at 200 uA was ready after 0.69 to 0.77 us.
+     - The units are switched in at the ratio of the boost, and the ratio is sized to
+       precharge the capacitor within 5 mV of vref in the window at every corner
+       (``kakrxsizer.bias``, ``tests/test_wake.py``). The ``dv_vref_mv`` rows check the
+       held case on the wake bench, and ``t_ready_ramp`` and ``startup_ready`` the cold
+       case on the start-up bench.
    * - S3
      - The charge-pump OTA works as a unity-gain follower, but no row or bench checks
        its stability. With 100 uS into 1 pF and internal poles at 16 and 20 MHz, the
@@ -133,3 +146,46 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        margin, at least 50 degrees with 1 pF over vcm from 0.9 V to 3.0 V at every
        corner, with one closed-loop step as its comparison.
      - Not yet covered. The check comes with the OTA sizing (step 7).
+   * - B1
+     - The start-up device stayed on through the window and raised every mirrored
+       current by about 1.7 times, so the stack sat about 44 mV high, and the window pulled
+       the held capacitor onto it. The ready copy also carried the start-up current, so
+       ready could fire before the core ran.
+     - high
+     - ``MSU`` is a follower from ``vdd`` into ``na`` whose gate is pulled down by
+       ``MSS`` once ``na`` carries the core's current, so it turns itself off as the
+       reference comes up, and ``MSH`` keeps the core dead without it. The ready copy
+       ``MPR`` mirrors ``pb``, which ``MSU`` does not drive. The window opens 0.55 us
+       after ready. The rows ``dv_vref_mv`` and ``dv_vref_mv_mc`` of ``signoff/tia.toml``
+       hold vref at the end of the window within 4 mV of its value before power-down.
+     - The ``dv_vref_mv`` rows (see B2 for the mismatch samples), the ``wake`` rows, and
+       the two weak start-up fault entries, which both fail as they must in the sign-off
+       run of 2026-12-20.
+   * - B2
+     - Skew between the boost and the bypass moves a held capacitor by 12 mV for 2 ns.
+       A unit switch of 200 Ohm leaves the boosted stack 34 mV high.
+     - medium
+     - The boost and the units come on at ``d1``, and the hold switch and the bypass close
+       at ``d1s``, 0.25 us later, because the boost dumps the charge on the drain of
+       ``MPB`` into ``vbx`` and lifts it by about 0.4 V. The bypass opens at ``d2`` and the
+       boost and the units go at ``d2s``, 35 ns later at typical and 29 ns at fast_hot.
+       The unit switch ``MU`` sits on the ``vss`` side with 19.5 Ohm at slow_cold from
+       the tables (``make size``).
+     - Partly covered. The ``dv_vref_mv`` row is met at three corners (0.50 mV at most,
+       sign-off run of 2026-12-20). On the mismatch samples it is not: of the 27 samples
+       that ngspice finished, the window moved vref by 1.2 to 10.7 mV, median 5.0 mV,
+       because it sets vref to the units, which differ from the stack by the mismatch
+       of the stack's rppd (0.7 V of the 1.3 V). Ending the window on the stack itself,
+       or a stack with less resistor, changes the plan and waits for a design review.
+       The row stands in ``signoff/pending`` with these figures.
+   * - B3
+     - The start-up case with ``pd`` low during the supply ramp, measured from the end of
+       the ramp, can give a negative figure at fast_hot.
+     - medium
+     - ``t_ready_ramp`` is measured from the start of the 1 us ramp and has its own row
+       with a maximum of 3 us. With a start delay of 0.1 us the window of that case ended
+       while the reference still settled from the ramp, vref was left 20 to 30 mV high
+       at fast_hot, and the figure came to 3.3 to 5.4 us in schematic runs. The start
+       delay is therefore 0.3 us.
+     - The ``t_ready_ramp`` row at three corners on the start-up bench, met with 1.90 us
+       at most in the sign-off run of 2026-12-20.

@@ -80,7 +80,7 @@ Result
 ------
 
 These figures are from the ``make size`` run that wrote the committed ``design/tia.toml``
-on 2026-12-19.
+on 2026-12-20, with ``tia_bias`` sized in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -89,35 +89,68 @@ on 2026-12-19.
      - typical
      - slow_cold
      - fast_hot
-   * - supply current with the bias share (mA)
-     - 0.613
-     - 0.510
-     - 0.804
+   * - supply current with ``tia_bias`` (mA)
+     - 0.627
+     - 0.523
+     - 0.810
    * - input pair gm (mS)
      - 0.653
      - 0.594
-     - 0.713
+     - 0.712
    * - amplifier fu into 2 pF (MHz)
-     - 54.2
+     - 54.3
      - 45.5
      - 64.4
    * - least margin over the settings (degrees)
-     - 60.4
-     - 62.3
+     - 60.5
+     - 62.4
      - 58.0
    * - 50 kOhm bandwidth (MHz)
      - 7.27
      - 6.00
-     - 8.88
+     - 8.89
    * - noise at 2 MHz, 50 kOhm (pA/rtHz)
-     - 0.906
-     - 0.877
-     - 0.982
+     - 0.886
+     - 0.849
+     - 0.975
 
 At fast_hot the noise is 0.66 pA/rtHz from the resistor, 0.67 from the amplifier
-(12.55 nV/rtHz) and 0.29 from ``vref``. The feedback capacitors came out at 2.96, 1.48,
-0.91 and 0.60 pF, close to the plan's values except at 6.25 kOhm, where the smaller
-follower current needs more.
+(12.6 nV/rtHz) and 0.26 from ``vref`` (4.8 nV/rtHz from ``.noise`` of ``tia_bias``). The
+feedback capacitors came out at 2.95, 1.48, 0.91 and 0.60 pF, close to the plan's values
+except at 6.25 kOhm, where the smaller follower current needs more.
+
+Bias and wake-up
+----------------
+
+``kakrxsizer.bias`` sizes ``tia_bias`` first, because its currents, vref and vref noise at
+each corner feed the amplifier. Each step runs ngspice on the cell alone
+(``build/design/runs/bias/``):
+
+#. ``RS`` of the core for the amplifier's NMOS finger current at typical;
+#. the ``vbp`` copy and the ``vcp`` resistor for the PMOS finger current and the
+   amplifier's own ``vcp``, held within 50 mV at every corner;
+#. ``RT`` of the stack for vref of 1.3 V at typical, and the ready load for 1.4 V;
+#. the fewest 29.8 um cap_cmim squares of ``CF`` that keep vref noise at 2 MHz and
+   fast_hot under 5.4 nV/rtHz, with ``RF`` at 1 MOhm;
+#. the boost ratio, the fewest units whose current precharges ``CF`` from 0 V to within
+   5 mV of vref while the bypass is closed, with 1.25 in hand at every corner. Above the
+   diode's knee the units load the node like a resistor, so the last part of the charge
+   is an exponential approach, and the units' own gates are charged too
+   (``bias.precharge_time``);
+#. the unit switch for 20 Ohm at slow_cold from the table's ``gds``, and the replica
+   switch in the stack at the same drop.
+
+The run on 2026-12-20 gave a ratio of 10 (147 uA of boost at typical, 189 uA at
+fast_hot), 6.7 pF of ``CF``, vref of 1.301, 1.300 and 1.333 V and a ``tia_bias`` supply
+of 98, 84 and 123 uA at typical, slow_cold and fast_hot.
+
+``kakrxsizer.wake`` estimates the wake-up from the charge on each line and the current
+that moves it: ``MSU`` lifts ``na``, the core pulls ``pb`` down, the amplifier's lines
+follow, ``hi`` climbs on the PMOS source current into ``cc``, and the loop settles to 1%
+with the closed-loop bandwidth of each setting. After a burst vref is held, so the window
+does not enter the estimate. From cold, the window and the precharge come before the
+loop can settle. The estimate gave 0.29 to 0.32 us after a burst and 0.98 to 1.01 us
+from cold at typical.
 
 Checks
 ------

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import design, lookup, loop, predict as prediction, spice, tables as gmid, tia, views, xschem
+from . import bias, design, lookup, loop, predict as prediction, spice, tables as gmid, tia, views, xschem
 
 
 def schematic(arguments):
@@ -16,8 +16,12 @@ def schematic(arguments):
     xschem.write_layout_parameters(
         Path(arguments.layout) / "tia_fb.params.tcl", views.tia_fb_layout(bank, sizes["kit"]), arguments.design)
     print(f"tia_fb: schematic {'updated' if changed else 'unchanged'}, layout parameters written")
-    changed = xschem.write_parameters(Path(arguments.xschem) / "tia_amp.sch", views.tia_amp_instances(amp))
-    print(f"tia_amp: schematic {'updated' if changed else 'unchanged'}")
+    cells = {"tia_amp": views.tia_amp_instances(amp),
+             "tia_bias": views.tia_bias_instances(design.bias(sizes, arguments.design)),
+             "tia_dec": views.tia_dec_instances(design.decoder(sizes, arguments.design))}
+    for cell, instances in cells.items():
+        changed = xschem.write_parameters(Path(arguments.xschem) / f"{cell}.sch", instances)
+        print(f"{cell}: schematic {'updated' if changed else 'unchanged'}")
 
 
 def size(arguments):
@@ -58,7 +62,7 @@ def main(argv=None):
     sweep.add_argument("--plots", default="build/plots")
     sweep.add_argument("--force", action="store_true", help="sweep again even where a table is current")
     sweep.set_defaults(run=tables)
-    sizing = commands.add_parser("size", help="size tia_amp and the feedback capacitors from the tables")
+    sizing = commands.add_parser("size", help="size tia_amp, tia_bias and the feedback capacitors")
     sizing.add_argument("--limits", default=str(spice.LIMITS))
     sizing.add_argument("--output", default="build/design/tia.toml")
     sizing.set_defaults(run=size)
@@ -70,7 +74,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design.DesignError, spice.SpiceError, lookup.TableError, tia.SizingError,
+    except (design.DesignError, spice.SpiceError, lookup.TableError, tia.SizingError, bias.BiasError,
             loop.LoopError, prediction.PredictionError) as error:
         print(f"kakrxsizer: {error}", file=sys.stderr)
         return 1

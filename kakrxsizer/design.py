@@ -108,3 +108,33 @@ def amplifier(design, path="design"):
         "i_n_ua": _number(design, "amp.i_n_ua", path),
         "i_p_ua": _number(design, "amp.i_p_ua", path),
     }
+
+
+def bias(design, path="design"):
+    """Sizes of tia_bias, checked for presence, type and sign."""
+    # here, not at the top: bias imports spice, which imports this module
+    from .bias import CAPACITOR_ROLES, NMOS_ROLES, PMOS_ROLES, RESISTOR_ROLES
+
+    resistors = {}
+    for role in RESISTOR_ROLES:
+        dotted = f"bias.resistors.{role}"
+        resistors[role] = {"w": _number(design, f"{dotted}.w", path), "l": _number(design, f"{dotted}.l", path),
+                           "count": _whole(_get(design, f"{dotted}.count", path), f"{dotted}.count", path)}
+    capacitors = {}
+    for role in CAPACITOR_ROLES:
+        dotted = f"bias.capacitors.{role}"
+        capacitors[role] = {"side": _number(design, f"{dotted}.side", path),
+                            "count": _whole(_get(design, f"{dotted}.count", path), f"{dotted}.count", path)}
+    return {
+        "devices": {role: _mos(design, f"bias.devices.{role}", path) for role in (*NMOS_ROLES, *PMOS_ROLES)},
+        "resistors": resistors,
+        "capacitors": capacitors,
+    }
+
+
+DECODER_DEVICES = ("inverter_nmos", "inverter_pmos", "nor_nmos", "nor_pmos")
+
+
+def decoder(design, path="design"):
+    """Sizes of tia_dec, checked for presence, type and sign."""
+    return {role: _mos(design, f"dec.{role}", path) for role in DECODER_DEVICES}

@@ -1,4 +1,5 @@
-"""Sizing of the receive TIA: the amplifier tia_amp and the feedback capacitors of tia_fb."""
+"""Sizing of the receive TIA: the amplifier tia_amp, the feedback capacitors of tia_fb, the
+bias network tia_bias and the gain decoder tia_dec."""
 
 import math
 import tomllib
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, noise, spice, tables
+from . import bias as bias_cell, loop, noise, spice, tables, wake
 
 SETTINGS = ("6k25", "12k5", "25k", "50k")
 UNITS = (1, 2, 4, 8)
@@ -15,14 +16,11 @@ UNIT_OHM = 6250.0
 
 FINGER = 5.0      # um, finger width of the gm/ID tables
 GRID = 0.005      # um
-VREF = 1.3        # V, until tia_bias sets it
 SENSOR = 3e-12    # F, the sensor model of every testbench
 LOAD = 2e-12      # F at out
 WIRE_IN = 0.1e-12
 WIRE_OUT = 0.1e-12
 NOISE_AT = 2e6    # Hz
-REFERENCE_NOISE = 5.4e-9  # V/rtHz, the plan's share for vref until tia_bias is sized
-BIAS_CURRENT = 0.09e-3    # A at typical, the plan's share for tia_bias
 HEADROOM = 0.05   # V that each device keeps above 2 ID / gm
 PARK = 0.1        # V above 2 ID / gm at which vcp parks the PMOS sources
 
@@ -44,8 +42,11 @@ SWITCH_NMOS = {"w": 24.0, "l": 0.45, "ng": 4}
 SWITCH_PMOS = {"w": 96.0, "l": 0.4, "ng": 8}
 INVERTER_NMOS = {"w": 2.0, "l": 0.45, "ng": 1}
 INVERTER_PMOS = {"w": 4.0, "l": 0.4, "ng": 1}
+NOR3_NMOS = {"w": 2.0, "l": 0.45, "ng": 1}
+NOR3_PMOS = {"w": 12.0, "l": 0.4, "ng": 2}
 SWING = (0.3, 2.3)
 SWITCH_LIMIT = 125.0  # Ohm at slow_cold, 2% of the 6.25 kOhm setting
+TABLE_VSB = 2.0       # V, the end of the tables' body bias
 
 # cap_cmim: 1.5 fF/um2 and 40 aF/um of edge at typical, no side above 30 um
 CMIM_AREA = 1.5e-15
@@ -214,9 +215,15 @@ class Core:
     i_p: float   # A in one finger of a vbp device at typical
 
 
-def size_core(book, tail_fingers):
+def reference_currents(book):
+    """Currents (A) of one vbn and one vbp finger at typical, from the chosen gm/ID."""
     i_n = round(_density(book, "nmos", SINK, vds=0.4) * FINGER * 1e8) / 1e8
     i_p = round(_density(book, "pmos", SOURCE, vds=0.5) * FINGER * 1e8) / 1e8
+    return i_n, i_p
+
+
+def size_core(book, tail_fingers):
+    i_n, i_p = reference_currents(book)
     branch = tail_fingers * i_n / 2
     fold = FOLD * branch
     pcascode = fingers(fold / _density(book, "pmos", PCASCODE, vds=0.5, vsb=0.4))
@@ -236,10 +243,25 @@ def size_core(book, tail_fingers):
         i_n=i_n, i_p=i_p)
 
 
-def size_follower(book, core, sink_fingers):
+def vcp_estimate(book, i_p, vdd, corner="typical"):
+    """vcp before the search: the PMOS sources parked as bias_core parks them, under a PMOS
+    cascode at its chosen gm/ID."""
+    pmos = book("pmos", corner)
+    vbp = _diode(pmos, i_p, SOURCE["l"])
+
+    def source(vsd):
+        point = {"l": SOURCE["l"], "vds": vsd, "vsb": 0.0, "vgs": vbp, "w": FINGER}
+        return 2 * pmos("id", **point) / pmos("gm", **point) + PARK
+
+    vsd = _settle(source, 0.5, f"the PMOS sources at {corner}")
+    density = _density(book, "pmos", PCASCODE, vds=0.5, vsb=0.4)
+    return vdd - vsd - pmos.vgs_at(density, l=PCASCODE["l"], vds=0.5, vsb=vsd)
+
+
+def size_follower(book, core, sink_fingers, vref):
     current = sink_fingers * core.i_n
     follower = Device("nmos", FOLLOWER["l"], fingers(
-        current / _density(book, "nmos", FOLLOWER, vds=2.0, vsb=VREF)))
+        current / _density(book, "nmos", FOLLOWER, vds=2.0, vsb=vref)))
     return follower, Device("nmos", SINK["l"], sink_fingers)
 
 
@@ -261,12 +283,13 @@ def _saturated(book, device, corner, name):
         raise SizingError(f"{name} leaves saturation at {corner}: VDS {bias['vds']:.3f} V, needs {needed:.3f} V")
 
 
-def bias_core(book, core, corner, scale, vdd):
+def bias_core(book, core, corner, reference, vdd):
     """Reference gate voltages, currents and node voltages of the folded cascode at one
-    corner. The reference finger currents follow the constant-gm scale, and each mirrored
-    device carries the current its own VDS gives at the reference's gate voltage."""
+    corner. The finger currents and vref are the ones tia_bias gives at the corner, and
+    each mirrored device carries the current its own VDS gives at the reference's gate
+    voltage."""
     nmos, pmos = book("nmos", corner), book("pmos", corner)
-    i_n, i_p = core.i_n * scale, core.i_p * scale
+    i_n, i_p, vref = reference.i_n, reference.i_p, reference.vref
     vbn = _diode(nmos, i_n, SINK["l"])
     vbp = _diode(pmos, i_p, SOURCE["l"])
 
@@ -284,7 +307,7 @@ def bias_core(book, core, corner, scale, vdd):
         branch = nmos("id", l=core.tail.l, vds=tail, vsb=0.0, vgs=vbn, w=core.tail.w) / 2
         return nmos.vgs_at(branch / core.input.w, l=core.input.l, vds=fold_node - tail, vsb=tail)
 
-    tail = _settle(lambda tail: VREF - input_vgs(tail), 0.4, f"the tail node at {corner}",
+    tail = _settle(lambda tail: vref - input_vgs(tail), 0.4, f"the tail node at {corner}",
                    tolerance=1e-7, count=60, damping=0.5)
     tail_current = nmos("id", l=core.tail.l, vds=tail, vsb=0.0, vgs=vbn, w=core.tail.w)
     branch = tail_current / 2
@@ -301,19 +324,19 @@ def bias_core(book, core, corner, scale, vdd):
                     vgs_m, f"the mirror side NMOS cascode at {corner}")
     core.ncascode_mir.bias[corner] = {"vgs": vgs_c, "vds": vgs_c, "vsb": vgs_m, "id": fold}
     return {"vbn": vbn, "vbp": vdd - vbp, "tail": tail, "fold": fold_node, "mirror": vgs_m + vgs_c,
-            "source_current": source_current}
+            "source_current": source_current, "vref": vref}
 
 
 def bias_follower(book, core, follower, sink, corner, point, vdd):
     """The follower and its sink, the node hi, the cascode gate vcp and the supply current,
     then a saturation check of every device at one corner."""
     nmos, pmos = book("nmos", corner), book("pmos", corner)
-    vbn, fold_node, fold = point["vbn"], point["fold"], core.mirror.bias[corner]["id"]
-    sink_current = nmos("id", l=sink.l, vds=VREF, vsb=0.0, vgs=vbn, w=sink.w)
-    sink.bias[corner] = {"vgs": vbn, "vds": VREF, "vsb": 0.0, "id": sink_current}
-    vgs_f = nmos.vgs_at(sink_current / follower.w, l=follower.l, vds=vdd - VREF, vsb=VREF)
-    high = VREF + vgs_f
-    follower.bias[corner] = {"vgs": vgs_f, "vds": vdd - VREF, "vsb": VREF, "id": sink_current}
+    vbn, fold_node, fold, vref = point["vbn"], point["fold"], core.mirror.bias[corner]["id"], point["vref"]
+    sink_current = nmos("id", l=sink.l, vds=vref, vsb=0.0, vgs=vbn, w=sink.w)
+    sink.bias[corner] = {"vgs": vbn, "vds": vref, "vsb": 0.0, "id": sink_current}
+    vgs_f = nmos.vgs_at(sink_current / follower.w, l=follower.l, vds=vdd - vref, vsb=vref)
+    high = vref + vgs_f
+    follower.bias[corner] = {"vgs": vgs_f, "vds": vdd - vref, "vsb": vref, "id": sink_current}
 
     vsd = core.source.bias[corner]["vds"]
     vsg = pmos.vgs_at(fold / core.pcascode.w, l=core.pcascode.l, vds=fold_node - high, vsb=vsd)
@@ -365,14 +388,16 @@ def _settle(update, start, what, tolerance=1e-6, count=30, damping=0.0):
 
 # SMALL-SIGNAL MODEL
 
-def bank_parasitics(book, corner, vdd):
-    """On-resistance and one side's junctions of a bank switch, on and off, at out = VREF."""
+def bank_parasitics(book, corner, vdd, vref):
+    """On-resistance and one side's junctions of a bank switch, on and off, at out = vref."""
     nmos, pmos = book("nmos", corner), book("pmos", corner)
     wn, wp = SWITCH_NMOS["w"], SWITCH_PMOS["w"]
     parts = {}
-    for state, (vgs_n, vgs_p) in {"on": (vdd - VREF, VREF), "off": (0.0, 0.0)}.items():
-        n = {"l": SWITCH_NMOS["l"], "vds": 0.0, "vsb": VREF, "vgs": vgs_n}
-        p = {"l": SWITCH_PMOS["l"], "vds": 0.0, "vsb": vdd - VREF, "vgs": vgs_p}
+    for state, (vgs_n, vgs_p) in {"on": (vdd - vref, vref), "off": (0.0, 0.0)}.items():
+        n = {"l": SWITCH_NMOS["l"], "vds": 0.0, "vsb": vref, "vgs": vgs_n}
+        # the PMOS body bias stops at the tables' 2 V where vref is lower; the PMOS then
+        # adds a little more than it should to a switch that its NMOS dominates
+        p = {"l": SWITCH_PMOS["l"], "vds": 0.0, "vsb": min(vdd - vref, TABLE_VSB), "vgs": vgs_p}
         parts[state] = nmos("cdd", **n, w=wn) + pmos("cdd", **p, w=wp)
         if state == "on":
             parts["rsw"] = 1 / (nmos("gds", **n, w=wn) + pmos("gds", **p, w=wp))
@@ -392,13 +417,13 @@ class Stage:
     voltage_noise: float
 
 
-def stage(book, core, follower, sink, cc, corner):
+def stage(book, core, follower, sink, cc, corner, vref):
     i, s, pc, nc, m, pcm, ncm, mo, f, k = (_small(book, device, corner) for device in (
         core.input, core.source, core.pcascode, core.ncascode, core.mirror,
         core.pcascode_mir, core.ncascode_mir, core.mirror_out, follower, sink))
-    high = follower.bias[corner]["vgs"] + VREF
+    high = follower.bias[corner]["vgs"] + vref
     pull_high = _off(book, "nmos", PULLDOWN["l"], PULLDOWN["w"], high, 0.0, corner)
-    pull_out = _off(book, "nmos", PULLDOWN["l"], PULLDOWN["w"], VREF, 0.0, corner)
+    pull_out = _off(book, "nmos", PULLDOWN["l"], PULLDOWN["w"], vref, 0.0, corner)
 
     up = pc["gds"] * (s["gds"] + i["gds"]) / (pc["gm"] + pc["gmb"] + pc["gds"])
     down = nc["gds"] * mo["gds"] / (nc["gm"] + nc["gmb"] + nc["gds"])
@@ -461,7 +486,21 @@ class Sizer:
         self.book = Tables(self.corners)
         self.passives = passives(self.corners, folder, unit_l=unit_length())
         self.vdd = {name: corner.vdd for name, corner in self.corners.items()}
-        self.bank = {name: bank_parasitics(self.book, name, self.vdd[name]) for name in self.corners}
+        self.folder = Path(folder)
+
+        # tia_bias first: its currents, vref and vref noise at each corner feed the amplifier
+        i_n, i_p = reference_currents(self.book)
+        slow = self.book("nmos", "slow_cold")
+        switch = 1 / slow("gds", l=bias_cell.UNIT_SWITCH_L, vds=0.0, vsb=0.0, vgs=self.vdd["slow_cold"], w=1.0)
+        scales = {name: (part.unit_ohm / self.passives["typical"].unit_ohm, part.cap_scale)
+                  for name, part in self.passives.items()}
+        vcp = vcp_estimate(self.book, i_p, self.vdd["typical"])
+        unit = bias_cell.STACK_FINGERS * FINGER
+        unit_c = {name: self.book("nmos", name)("cgg", l=1.0, vds=0.6, vsb=0.0, vgs=0.6, w=unit) for name in self.corners}
+        self.reference = bias_cell.size_reference(self.corners, scales, i_n, i_p, vcp, switch, unit_c,
+                                                  self.folder / "bias")
+        self.bank = {name: bank_parasitics(self.book, name, self.vdd[name], self.reference.points[name].vref)
+                     for name in self.corners}
         self._stages = {}
         self._cores = {}
 
@@ -470,18 +509,18 @@ class Sizer:
         key = (tail_fingers, sink_fingers)
         if key not in self._stages:
             core = size_core(self.book, tail_fingers)
-            follower, sink = size_follower(self.book, core, sink_fingers)
+            follower, sink = size_follower(self.book, core, sink_fingers, self.reference.points["typical"].vref)
             points, stages = {}, {}
             for name in self.corners:
                 if (tail_fingers, name) not in self._cores:
-                    point = bias_core(self.book, core, name, self.passives[name].current_scale, self.vdd[name])
+                    point = bias_core(self.book, core, name, self.reference.points[name], self.vdd[name])
                     biases = {role: dict(getattr(core, role).bias[name]) for role in ROLES}
                     self._cores[(tail_fingers, name)] = (point, biases)
                 point, biases = self._cores[(tail_fingers, name)]
                 for role in ROLES:
                     getattr(core, role).bias[name] = dict(biases[role])
                 points[name] = bias_follower(self.book, core, follower, sink, name, point, self.vdd[name])
-                stages[name] = stage(self.book, core, follower, sink, 0.0, name)
+                stages[name] = stage(self.book, core, follower, sink, 0.0, name, point["vref"])
             self._stages[key] = (core, follower, sink, points, stages)
         return self._stages[key]
 
@@ -546,13 +585,14 @@ class Sizer:
 
     def supply(self, tail_fingers, sink_fingers, corner="fast_hot"):
         points = self.stages(tail_fingers, sink_fingers)[3]
-        return points[corner]["supply"] + BIAS_CURRENT * self.passives[corner].current_scale
+        return points[corner]["supply"] + self.reference.points[corner].supply
 
     def noise(self, stages, cf, corner="fast_hot"):
         network = self.network(stages, cf, "50k", corner)
         return noise.input_current(
             NOISE_AT, rf=network.rf, ct=network.cin + network.cf, temp=self.corners[corner].temp,
-            amplifier_voltage=stages[corner].voltage_noise, reference_voltage=REFERENCE_NOISE)
+            amplifier_voltage=stages[corner].voltage_noise,
+            reference_voltage=self.reference.noise[corner])
 
     def fit(self, tail_fingers):
         """Compensation, follower and feedback capacitors for one input pair: the largest cc
@@ -645,6 +685,7 @@ class Sizer:
                 break
         else:
             raise SizingError("no input pair meets the noise target")
+        bias_cell.check_vcp(self.reference, {name: figures["corners"][name]["vcp_v"] for name in self.corners})
         return chosen, figures
 
     def figures(self, chosen):
@@ -656,14 +697,15 @@ class Sizer:
             point = points[name]
             fu = loop.margin(loop.FREQUENCIES, open_loop(amplifier, LOAD + stages[name].cout))[0]
             corners[name] = {
-                "supply_ma": (point["supply"] + BIAS_CURRENT * self.passives[name].current_scale) * 1e3,
+                "supply_ma": (point["supply"] + self.reference.points[name].supply) * 1e3,
                 "amp_supply_ma": point["supply"] * 1e3,
+                "bias_supply_ma": self.reference.points[name].supply * 1e3,
                 "gm_input_ms": amplifier.gm * 1e3,
                 "gm_follower_ms": amplifier.gm_follower * 1e3,
                 "fu_mhz": fu / 1e6,
-                "i_n_ua": core.i_n * self.passives[name].current_scale * 1e6,
-                "i_p_ua": core.i_p * self.passives[name].current_scale * 1e6,
-                **{f"{node}_v": point[node] for node in ("vbn", "vbp", "vcp", "tail", "fold", "high", "mirror")},
+                "i_n_ua": self.reference.points[name].i_n * 1e6,
+                "i_p_ua": self.reference.points[name].i_p * 1e6,
+                **{f"{node}_v": point[node] for node in ("vref", "vbn", "vbp", "vcp", "tail", "fold", "high", "mirror")},
             }
             for setting in SETTINGS:
                 result = loop.solve(amplifier, self.network(stages, chosen.cf, setting, name))
@@ -675,8 +717,15 @@ class Sizer:
             noise_terms[name] = {"resistor": terms.resistor, "amplifier": terms.amplifier,
                                  "reference": terms.reference, "total": terms.total,
                                  "amplifier_nv": stages[name].voltage_noise * 1e9}
+        estimates = {}
+        for name in self.corners:
+            amp = {"tail": core.tail.size(), "sink": sink.size(), "source": core.source.size(),
+                   "cc": cc * self.passives[name].cap_scale, "high": points[name]["high"],
+                   "source_current": core.mirror.bias[name]["id"]}
+            bandwidths = {setting: settings[(setting, name)]["bw_mhz"] * 1e6 for setting in SETTINGS}
+            estimates[name] = wake.estimate(self.book, name, self.vdd[name], self.reference, amp, bandwidths)
         return {"core": core, "follower": follower, "sink": sink, "corners": corners,
-                "settings": settings, "noise": noise_terms}
+                "settings": settings, "noise": noise_terms, "wake": estimates}
 
 
 @dataclass(frozen=True)
@@ -721,6 +770,7 @@ def render(sizer, chosen, figures):
     noise_at, noise_value = loop.worst(figures["noise"], "total", least=False)
     supply_at, supply = loop.worst(figures["corners"], "supply_ma", least=False)
     goal = sizer.goal
+    reference = sizer.reference
     lines = [
         "# Sizes of the receive TIA, written by `kakrxsizer size` (make size) from the gm/ID",
         "# tables and the limits in signoff/tia.limits.toml. make size-commit copies the file",
@@ -732,7 +782,7 @@ def render(sizer, chosen, figures):
         f"margin_deg = {_number(goal.margin)}      # every setting and corner",
         f"bw_50k_mhz = {_number(goal.bandwidth / 1e6)}      # slow_cold",
         f"noise_50k_pa = {_number(goal.noise * 1e12)}    # 2 MHz, fast_hot",
-        f"supply_ma = {_number(goal.supply * 1e3)}      # fast_hot, with {_number(BIAS_CURRENT * 1e3)} mA at typical for tia_bias",
+        f"supply_ma = {_number(goal.supply * 1e3)}      # fast_hot, tia_bias included",
         "",
         "# FEEDBACK BANK",
         "",
@@ -765,7 +815,7 @@ def render(sizer, chosen, figures):
         "# AMPLIFIER",
         "",
         "[amp]",
-        f"vref = {_number(VREF)}",
+        f"vref = {_number(reference.points['typical'].vref)}    # from tia_bias at typical",
         f"i_n_ua = {_number(core.i_n * 1e6, 5)}        # one finger of vbn, typical",
         f"i_p_ua = {_number(core.i_p * 1e6, 5)}         # one finger of vbp, typical",
         "",
@@ -784,6 +834,16 @@ def render(sizer, chosen, figures):
         f"c_pf = {_number(cmim(cc_side, cc_count) * 1e12)}",
         f"side = {_number(cc_side, 6)}",
         f"count = {cc_count}",
+        "",
+        *bias_cell.render(reference),
+        "",
+        "# GAIN DECODER",
+        "",
+        "[dec]",
+        f"inverter_nmos = {_inline(INVERTER_NMOS)}",
+        f"inverter_pmos = {_inline(INVERTER_PMOS)}",
+        f"nor_nmos = {_inline(NOR3_NMOS)}",
+        f"nor_pmos = {_inline(NOR3_PMOS)}",
         "",
         "# FIGURES IN THE MODEL",
         "",
@@ -811,7 +871,13 @@ def render(sizer, chosen, figures):
                   f"noise_50k_resistor_pa = {_number(terms['resistor'] * 1e12)}",
                   f"noise_50k_amplifier_pa = {_number(terms['amplifier'] * 1e12)}",
                   f"noise_50k_reference_pa = {_number(terms['reference'] * 1e12)}",
-                  f"amplifier_nv = {_number(terms['amplifier_nv'])}"]
+                  f"amplifier_nv = {_number(terms['amplifier_nv'])}",
+                  f"vref_nv = {_number(reference.noise[name] * 1e9)}"]
+        point = reference.points[name]
+        lines += ["", f"[figures.{name}.bias]",
+                  *(f"{key} = {_number(value)}" for key, value in bias_cell.figures(reference, name).items())]
+        lines += ["", f"[figures.{name}.wake]    # kakrxsizer.wake, a charge estimate",
+                  *(f"{key} = {_number(value)}" for key, value in figures["wake"][name].as_dict().items())]
     return "\n".join(lines) + "\n"
 
 

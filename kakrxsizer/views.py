@@ -1,5 +1,7 @@
 """Device parameters of each cell, as the schematic and the layout generator take them."""
 
+from .bias import TOPOLOGY
+
 
 def _um(value):
     return f"{value:.6g}u"
@@ -74,3 +76,49 @@ def tia_fb_layout(bank, kit):
         "inv_nmos": _tcl_dict(bank["inverter_nmos"]),
         "inv_pmos": _tcl_dict(bank["inverter_pmos"]),
     }
+
+
+def _rppd(size):
+    return {"w": _um(size["w"]), "l": _um(size["l"]), "b": "0", "m": str(size.get("count", 1))}
+
+
+def _square(size):
+    side = _um(size["side"])
+    return {"w": side, "l": side, "m": str(size["count"])}
+
+
+def tia_bias_instances(sizes):
+    """Schematic instance name to its parameters, for xschem/tia_bias.sch."""
+    instances = {}
+    for name, role, _ in TOPOLOGY:
+        if name.startswith("M"):
+            instances[name] = _mos(sizes["devices"][role])
+        elif name.startswith("R"):
+            instances[name] = _rppd(sizes["resistors"][role])
+        else:
+            instances[name] = _square(sizes["capacitors"][role])
+    return instances
+
+
+# Gain decoder: instance, role and nets (drain gate source body). Each select is
+# nor(g1 or its inverse, g0 or its inverse, pd), so every select is low in power-down.
+DECODER_PINS = ("g0", "g1", "pd", "s0", "s1", "s2", "s3", "vdd", "vss")
+DECODER = (
+    ("MN0", "inverter_nmos", "g0b g0 vss vss"),
+    ("MP0", "inverter_pmos", "g0b g0 vdd vdd"),
+    ("MN1", "inverter_nmos", "g1b g1 vss vss"),
+    ("MP1", "inverter_pmos", "g1b g1 vdd vdd"),
+    *(device for index, (high, low) in enumerate((("g1", "g0"), ("g1", "g0b"), ("g1b", "g0"), ("g1b", "g0b")))
+      for device in (
+          (f"MA{index}", "nor_nmos", f"s{index} {high} vss vss"),
+          (f"MB{index}", "nor_nmos", f"s{index} {low} vss vss"),
+          (f"MC{index}", "nor_nmos", f"s{index} pd vss vss"),
+          (f"MD{index}", "nor_pmos", f"a{index} {high} vdd vdd"),
+          (f"ME{index}", "nor_pmos", f"b{index} {low} a{index} vdd"),
+          (f"MF{index}", "nor_pmos", f"s{index} pd b{index} vdd"))),
+)
+
+
+def tia_dec_instances(decoder):
+    """Schematic instance name to its parameters, for xschem/tia_dec.sch."""
+    return {name: _mos(decoder[role]) for name, role, _ in DECODER}

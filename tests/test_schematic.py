@@ -171,3 +171,74 @@ def design_path():
 def schematic_path():
     from conftest import ROOT
     return ROOT / "xschem" / "tia_fb.sch"
+
+
+# TIA_BIAS AND THE DECODER
+
+def bias_path():
+    from conftest import ROOT
+    return ROOT / "xschem" / "tia_bias.sch"
+
+
+def test_every_device_of_the_bias_is_sized():
+    sizes = design.bias(design.load(design_path()), "design/tia.toml")
+    names = set(views.tia_bias_instances(sizes))
+    drawn = {dict(pairs)["name"] for symbol, pairs, _ in xschem.instances(bias_path().read_text())
+             if symbol.startswith("sg13g2_pr/")}
+    assert names == drawn
+
+
+def test_every_device_of_the_decoder_is_sized():
+    from conftest import ROOT
+    sizes = design.decoder(design.load(design_path()), "design/tia.toml")
+    names = set(views.tia_dec_instances(sizes))
+    drawn = {dict(pairs)["name"] for symbol, pairs, _ in xschem.instances((ROOT / "xschem" / "tia_dec.sch").read_text())
+             if symbol.startswith("sg13g2_pr/")}
+    assert names == drawn
+
+
+def test_bias_netlist_is_the_tools_topology():
+    """xschem's netlist of tia_bias, as make netlist wrote it, holds the devices, nets and
+    sizes that kakrxsizer.bias simulates while sizing."""
+    from conftest import ROOT
+    from kakrxsizer import bias
+
+    def devices(text):
+        body = text[text.index(".subckt tia_bias"):]
+        body = body[:body.index(".ends")]
+        return {line.split()[0]: line.split() for line in body.splitlines()[1:] if line.strip()
+                and not line.startswith("*")}
+
+    sizes = design.bias(design.load(design_path()), "design/tia.toml")
+    built = devices((ROOT / "build" / "netlist" / "tia_bias.spice").read_text())
+    assert built == devices(bias.subckt(sizes))
+    assert len(built) == len(bias.TOPOLOGY)
+
+
+def test_changed_startup_size_reaches_the_bias_schematic(project):
+    sizes = project / "design" / "tia.toml"
+    sizes.write_text(re.sub(r"^startup = .*$", "startup = { w = 0.3, l = 100.0, ng = 1 }", sizes.read_text(),
+                            flags=re.MULTILINE))
+    before = attributes((project / "xschem" / "tia_bias.sch").read_text(), "MSH")
+
+    result = make(project, "schematic")
+    assert result.returncode == 0, result.stderr
+    schematic = (project / "xschem" / "tia_bias.sch").read_text()
+    assert attributes(schematic, "MSU")["l"] == "100u"
+    assert attributes(schematic, "MSH") == before
+
+
+def test_bias_without_its_filter_capacitor_fails(tmp_path):
+    sizes = tmp_path / "tia.toml"
+    sizes.write_text(re.sub(r"^filter = \{ side.*$", "", design_path().read_text(), flags=re.MULTILINE))
+    with pytest.raises(design.DesignError, match="bias.capacitors.filter"):
+        design.bias(design.load(sizes), str(sizes))
+
+
+def test_decoder_with_a_fractional_finger_count_fails(tmp_path):
+    sizes = tmp_path / "tia.toml"
+    text = design_path().read_text()
+    start = text.index("[dec]")
+    sizes.write_text(text[:start] + re.sub(r"ng = 2", "ng = 1.5", text[start:], count=1))
+    with pytest.raises(design.DesignError, match="dec"):
+        design.decoder(design.load(sizes), str(sizes))

@@ -103,7 +103,7 @@ N 620 480 620 490 {lab=vss}
 C {lab_pin.sym} 620 490 1 0 {name=p43 sig_type=std_logic lab=vss}
 N 620 450 640 450 {lab=vss}
 C {lab_pin.sym} 640 450 2 0 {name=p44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CC model=cap_cmim w=22.115u l=22.115u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CC model=cap_cmim w=22.105u l=22.105u m=2 spiceprefix=X}
 N 800 270 800 260 {lab=hi}
 C {lab_pin.sym} 800 260 3 0 {name=p45 sig_type=std_logic lab=hi}
 N 800 330 800 340 {lab=vss}

@@ -9,7 +9,7 @@ N 0 -30 0 -40 {lab=in}
 C {lab_pin.sym} 0 -40 3 0 {name=p1 sig_type=std_logic lab=in}
 N 0 30 0 40 {lab=x0}
 C {lab_pin.sym} 0 40 1 0 {name=p2 sig_type=std_logic lab=x0}
-C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C0 model=cap_cmim w=25.585u l=25.585u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C0 model=cap_cmim w=25.56u l=25.56u m=3 spiceprefix=X}
 N 150 -30 150 -40 {lab=in}
 C {lab_pin.sym} 150 -40 3 0 {name=p3 sig_type=std_logic lab=in}
 N 150 30 150 40 {lab=x0}
@@ -60,7 +60,7 @@ N 600 70 600 60 {lab=r1_1}
 C {lab_pin.sym} 600 60 3 0 {name=p23 sig_type=std_logic lab=r1_1}
 N 600 130 600 140 {lab=x1}
 C {lab_pin.sym} 600 140 1 0 {name=p24 sig_type=std_logic lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=C1 model=cap_cmim w=22.125u l=22.125u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=C1 model=cap_cmim w=22.12u l=22.12u m=2 spiceprefix=X}
 N 750 -30 750 -40 {lab=in}
 C {lab_pin.sym} 750 -40 3 0 {name=p25 sig_type=std_logic lab=in}
 N 750 30 750 40 {lab=x1}
@@ -121,7 +121,7 @@ N 1200 270 1200 260 {lab=r2_3}
 C {lab_pin.sym} 1200 260 3 0 {name=p49 sig_type=std_logic lab=r2_3}
 N 1200 330 1200 340 {lab=x2}
 C {lab_pin.sym} 1200 340 1 0 {name=p50 sig_type=std_logic lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=C2 model=cap_cmim w=24.6u l=24.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=C2 model=cap_cmim w=24.595u l=24.595u m=1 spiceprefix=X}
 N 1350 -30 1350 -40 {lab=in}
 C {lab_pin.sym} 1350 -40 3 0 {name=p51 sig_type=std_logic lab=in}
 N 1350 30 1350 40 {lab=x2}
@@ -202,7 +202,7 @@ N 1800 670 1800 660 {lab=r3_7}
 C {lab_pin.sym} 1800 660 3 0 {name=p83 sig_type=std_logic lab=r3_7}
 N 1800 730 1800 740 {lab=x3}
 C {lab_pin.sym} 1800 740 1 0 {name=p84 sig_type=std_logic lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 1950 0 0 0 {name=C3 model=cap_cmim w=19.925u l=19.925u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1950 0 0 0 {name=C3 model=cap_cmim w=19.92u l=19.92u m=1 spiceprefix=X}
 N 1950 -30 1950 -40 {lab=in}
 C {lab_pin.sym} 1950 -40 3 0 {name=p85 sig_type=std_logic lab=in}
 N 1950 30 1950 40 {lab=x3}

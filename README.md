@@ -2,7 +2,7 @@
 
 kakrxsizer sizes the receive side of a capacitive ultrasound transducer front end on IHP SG13G2 and proves each sizing on a real block. Every device is `sg13_hv_nmos`, `sg13_hv_pmos`, `rppd` or `cap_cmim` at 3.3 V. The sizes of a block live in `design/NAME.toml`. `make schematic` writes them into the xschem schematics and into the inputs of the Magic layout generators, and never re-sizes, so a changed size moves the schematic and the layout together.
 
-The receive TIA is built cell by cell. `tia_fb` is the feedback bank, with four branches of 1, 2, 4 and 8 rppd units of 6.25 kOhm, each with its feedback capacitor and a transmission gate to `out`, selected one-hot by `s0` to `s3`. It is drawn in xschem and laid out in Magic. `tia_amp` is the amplifier, an NMOS-input folded cascode with a source follower, drawn in xschem and not laid out yet. The sizing tool computes the sizes of both (`doc/sizing.rst`). `doc/cells.rst` describes the cells, and `doc/design_review.rst` keeps the design review of the plan.
+The receive TIA is built cell by cell. `tia_fb` is the feedback bank, with four branches of 1, 2, 4 and 8 rppd units of 6.25 kOhm, each with its feedback capacitor and a transmission gate to `out`, selected one-hot by `s0` to `s3`. It is drawn in xschem and laid out in Magic. `tia_amp` is the amplifier, an NMOS-input folded cascode with a source follower. `tia_bias` holds the constant-gm reference with its start-up device, the ready detector, the delays of the vref window, the vref stack with its held filter and the power-down switches. `tia_dec` decodes `g0`, `g1` into the selects, and the top cell `tia` contains the four. These are drawn in xschem and not laid out yet. The sizing tool computes the sizes of all of them (`doc/sizing.rst`). `doc/cells.rst` describes the cells, and `doc/design_review.rst` keeps the design review of the plan.
 
 ## Commands
 
@@ -15,13 +15,15 @@ Both commands do all the set-up on a fresh machine. They create a Python environ
 
 `make tables` sweeps `sg13_hv_nmos` and `sg13_hv_pmos` in ngspice at the three corners of the limits file and stores the gm/ID tables in `build/tables` and their charts in `build/plots` (`doc/tables.rst`). It runs `nproc` sweeps at once unless `JOBS=N` is given, prints its time, and sweeps again only when the models, ngspice, the grid, or the MOS section or temperature of a corner have changed. The tests that read the tables fail where they have not been built.
 
-`make size` sizes `tia_amp` and the feedback capacitors from the tables and the limits, writes `build/design/tia.toml` with the figure each size was sized for, and prints its time. `make size-commit` copies that file to `design/tia.toml`, which `make schematic` and the layout generators read without re-sizing. Sign-off holds the committed file equal to the one sized afresh, so a change of the sizing or the models must be followed by `make size-commit`. `build/venv/bin/python -m kakrxsizer predict` compares the predicted gm, fu, supply current and node voltages of `tia_amp` with ngspice at each corner, after `make netlist`.
+`make size` sizes `tia_amp`, the feedback capacitors, `tia_bias` and the decoder from the tables and the limits, writes `build/design/tia.toml` with the figure each size was sized for, and prints its time. `make size-commit` copies that file to `design/tia.toml`, which `make schematic` and the layout generators read without re-sizing. Sign-off holds the committed file equal to the one sized afresh, so a change of the sizing or the models must be followed by `make size-commit`. `build/venv/bin/python -m kakrxsizer predict` compares the predicted gm, fu, supply current and node voltages of `tia_amp` with ngspice at each corner, after `make netlist`.
 
-`.ci/run` checks that the tools are on PATH and runs `make test`. It passes with an empty HOME.
+`.ci/run` checks that the tools are on PATH and runs `make test`. It passes with an empty HOME, and prints the time of the whole sign-off run and of `make test`.
 
 ## Sign-off
 
 Sign-off is the `signoff` command of the machine, which the project needs and does not contain. It judges what the project has built against `signoff/tia.limits.toml`, a copy of the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. Today the cells, benches and faults that are not built yet stand there, so the verdict is OPEN.
+
+The benches `op`, `wake` and `startup` in `benches/` run on the schematic netlist of `tia`, because the cell is not laid out yet. signoff holds the schematic to each of their rows under the item `ROW/schematic`, and every row waits for the layout before it is signed off. The `wake` and `startup` figures come from `benches/settle.py`, which reads the waveforms that the decks write. ngspice stops with "timestep too small" at the logic edges of `tia_bias` on a part of the runs, and a row with such a run is not measured and stays in `signoff/pending` with the count.
 
 ## What the project needs
 
@@ -44,7 +46,8 @@ Sign-off is the `signoff` command of the machine, which the project needs and do
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic layout generators and their Makefile fragment |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with the inputs they read in `tests/cases/` |
+| `benches/` | ngspice testbenches of `tia` and the settling measure that reads their waveforms |
+| `tests/` | pytest cases, with the inputs they read in `tests/cases/` and the planted faults in `tests/faults/` |
 | `study/` | short simulation studies behind the design review, not run by CI |
 | `doc/` | cell descriptions, the gm/ID tables and the design review |
 
