@@ -100,7 +100,8 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        through power-down, and CI prints the time of the whole run.
      - ``make signoff`` prints the time of ``signoff run signoff/tia.toml``, which
        ``.ci/run`` shows. The ``op``, ``wake`` and ``startup`` benches take about 30,
-       60 and 25 s a run against their 1, 10 and 10 s, a listed miss in
+       60 and 20 s a run against their 1, 10 and 10 s, and the whole run took 2187 s on
+       two cores against a share of 35 min. Both are listed misses in
        ``signoff/pending``. The ac, loop and noise benches come in issue 9.
    * - S1
      - The vref window opens at the release of ``pd``, but the reference that feeds the
