@@ -54,6 +54,7 @@ netlist: schematic
 	  test -s $$cell.spice || { echo "netlist of $$cell is missing"; exit 1; }; \
 	  ! grep -q 'IS MISSING' $$cell.spice || { echo "netlist of $$cell lacks a subcell"; exit 1; }; \
 	done
+	$(PY) -m kakrxsizer nodeset
 
 include layout/layout.mk
 

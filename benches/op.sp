@@ -1,10 +1,6 @@
 tia supply current and offset with pd released and asserted, four gain codes
-* The run starts from the state after the vref window, set by .ic on the reference lines,
-* the delay chain and vref, because a DC operating point of four running copies, each
-* with its start-up loop and delay chain, does not converge reliably without it. The
-* supply current with pd asserted is a second operating point, where every loop is off.
-* Each copy has its own supply, and each supply figure is the largest of the four. vos is
-* the input node against vref at 50 kOhm.
+* Both figures come from operating points. Each copy has its own supply, and each supply
+* figure is the largest of the four. vos is the input node against vref at 50 kOhm.
 vdd0 vdd0 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
@@ -14,40 +10,7 @@ x6k25 in0 out0 pd 0 0 vdd0 0 tia
 x12k5 in1 out1 pd vdd1 0 vdd1 0 tia
 x25k in2 out2 pd 0 vdd2 vdd2 0 tia
 x50k in3 out3 pd vdd3 vdd3 vdd3 0 tia
-.ic v(x6k25.vref)=1.3 v(in0)=1.3 v(out0)=1.3 v(x6k25.vbn)=0.84 v(x6k25.vbp)=2.35
-+ v(x6k25.vcp)=1.96 v(x6k25.xamp.hi)=2.34 v(x6k25.xbias.na)=0.64 v(x6k25.xbias.pb)=2.37
-+ v(x6k25.xbias.su)=0 v(x6k25.xbias.ready)={vdd} v(x6k25.xbias.rdb)=0
-+ v(x6k25.xbias.n1)={vdd} v(x6k25.xbias.n2)={vdd} v(x6k25.xbias.n3)={vdd}
-+ v(x6k25.xbias.n4)={vdd} v(x6k25.xbias.d1)={vdd} v(x6k25.xbias.d1b)=0
-+ v(x6k25.xbias.d1s)={vdd} v(x6k25.xbias.d1sb)=0 v(x6k25.xbias.d2)={vdd}
-+ v(x6k25.xbias.d2b)=0 v(x6k25.xbias.d2s)={vdd} v(x6k25.xbias.d2sb)=0
-+ v(x6k25.xbias.boost)=0 v(x6k25.xbias.bypass)=0 v(x6k25.xbias.hold)={vdd}
-+ v(x6k25.xbias.vstack)=1.3 v(x6k25.xbias.vfilt)=1.3
-.ic v(x12k5.vref)=1.3 v(in1)=1.3 v(out1)=1.3 v(x12k5.vbn)=0.84 v(x12k5.vbp)=2.35
-+ v(x12k5.vcp)=1.96 v(x12k5.xamp.hi)=2.34 v(x12k5.xbias.na)=0.64 v(x12k5.xbias.pb)=2.37
-+ v(x12k5.xbias.su)=0 v(x12k5.xbias.ready)={vdd} v(x12k5.xbias.rdb)=0
-+ v(x12k5.xbias.n1)={vdd} v(x12k5.xbias.n2)={vdd} v(x12k5.xbias.n3)={vdd}
-+ v(x12k5.xbias.n4)={vdd} v(x12k5.xbias.d1)={vdd} v(x12k5.xbias.d1b)=0
-+ v(x12k5.xbias.d1s)={vdd} v(x12k5.xbias.d1sb)=0 v(x12k5.xbias.d2)={vdd}
-+ v(x12k5.xbias.d2b)=0 v(x12k5.xbias.d2s)={vdd} v(x12k5.xbias.d2sb)=0
-+ v(x12k5.xbias.boost)=0 v(x12k5.xbias.bypass)=0 v(x12k5.xbias.hold)={vdd}
-+ v(x12k5.xbias.vstack)=1.3 v(x12k5.xbias.vfilt)=1.3
-.ic v(x25k.vref)=1.3 v(in2)=1.3 v(out2)=1.3 v(x25k.vbn)=0.84 v(x25k.vbp)=2.35
-+ v(x25k.vcp)=1.96 v(x25k.xamp.hi)=2.34 v(x25k.xbias.na)=0.64 v(x25k.xbias.pb)=2.37
-+ v(x25k.xbias.su)=0 v(x25k.xbias.ready)={vdd} v(x25k.xbias.rdb)=0 v(x25k.xbias.n1)={vdd}
-+ v(x25k.xbias.n2)={vdd} v(x25k.xbias.n3)={vdd} v(x25k.xbias.n4)={vdd}
-+ v(x25k.xbias.d1)={vdd} v(x25k.xbias.d1b)=0 v(x25k.xbias.d1s)={vdd} v(x25k.xbias.d1sb)=0
-+ v(x25k.xbias.d2)={vdd} v(x25k.xbias.d2b)=0 v(x25k.xbias.d2s)={vdd} v(x25k.xbias.d2sb)=0
-+ v(x25k.xbias.boost)=0 v(x25k.xbias.bypass)=0 v(x25k.xbias.hold)={vdd}
-+ v(x25k.xbias.vstack)=1.3 v(x25k.xbias.vfilt)=1.3
-.ic v(x50k.vref)=1.3 v(in3)=1.3 v(out3)=1.3 v(x50k.vbn)=0.84 v(x50k.vbp)=2.35
-+ v(x50k.vcp)=1.96 v(x50k.xamp.hi)=2.34 v(x50k.xbias.na)=0.64 v(x50k.xbias.pb)=2.37
-+ v(x50k.xbias.su)=0 v(x50k.xbias.ready)={vdd} v(x50k.xbias.rdb)=0 v(x50k.xbias.n1)={vdd}
-+ v(x50k.xbias.n2)={vdd} v(x50k.xbias.n3)={vdd} v(x50k.xbias.n4)={vdd}
-+ v(x50k.xbias.d1)={vdd} v(x50k.xbias.d1b)=0 v(x50k.xbias.d1s)={vdd} v(x50k.xbias.d1sb)=0
-+ v(x50k.xbias.d2)={vdd} v(x50k.xbias.d2b)=0 v(x50k.xbias.d2s)={vdd} v(x50k.xbias.d2sb)=0
-+ v(x50k.xbias.boost)=0 v(x50k.xbias.bypass)=0 v(x50k.xbias.hold)={vdd}
-+ v(x50k.xbias.vstack)=1.3 v(x50k.xbias.vfilt)=1.3
+.include $ROOT/build/benches/tia.nodeset
 
 * SENSOR AND LOAD
 cs0 in0 0 3p
@@ -59,23 +22,17 @@ cl1 out1 0 2p
 cl2 out2 0 2p
 cl3 out3 0 2p
 
-* ngspice stops with "timestep too small" at logic edges on some runs, more often with
-* trapezoidal steps than with Gear steps.
-.options method=gear
+* The guided operating point takes 60 to 130 Newton iterations, and the one with pd
+* asserted up to a few hundred more, past ngspice's default of 100.
+.options itl1=1000
 
 .control
 set num_threads=1
-tran 5n 2u 0 200n
-meas tran active0 avg i(vdd0) from=1u to=2u
-meas tran active1 avg i(vdd1) from=1u to=2u
-meas tran active2 avg i(vdd2) from=1u to=2u
-meas tran active3 avg i(vdd3) from=1u to=2u
-let input = v(in3) - v(x50k.vref)
-meas tran offset find input at=2u
-let idd_active = -min(active0, min(active1, min(active2, active3))) * 1e3
-let vos = offset * 1e3
+op
+let idd_active = -min(i(vdd0), min(i(vdd1), min(i(vdd2), i(vdd3)))) * 1e3
+let vos = (v(in3) - v(x50k.vref)) * 1e3
 print idd_active vos
-let supply = v(vdd0)[0]
+let supply = v(vdd0)
 alter vpd dc = $&supply
 op
 let idd_pd = -min(i(vdd0), min(i(vdd1), min(i(vdd2), i(vdd3)))) * 1e6

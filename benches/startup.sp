@@ -1,9 +1,10 @@
 tia start-up from a discharged supply, 50 kOhm setting
 * Copy a ramps with pd asserted and is released 5 us after the ramp ends. Copy b ramps
 * with pd already low, so its ready edge falls inside the ramp. Each has its own supply.
+* The operating point at zero supply is the discharged state.
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddb vddb 0 pwl(0 0 1u {vdd})
-vpda pda 0 pwl(0 0 1u {vdd} 6u {vdd} 6.1u 0)
+vpda pda 0 pwl(0 0 1u {vdd} 6u {vdd} 6.001u 0)
 xa ina outa pda vdda vdda vdda 0 tia
 xb inb outb 0 vddb vddb vddb 0 tia
 
@@ -13,13 +14,12 @@ csb inb 0 3p
 cla outa 0 2p
 clb outb 0 2p
 
-* ngspice stops with "timestep too small" at logic edges on some runs, more often with
-* trapezoidal steps than with Gear steps, and pd moves in 100 ns for the same reason.
+* Steps are held to 20 ns as in the wake bench.
 .options method=gear
 
 .control
 set num_threads=1
-tran 5n 26u 0 100n uic
+tran 5n 10u 0 20n
 let last = length(time) - 1
 let idd_end = -i(vdda)[last] * 1e3
 print idd_end
@@ -28,9 +28,6 @@ let out_a = v(outa)
 let out_b = v(outb)
 set wr_singlescale
 set wr_vecnames
-let vref_b = v(xb.vref)
-let bypass_b = v(xb.xbias.bypass)
-let ready_b = v(xb.xbias.ready)
-wrdata startup.dat pd_a out_a out_b vref_b bypass_b ready_b
+wrdata startup.dat pd_a out_a out_b
 .endc
 .end

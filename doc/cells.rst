@@ -179,8 +179,6 @@ and ``skew`` from ``d2`` to ``d2s``. The gates are ``boost = NOR(d1b, d2s, pd)``
 ``bypass = NOR(d1sb, d2, pd)`` and ``hold = NOR(d1sb, pd)``. ``pd`` has its own input on
 each gate, because the four delays reset at different rates, and without it the bypass
 closed for a few ns at the assertion of ``pd`` and took 66 mV off the held capacitor.
-The gates and inverters of the chain have 1 um gates, which slows their edges to a few
-ns.
 
 .. list-table::
    :header-rows: 1
@@ -269,8 +267,8 @@ and the bypass must wait until ``vbx`` is back at the stack voltage.
      - rppd and cap_cmim, 1.9 pF each except the 0.34 pF skew
      - 0.3, 0.25, 0.3 and 0.035 us at typical
    * - logic
-     - 2/1 um NMOS, 4/1 um PMOS inverters, NOR gates with 8/1 and 12/1 um PMOS
-     - static levels; the slow edges keep ngspice from stopping at them
+     - 2/0.45 um NMOS, 4/0.4 um PMOS inverters, NOR gates with 8/0.4 and 12/0.4 um PMOS
+     - static levels and edges of a few ns
 
 Gain decoder ``tia_dec``
 ------------------------
@@ -331,6 +329,87 @@ Its figures are measured on the schematic until the cell is laid out: the ``op``
 ``wake`` and ``startup`` benches run on ``build/netlist/tia.spice``, and signoff holds the
 schematic to each row under the item ``ROW/schematic``. Every figure waits for the
 layout before it is signed off.
+
+ngspice stops at the delay edges
+--------------------------------
+
+On a part of the wake runs ngspice stopped with "timestep too small" at the edges of the
+vref window, each time naming another node. We traced it with the failing run of mismatch
+sample 9 of the old wake bench:
+
+* With ``set ngdebug``, ngspice reported every retried step as NaN ("node x6k25.xamp.f1
+  is nan"). The node it names is the first free node of the matrix, not the cause.
+* ``show all`` after the stop put every NaN inside one copy of ``tia``. A DC operating
+  point of each device of that copy alone, at its voltages of the last accepted point and
+  with its own mismatch values, gave none.
+* Copies of the kit's ``psp103.va`` and ``r3_cmc.va`` with a check that prints the
+  instance and its node voltages when a current or charge is not finite, built with
+  openvaf outside the project, put the first NaN in the drain junction current of a PMOS
+  at drain voltages of 2e3 to 8e4 V, inside a Newton iteration that did not converge.
+* A dump of the node voltages at each iteration showed the iteration running away from an
+  RC node of the delay chain as it crossed the threshold of its inverter. In sample 9,
+  ``n2`` of the window delay at 1.3 V sent ``d2b`` (inverter ``MI3``) to -1.8 V, ``d2``
+  to +24 V and the stack node ``g2b`` of the bypass gate to -1171 V. In sample 23 the
+  lead delay ``n3`` and ``MI5`` did the same.
+
+The RC node ramps slowly, so the step control takes 20 to 70 ns steps across the
+threshold. In one iteration the linearised inverter moves its 25 fF output by its gm
+times the input change over C/dt, about 13 V for 0.2 V, and each gate behind it adds to
+the error, most on the series nodes of the NOR stacks, which carry only junction
+capacitance and have no DC path while both their neighbours are off. PSP103 and r3_cmc
+have no voltage limiting, and ngspice retries the shorter step from the diverged iterate,
+so a run whose junction current has overflowed does not recover.
+
+The two other cases named for this fault behave as follows:
+
+* A gain change from 00 to 11 while active did not stop in 38 runs (three corners, 1 and
+  10 ns edges, either bit first, both directions, Gear and trapezoidal steps). The break
+  between branches lasts about 0.5 ns and moves ``in`` by less than 20 mV.
+  ``tests/test_benches.py`` keeps the change at typical as a case.
+* With the NOR2 PMOS at 2 um instead of 8 um, the wake bench at fast_hot stopped with the
+  old 100 ns ``pd`` edges (now at the window, 0.38 us after the release) and ran through
+  with 1 ns edges. It is the same runaway. A 100 ns edge puts every gate with a ``pd``
+  input in its high-gain region at once, and ngspice named ``su``, the gate of the
+  start-up device, only because the diverged iterate reached it.
+
+These changes were tried against it on the wake bench, with 100 ns ``pd`` edges unless
+the table says otherwise. Free steps means no step limit, and the runs are the three
+corners or the first mismatch samples to finish.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - steps
+     - result
+   * - a weak 0.3/20 um inverter after each RC node
+     - free
+     - typical stopped at the bypass gate behind it, and ``t_ready`` rose by 0.3 us
+   * - the weak inverter and a 1/1 um inverter before the original one
+     - 20 ns, 1 ns ``pd`` edges
+     - 4 of the first 9 samples stopped
+   * - a Schmitt trigger at each RC node
+     - free
+     - all three corners stopped
+   * - logic gates of 1 um against 0.45 um
+     - 20 ns
+     - 4 and 3 stops in about the first 18 runs of each
+   * - the end clamp ``MXD2`` closed only after the boost is off
+     - 20 ns
+     - 8 stops in the first 28 runs
+   * - 10 fF from every node to ground (``cshunt``, a simulator option)
+     - 20 ns
+     - 3 stops in the first 30 runs
+   * - ``pd`` edges of 1 ns instead of 100 ns, as a logic pin drives them
+     - 20 ns
+     - no stop at the ``pd`` edges, 2 of 43 runs stopped at the window
+
+No change of the circuit removed the runaway, and an RC delay read by an inverter is
+sound on silicon. The logic is back at the sizes of its function, since the 1 um gates
+made no difference. The benches drive ``pd`` with 1 ns edges and limit the step to 20 ns.
+In the sign-off run of 2026-12-20, 2 of the 43 wake runs still stopped (mismatch samples 11
+and 38, at the window), and with a 10 ns limit 4 did. The step limit is a simulator measure
+and not a fix, so the stop stays open in ``signoff/pending``.
 
 Rules for the OTA
 -----------------

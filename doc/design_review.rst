@@ -99,10 +99,13 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
      - Each bench has a time budget per run, the wake bench takes no fixed maximum step
        through power-down, and CI prints the time of the whole run.
      - ``make signoff`` prints the time of ``signoff run signoff/tia.toml``, which
-       ``.ci/run`` shows. The ``op``, ``wake`` and ``startup`` benches take about 30,
-       60 and 20 s a run against their 1, 10 and 10 s, and the whole run took 2187 s on
-       two cores against a share of 35 min. Both are listed misses in
-       ``signoff/pending``. The ac, loop and noise benches come in issue 9.
+       ``.ci/run`` shows. The benches now start from a guided DC operating point, with
+       no settling lead-in, and take 9, 51 and 24 to 28 s a run (``op``, ``wake``,
+       ``startup``, ``doc/sizing.rst``) against their 1, 10 and 10 s. The wake bench
+       holds its steps to 20 ns through power-down too, because ngspice applies one
+       step limit to the whole run (``doc/cells.rst``). The bench times and the time of
+       the whole run are listed misses in ``signoff/pending``. The ac, loop and noise
+       benches are not built yet.
    * - S1
      - The vref window opens at the release of ``pd``, but the reference that feeds the
        stack restarts only 0.5 us later. After a burst, the bypass puts the held

@@ -152,6 +152,54 @@ does not enter the estimate. From cold, the window and the precharge come before
 loop can settle. The estimate gave 0.29 to 0.32 us after a burst and 0.98 to 1.01 us
 from cold at typical.
 
+Operating point of the benches
+------------------------------
+
+Every bench starts from a DC operating point. ``make netlist`` writes
+``build/benches/tia.nodeset`` (``kakrxsizer nodeset``), a ``.nodeset`` line for each of
+the four copies that the benches instantiate: the reference lines and the amplifier's
+nodes from the typical figures of ``design/tia.toml``, and the logic at its level with
+the window closed and the copy's own gain code. The build stops when a deck that
+includes the file finds a node of one of its copies missing or a value that is not a
+number (``tests/test_nodeset.py``). The core's NMOS line ``na`` is left out: set to its
+typical 0.64 V, 57 mV from its slow_cold value in weak inversion, it sent the operating
+point at slow_cold through every fallback of ngspice to a transient one that had not
+settled, and that point read 0.540 mA of supply against 0.523 mA. Without it the
+operating point converges directly at every corner, in 61 to 125 Newton iterations. The
+``op`` bench reads the supply with ``pd`` asserted from a second operating point, which
+took up to about 360 more iterations in the runs we counted, because ``in`` and ``vref``
+are held only by leakage then.
+
+The per-run times below are from ``signoff sim signoff/tia.toml op wake startup --schematic
+--corner typical,slow_cold`` on 2026-12-20, six runs at once on eight cores, beside the
+plan's budgets. Each includes 3 to 4 s of netlist parsing and expansion for four copies of ``tia``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - typical
+     - slow_cold
+     - budget
+   * - ``op``
+     - 9 s
+     - 9 s
+     - 1 s
+   * - ``wake``
+     - 51 s
+     - 51 s
+     - 10 s
+   * - ``startup``
+     - 28 s
+     - 24 s
+     - 10 s
+
+Every bench is over its budget, and each stays listed under ``misses:benches`` in
+``signoff/pending``. A wake run takes about 1100 time points at 3.6 Newton iterations each
+and 7.8 ms of device evaluation per iteration, and 460 of the points fall in the 10 us of
+power-down, where the 20 ns step limit holds the step (``doc/cells.rst``). The ac, loop and
+noise benches (2, 3 and 1 s) are not built yet.
+
 Checks
 ------
 

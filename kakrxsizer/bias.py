@@ -153,14 +153,12 @@ FIXED = {
     "ready_copy": {"w": FINGER, "l": 1.0, "ng": 1},
     "ready_nmos": {"w": 4.0, "l": 0.45, "ng": 1},
     "ready_pmos": {"w": 0.5, "l": 2.0, "ng": 1},
-    # the window logic switches in about 5 ns on 1 um gates; with the shortest gates,
-    # ngspice stopped at its edges ("timestep too small") on 9 of 40 wake samples
-    "inverter_nmos": {"w": 2.0, "l": 1.0, "ng": 1},
-    "inverter_pmos": {"w": 4.0, "l": 1.0, "ng": 1},
-    "nor3_nmos": {"w": 2.0, "l": 1.0, "ng": 1},
-    "nor3_pmos": {"w": 12.0, "l": 1.0, "ng": 2},
-    "nor2_nmos": {"w": 2.0, "l": 1.0, "ng": 1},
-    "nor2_pmos": {"w": 8.0, "l": 1.0, "ng": 2},
+    "inverter_nmos": {"w": 2.0, "l": 0.45, "ng": 1},
+    "inverter_pmos": {"w": 4.0, "l": 0.4, "ng": 1},
+    "nor3_nmos": {"w": 2.0, "l": 0.45, "ng": 1},
+    "nor3_pmos": {"w": 12.0, "l": 0.4, "ng": 2},
+    "nor2_nmos": {"w": 2.0, "l": 0.45, "ng": 1},
+    "nor2_pmos": {"w": 8.0, "l": 0.4, "ng": 2},
 }
 UNIT_SWITCH_L = 0.45
 
@@ -246,9 +244,11 @@ class Point:
     na: float        # V, the core's NMOS line
     pb: float        # V, the core's PMOS line
     pk: float        # V, the stack feed line
+    ready: float     # V across the ready load
+    knee: float      # V, the stack diode alone
 
 
-OP_PRINT = ("i_n", "i_p", "vbn", "vbp", "vcp", "vref", "feed", "supply", "startup", "na", "pb", "pk")
+OP_PRINT = ("i_n", "i_p", "vbn", "vbp", "vcp", "vref", "feed", "supply", "startup", "na", "pb", "pk", "ready", "knee")
 
 
 def _op_deck(corner, sizes, title):
@@ -266,6 +266,7 @@ def _op_deck(corner, sizes, title):
         "let supply = -i(vdd)",
         "let startup = abs(@n.x1.xmsu.nsg13_hv_nmos[ids])",
         "let na = v(x1.na)", "let pb = v(x1.pb)", "let pk = v(x1.pk)",
+        "let ready = v(x1.rr)", "let knee = v(x1.mid)",
         *(f"print {name}" for name in OP_PRINT),
         ".endc", ".end", ""])
 
@@ -557,6 +558,7 @@ def figures(reference, corner):
         "feed_ua": point.feed * 1e6, "boost_ua": point.feed * reference.ratio * 1e6,
         "supply_ua": point.supply * 1e6, "startup_ua": reference.start[corner] * 1e6,
         "vref_nv": reference.noise[corner] * 1e9,
+        "na_v": point.na, "pb_v": point.pb, "pk_v": point.pk, "ready_v": point.ready, "knee_v": point.knee,
         **{f"{role}_us": delay_time(reference.sizes, role, res_scale, cap_scale) * 1e6
            for role in ("start", "lead", "window", "skew")},
     }

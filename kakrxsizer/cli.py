@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import bias, design, lookup, loop, predict as prediction, spice, tables as gmid, tia, views, xschem
+from . import bias, design, lookup, loop, nodeset, predict as prediction, spice, tables as gmid, tia, views, xschem
 
 
 def schematic(arguments):
@@ -22,6 +22,11 @@ def schematic(arguments):
     for cell, instances in cells.items():
         changed = xschem.write_parameters(Path(arguments.xschem) / f"{cell}.sch", instances)
         print(f"{cell}: schematic {'updated' if changed else 'unchanged'}")
+
+
+def guesses(arguments):
+    path = nodeset.write(arguments.design, arguments.output, sorted(Path(arguments.benches).glob("*.sp")))
+    print(f"nodeset: {path} written")
 
 
 def size(arguments):
@@ -71,11 +76,16 @@ def main(argv=None):
     check.add_argument("--netlist", default="build/netlist")
     check.add_argument("--runs", default="build/predict")
     check.set_defaults(run=predict)
+    guess = commands.add_parser("nodeset", help="write the node guesses of the benches' operating point")
+    guess.add_argument("--design", default="design/tia.toml")
+    guess.add_argument("--benches", default="benches")
+    guess.add_argument("--output", default=nodeset.INCLUDE)
+    guess.set_defaults(run=guesses)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (design.DesignError, spice.SpiceError, lookup.TableError, tia.SizingError, bias.BiasError,
-            loop.LoopError, prediction.PredictionError) as error:
+            loop.LoopError, prediction.PredictionError, nodeset.NodesetError) as error:
         print(f"kakrxsizer: {error}", file=sys.stderr)
         return 1
     return 0

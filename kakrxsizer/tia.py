@@ -706,6 +706,8 @@ class Sizer:
                 "i_n_ua": self.reference.points[name].i_n * 1e6,
                 "i_p_ua": self.reference.points[name].i_p * 1e6,
                 **{f"{node}_v": point[node] for node in ("vref", "vbn", "vbp", "vcp", "tail", "fold", "high", "mirror")},
+                "mirror_gate_v": core.mirror.bias[name]["vgs"],
+                "vdd_v": self.vdd[name],
             }
             for setting in SETTINGS:
                 result = loop.solve(amplifier, self.network(stages, chosen.cf, setting, name))

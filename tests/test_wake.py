@@ -52,7 +52,7 @@ def test_boost_ratio_meets_the_window_with_its_margin():
 
 def wake_deck(corner):
     """benches/wake.sp with the corner's models and the netlists that make netlist built."""
-    title, body = (ROOT / "benches" / "wake.sp").read_text().split("\n", 1)
+    title, body = (ROOT / "benches" / "wake.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
     return "\n".join([title, *corner.lines(), f".param vdd={corner.vdd:g}",
                       f".include {ROOT / 'build' / 'netlist' / 'tia.spice'}", body])
 
@@ -74,12 +74,11 @@ def bench(tmp_path_factory):
         return dict(pool.map(one, CORNERS))
 
 
-# The estimate falls further short as the feedback resistor grows (0.33 against 0.55 us at
+# The estimate falls further short as the feedback resistor grows (0.33 against 0.49 us at
 # 50 kOhm and typical), and the cause is not found yet. These cases are listed as
 # misses:wake_estimate:* in signoff/pending.
-MISSES = {("typical", "12k5"), ("typical", "25k"), ("typical", "50k"), ("slow_cold", "12k5"),
-          ("slow_cold", "25k"), ("slow_cold", "50k"), ("fast_hot", "6k25"), ("fast_hot", "12k5"),
-          ("fast_hot", "25k"), ("fast_hot", "50k")}
+MISSES = {("typical", "12k5"), ("typical", "25k"), ("typical", "50k"), ("slow_cold", "25k"),
+          ("slow_cold", "50k"), ("fast_hot", "12k5"), ("fast_hot", "25k"), ("fast_hot", "50k")}
 CASES = [pytest.param(corner, setting, marks=pytest.mark.xfail(
              strict=True, reason="listed as misses:wake_estimate:* in signoff/pending"))
          if (corner, setting) in MISSES else (corner, setting)

@@ -300,7 +300,7 @@ N 820 630 820 640 {lab=rdb}
 C {lab_pin.sym} 820 640 1 0 {name=p125 sig_type=std_logic lab=rdb}
 N 820 600 840 600 {lab=vdd}
 C {lab_pin.sym} 840 600 2 0 {name=p126 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MRN2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MRN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1020 570 1020 560 {lab=ready}
 C {lab_pin.sym} 1020 560 3 0 {name=p127 sig_type=std_logic lab=ready}
 N 980 600 960 600 {lab=rdb}
@@ -309,7 +309,7 @@ N 1020 630 1020 640 {lab=vss}
 C {lab_pin.sym} 1020 640 1 0 {name=p129 sig_type=std_logic lab=vss}
 N 1020 600 1040 600 {lab=vss}
 C {lab_pin.sym} 1040 600 2 0 {name=p130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MRP2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MRP2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 570 1220 560 {lab=vdd}
 C {lab_pin.sym} 1220 560 3 0 {name=p131 sig_type=std_logic lab=vdd}
 N 1180 600 1160 600 {lab=rdb}
@@ -337,7 +337,7 @@ N 1820 630 1820 640 {lab=vss}
 C {lab_pin.sym} 1820 640 1 0 {name=p141 sig_type=std_logic lab=vss}
 N 1820 600 1840 600 {lab=vss}
 C {lab_pin.sym} 1840 600 2 0 {name=p142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MI1N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MI1N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 770 20 760 {lab=d1b}
 C {lab_pin.sym} 20 760 3 0 {name=p143 sig_type=std_logic lab=d1b}
 N -20 800 -40 800 {lab=n1}
@@ -346,7 +346,7 @@ N 20 830 20 840 {lab=vss}
 C {lab_pin.sym} 20 840 1 0 {name=p145 sig_type=std_logic lab=vss}
 N 20 800 40 800 {lab=vss}
 C {lab_pin.sym} 40 800 2 0 {name=p146 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=MI1P l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=MI1P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 770 220 760 {lab=vdd}
 C {lab_pin.sym} 220 760 3 0 {name=p147 sig_type=std_logic lab=vdd}
 N 180 800 160 800 {lab=n1}
@@ -355,7 +355,7 @@ N 220 830 220 840 {lab=d1b}
 C {lab_pin.sym} 220 840 1 0 {name=p149 sig_type=std_logic lab=d1b}
 N 220 800 240 800 {lab=vdd}
 C {lab_pin.sym} 240 800 2 0 {name=p150 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=MI2N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=MI2N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 770 420 760 {lab=d1}
 C {lab_pin.sym} 420 760 3 0 {name=p151 sig_type=std_logic lab=d1}
 N 380 800 360 800 {lab=d1b}
@@ -364,7 +364,7 @@ N 420 830 420 840 {lab=vss}
 C {lab_pin.sym} 420 840 1 0 {name=p153 sig_type=std_logic lab=vss}
 N 420 800 440 800 {lab=vss}
 C {lab_pin.sym} 440 800 2 0 {name=p154 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MI2P l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MI2P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 620 770 620 760 {lab=vdd}
 C {lab_pin.sym} 620 760 3 0 {name=p155 sig_type=std_logic lab=vdd}
 N 580 800 560 800 {lab=d1b}
@@ -392,7 +392,7 @@ N 1220 830 1220 840 {lab=vss}
 C {lab_pin.sym} 1220 840 1 0 {name=p165 sig_type=std_logic lab=vss}
 N 1220 800 1240 800 {lab=vss}
 C {lab_pin.sym} 1240 800 2 0 {name=p166 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=MI3N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=MI3N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1420 770 1420 760 {lab=d2b}
 C {lab_pin.sym} 1420 760 3 0 {name=p167 sig_type=std_logic lab=d2b}
 N 1380 800 1360 800 {lab=n2}
@@ -401,7 +401,7 @@ N 1420 830 1420 840 {lab=vss}
 C {lab_pin.sym} 1420 840 1 0 {name=p169 sig_type=std_logic lab=vss}
 N 1420 800 1440 800 {lab=vss}
 C {lab_pin.sym} 1440 800 2 0 {name=p170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 800 0 0 {name=MI3P l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 800 0 0 {name=MI3P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1620 770 1620 760 {lab=vdd}
 C {lab_pin.sym} 1620 760 3 0 {name=p171 sig_type=std_logic lab=vdd}
 N 1580 800 1560 800 {lab=n2}
@@ -410,7 +410,7 @@ N 1620 830 1620 840 {lab=d2b}
 C {lab_pin.sym} 1620 840 1 0 {name=p173 sig_type=std_logic lab=d2b}
 N 1620 800 1640 800 {lab=vdd}
 C {lab_pin.sym} 1640 800 2 0 {name=p174 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=MI4N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=MI4N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1820 770 1820 760 {lab=d2}
 C {lab_pin.sym} 1820 760 3 0 {name=p175 sig_type=std_logic lab=d2}
 N 1780 800 1760 800 {lab=d2b}
@@ -419,7 +419,7 @@ N 1820 830 1820 840 {lab=vss}
 C {lab_pin.sym} 1820 840 1 0 {name=p177 sig_type=std_logic lab=vss}
 N 1820 800 1840 800 {lab=vss}
 C {lab_pin.sym} 1840 800 2 0 {name=p178 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MI4P l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MI4P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 970 20 960 {lab=vdd}
 C {lab_pin.sym} 20 960 3 0 {name=p179 sig_type=std_logic lab=vdd}
 N -20 1000 -40 1000 {lab=d2b}
@@ -447,7 +447,7 @@ N 620 1030 620 1040 {lab=vss}
 C {lab_pin.sym} 620 1040 1 0 {name=p189 sig_type=std_logic lab=vss}
 N 620 1000 640 1000 {lab=vss}
 C {lab_pin.sym} 640 1000 2 0 {name=p190 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MI5N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MI5N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 820 970 820 960 {lab=d1sb}
 C {lab_pin.sym} 820 960 3 0 {name=p191 sig_type=std_logic lab=d1sb}
 N 780 1000 760 1000 {lab=n3}
@@ -456,7 +456,7 @@ N 820 1030 820 1040 {lab=vss}
 C {lab_pin.sym} 820 1040 1 0 {name=p193 sig_type=std_logic lab=vss}
 N 820 1000 840 1000 {lab=vss}
 C {lab_pin.sym} 840 1000 2 0 {name=p194 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1000 0 0 {name=MI5P l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1000 0 0 {name=MI5P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1020 970 1020 960 {lab=vdd}
 C {lab_pin.sym} 1020 960 3 0 {name=p195 sig_type=std_logic lab=vdd}
 N 980 1000 960 1000 {lab=n3}
@@ -484,7 +484,7 @@ N 1620 1030 1620 1040 {lab=vss}
 C {lab_pin.sym} 1620 1040 1 0 {name=p205 sig_type=std_logic lab=vss}
 N 1620 1000 1640 1000 {lab=vss}
 C {lab_pin.sym} 1640 1000 2 0 {name=p206 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=MI6N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=MI6N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1820 970 1820 960 {lab=d2sb}
 C {lab_pin.sym} 1820 960 3 0 {name=p207 sig_type=std_logic lab=d2sb}
 N 1780 1000 1760 1000 {lab=n4}
@@ -493,7 +493,7 @@ N 1820 1030 1820 1040 {lab=vss}
 C {lab_pin.sym} 1820 1040 1 0 {name=p209 sig_type=std_logic lab=vss}
 N 1820 1000 1840 1000 {lab=vss}
 C {lab_pin.sym} 1840 1000 2 0 {name=p210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MI6P l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MI6P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 1170 20 1160 {lab=vdd}
 C {lab_pin.sym} 20 1160 3 0 {name=p211 sig_type=std_logic lab=vdd}
 N -20 1200 -40 1200 {lab=n4}
@@ -502,7 +502,7 @@ N 20 1230 20 1240 {lab=d2sb}
 C {lab_pin.sym} 20 1240 1 0 {name=p213 sig_type=std_logic lab=d2sb}
 N 20 1200 40 1200 {lab=vdd}
 C {lab_pin.sym} 40 1200 2 0 {name=p214 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MI7N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MI7N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 1170 220 1160 {lab=d2s}
 C {lab_pin.sym} 220 1160 3 0 {name=p215 sig_type=std_logic lab=d2s}
 N 180 1200 160 1200 {lab=d2sb}
@@ -511,7 +511,7 @@ N 220 1230 220 1240 {lab=vss}
 C {lab_pin.sym} 220 1240 1 0 {name=p217 sig_type=std_logic lab=vss}
 N 220 1200 240 1200 {lab=vss}
 C {lab_pin.sym} 240 1200 2 0 {name=p218 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MI7P l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MI7P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 1170 420 1160 {lab=vdd}
 C {lab_pin.sym} 420 1160 3 0 {name=p219 sig_type=std_logic lab=vdd}
 N 380 1200 360 1200 {lab=d2sb}
@@ -520,7 +520,7 @@ N 420 1230 420 1240 {lab=d2s}
 C {lab_pin.sym} 420 1240 1 0 {name=p221 sig_type=std_logic lab=d2s}
 N 420 1200 440 1200 {lab=vdd}
 C {lab_pin.sym} 440 1200 2 0 {name=p222 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MG1N1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MG1N1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 620 1170 620 1160 {lab=boost}
 C {lab_pin.sym} 620 1160 3 0 {name=p223 sig_type=std_logic lab=boost}
 N 580 1200 560 1200 {lab=d1b}
@@ -529,7 +529,7 @@ N 620 1230 620 1240 {lab=vss}
 C {lab_pin.sym} 620 1240 1 0 {name=p225 sig_type=std_logic lab=vss}
 N 620 1200 640 1200 {lab=vss}
 C {lab_pin.sym} 640 1200 2 0 {name=p226 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MG1N2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MG1N2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 820 1170 820 1160 {lab=boost}
 C {lab_pin.sym} 820 1160 3 0 {name=p227 sig_type=std_logic lab=boost}
 N 780 1200 760 1200 {lab=d2s}
@@ -538,7 +538,7 @@ N 820 1230 820 1240 {lab=vss}
 C {lab_pin.sym} 820 1240 1 0 {name=p229 sig_type=std_logic lab=vss}
 N 820 1200 840 1200 {lab=vss}
 C {lab_pin.sym} 840 1200 2 0 {name=p230 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MG1P1 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MG1P1 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 1170 1220 1160 {lab=vdd}
 C {lab_pin.sym} 1220 1160 3 0 {name=p235 sig_type=std_logic lab=vdd}
 N 1180 1200 1160 1200 {lab=d1b}
@@ -547,7 +547,7 @@ N 1220 1230 1220 1240 {lab=g1a}
 C {lab_pin.sym} 1220 1240 1 0 {name=p237 sig_type=std_logic lab=g1a}
 N 1220 1200 1240 1200 {lab=vdd}
 C {lab_pin.sym} 1240 1200 2 0 {name=p238 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1200 0 0 {name=MG1P2 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1200 0 0 {name=MG1P2 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1420 1170 1420 1160 {lab=g1a}
 C {lab_pin.sym} 1420 1160 3 0 {name=p239 sig_type=std_logic lab=g1a}
 N 1380 1200 1360 1200 {lab=d2s}
@@ -556,7 +556,7 @@ N 1420 1230 1420 1240 {lab=g1b}
 C {lab_pin.sym} 1420 1240 1 0 {name=p241 sig_type=std_logic lab=g1b}
 N 1420 1200 1440 1200 {lab=vdd}
 C {lab_pin.sym} 1440 1200 2 0 {name=p242 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=MG2N1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=MG2N1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 1370 220 1360 {lab=bypass}
 C {lab_pin.sym} 220 1360 3 0 {name=p255 sig_type=std_logic lab=bypass}
 N 180 1400 160 1400 {lab=d1sb}
@@ -565,7 +565,7 @@ N 220 1430 220 1440 {lab=vss}
 C {lab_pin.sym} 220 1440 1 0 {name=p257 sig_type=std_logic lab=vss}
 N 220 1400 240 1400 {lab=vss}
 C {lab_pin.sym} 240 1400 2 0 {name=p258 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=MG2N2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=MG2N2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 1370 420 1360 {lab=bypass}
 C {lab_pin.sym} 420 1360 3 0 {name=p259 sig_type=std_logic lab=bypass}
 N 380 1400 360 1400 {lab=d2}
@@ -574,7 +574,7 @@ N 420 1430 420 1440 {lab=vss}
 C {lab_pin.sym} 420 1440 1 0 {name=p261 sig_type=std_logic lab=vss}
 N 420 1400 440 1400 {lab=vss}
 C {lab_pin.sym} 440 1400 2 0 {name=p262 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=MG2P1 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=MG2P1 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 820 1370 820 1360 {lab=vdd}
 C {lab_pin.sym} 820 1360 3 0 {name=p267 sig_type=std_logic lab=vdd}
 N 780 1400 760 1400 {lab=d1sb}
@@ -583,7 +583,7 @@ N 820 1430 820 1440 {lab=g2a}
 C {lab_pin.sym} 820 1440 1 0 {name=p269 sig_type=std_logic lab=g2a}
 N 820 1400 840 1400 {lab=vdd}
 C {lab_pin.sym} 840 1400 2 0 {name=p270 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=MG2P2 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=MG2P2 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1020 1370 1020 1360 {lab=g2a}
 C {lab_pin.sym} 1020 1360 3 0 {name=p271 sig_type=std_logic lab=g2a}
 N 980 1400 960 1400 {lab=d2}
@@ -592,7 +592,7 @@ N 1020 1430 1020 1440 {lab=g2b}
 C {lab_pin.sym} 1020 1440 1 0 {name=p273 sig_type=std_logic lab=g2b}
 N 1020 1400 1040 1400 {lab=vdd}
 C {lab_pin.sym} 1040 1400 2 0 {name=p274 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1600 0 0 {name=MPDN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1600 0 0 {name=MPDN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 220 1570 220 1560 {lab=pdb}
 C {lab_pin.sym} 220 1560 3 0 {name=p295 sig_type=std_logic lab=pdb}
 N 180 1600 160 1600 {lab=pd}
@@ -601,7 +601,7 @@ N 220 1630 220 1640 {lab=vss}
 C {lab_pin.sym} 220 1640 1 0 {name=p297 sig_type=std_logic lab=vss}
 N 220 1600 240 1600 {lab=vss}
 C {lab_pin.sym} 240 1600 2 0 {name=p298 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1600 0 0 {name=MPDP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1600 0 0 {name=MPDP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 1570 420 1560 {lab=vdd}
 C {lab_pin.sym} 420 1560 3 0 {name=p299 sig_type=std_logic lab=vdd}
 N 380 1600 360 1600 {lab=pd}
@@ -662,7 +662,7 @@ C {opin.sym} -400 120 0 0 {name=pvcp lab=vcp}
 C {opin.sym} -400 160 0 0 {name=pvref lab=vref}
 C {iopin.sym} -400 200 0 0 {name=pvdd lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=pvss lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1840 0 0 {name=MI9N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1840 0 0 {name=MI9N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 820 1810 820 1800 {lab=d1s}
 C {lab_pin.sym} 820 1800 3 0 {name=p901 sig_type=std_logic lab=d1s}
 N 780 1840 760 1840 {lab=d1sb}
@@ -671,7 +671,7 @@ N 820 1870 820 1880 {lab=vss}
 C {lab_pin.sym} 820 1880 1 0 {name=p903 sig_type=std_logic lab=vss}
 N 820 1840 840 1840 {lab=vss}
 C {lab_pin.sym} 840 1840 2 0 {name=p904 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1840 0 0 {name=MI9P l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1840 0 0 {name=MI9P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1020 1810 1020 1800 {lab=vdd}
 C {lab_pin.sym} 1020 1800 3 0 {name=p905 sig_type=std_logic lab=vdd}
 N 980 1840 960 1840 {lab=d1sb}
@@ -680,7 +680,7 @@ N 1020 1870 1020 1880 {lab=d1s}
 C {lab_pin.sym} 1020 1880 1 0 {name=p907 sig_type=std_logic lab=d1s}
 N 1020 1840 1040 1840 {lab=vdd}
 C {lab_pin.sym} 1040 1840 2 0 {name=p908 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MG1N3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MG1N3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 2370 20 2360 {lab=boost}
 C {lab_pin.sym} 20 2360 3 0 {name=p1000 sig_type=std_logic lab=boost}
 N -20 2400 -40 2400 {lab=pd}
@@ -689,7 +689,7 @@ N 20 2430 20 2440 {lab=vss}
 C {lab_pin.sym} 20 2440 1 0 {name=p1002 sig_type=std_logic lab=vss}
 N 20 2400 40 2400 {lab=vss}
 C {lab_pin.sym} 40 2400 2 0 {name=p1003 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2400 0 0 {name=MG1P3 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2400 0 0 {name=MG1P3 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 2370 220 2360 {lab=g1b}
 C {lab_pin.sym} 220 2360 3 0 {name=p1004 sig_type=std_logic lab=g1b}
 N 180 2400 160 2400 {lab=pd}
@@ -698,7 +698,7 @@ N 220 2430 220 2440 {lab=boost}
 C {lab_pin.sym} 220 2440 1 0 {name=p1006 sig_type=std_logic lab=boost}
 N 220 2400 240 2400 {lab=vdd}
 C {lab_pin.sym} 240 2400 2 0 {name=p1007 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MG2N3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MG2N3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 2370 420 2360 {lab=bypass}
 C {lab_pin.sym} 420 2360 3 0 {name=p1008 sig_type=std_logic lab=bypass}
 N 380 2400 360 2400 {lab=pd}
@@ -707,7 +707,7 @@ N 420 2430 420 2440 {lab=vss}
 C {lab_pin.sym} 420 2440 1 0 {name=p1010 sig_type=std_logic lab=vss}
 N 420 2400 440 2400 {lab=vss}
 C {lab_pin.sym} 440 2400 2 0 {name=p1011 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2400 0 0 {name=MG2P3 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2400 0 0 {name=MG2P3 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 620 2370 620 2360 {lab=g2b}
 C {lab_pin.sym} 620 2360 3 0 {name=p1012 sig_type=std_logic lab=g2b}
 N 580 2400 560 2400 {lab=pd}
@@ -716,7 +716,7 @@ N 620 2430 620 2440 {lab=bypass}
 C {lab_pin.sym} 620 2440 1 0 {name=p1014 sig_type=std_logic lab=bypass}
 N 620 2400 640 2400 {lab=vdd}
 C {lab_pin.sym} 640 2400 2 0 {name=p1015 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MG3N1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MG3N1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 820 2370 820 2360 {lab=hold}
 C {lab_pin.sym} 820 2360 3 0 {name=p1016 sig_type=std_logic lab=hold}
 N 780 2400 760 2400 {lab=d1sb}
@@ -725,7 +725,7 @@ N 820 2430 820 2440 {lab=vss}
 C {lab_pin.sym} 820 2440 1 0 {name=p1018 sig_type=std_logic lab=vss}
 N 820 2400 840 2400 {lab=vss}
 C {lab_pin.sym} 840 2400 2 0 {name=p1019 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2400 0 0 {name=MG3N2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2400 0 0 {name=MG3N2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1020 2370 1020 2360 {lab=hold}
 C {lab_pin.sym} 1020 2360 3 0 {name=p1020 sig_type=std_logic lab=hold}
 N 980 2400 960 2400 {lab=pd}
@@ -734,7 +734,7 @@ N 1020 2430 1020 2440 {lab=vss}
 C {lab_pin.sym} 1020 2440 1 0 {name=p1022 sig_type=std_logic lab=vss}
 N 1020 2400 1040 2400 {lab=vss}
 C {lab_pin.sym} 1040 2400 2 0 {name=p1023 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2400 0 0 {name=MG3P1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2400 0 0 {name=MG3P1 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1220 2370 1220 2360 {lab=vdd}
 C {lab_pin.sym} 1220 2360 3 0 {name=p1024 sig_type=std_logic lab=vdd}
 N 1180 2400 1160 2400 {lab=d1sb}
@@ -743,7 +743,7 @@ N 1220 2430 1220 2440 {lab=g3a}
 C {lab_pin.sym} 1220 2440 1 0 {name=p1026 sig_type=std_logic lab=g3a}
 N 1220 2400 1240 2400 {lab=vdd}
 C {lab_pin.sym} 1240 2400 2 0 {name=p1027 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2400 0 0 {name=MG3P2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2400 0 0 {name=MG3P2 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1420 2370 1420 2360 {lab=g3a}
 C {lab_pin.sym} 1420 2360 3 0 {name=p1028 sig_type=std_logic lab=g3a}
 N 1380 2400 1360 2400 {lab=pd}

@@ -1,0 +1,182 @@
+"""Node guesses for the operating point of the benches, from the design file's figures.
+
+The benches instantiate one copy of tia per gain code and include the file that write()
+makes. ngspice takes the guesses as .nodeset, so the operating point starts next to the
+solution and needs neither .ic nor a settling lead-in."""
+
+import math
+import re
+from pathlib import Path
+
+from . import design
+
+# instance name and gain code (g1, g0) of each copy, as the benches name them
+COPIES = {"x6k25": (0, 0), "x12k5": (0, 1), "x25k": (1, 0), "x50k": (1, 1)}
+INCLUDE = "build/benches/tia.nodeset"
+
+HIGH, LOW = "high", "low"
+
+# node inside a copy of tia: a figure of [figures.typical] or a logic level
+NODES = {
+    # REFERENCE LINES
+    "vref": "vref_v",
+    "vbn": "vbn_v",
+    "vbp": "vbp_v",
+    "vcp": "vcp_v",
+    # TIA_AMP
+    "xamp.tail": "tail_v",
+    "xamp.f1": "fold_v",
+    "xamp.f2": "fold_v",
+    "xamp.hi": "high_v",
+    "xamp.mir": "mirror_v",
+    "xamp.m1": "mirror_gate_v",
+    "xamp.m2": "mirror_gate_v",
+    # TIA_BIAS CORE, STACK AND WINDOW. The core's NMOS line na is left free: set to its
+    # typical value it stopped the operating point at slow_cold, 57 mV away in weak inversion.
+    "xbias.pb": "bias.pb_v",
+    "xbias.pk": "bias.pk_v",
+    "xbias.rr": "bias.ready_v",
+    "xbias.mid": "bias.knee_v",
+    "xbias.vstack": "vref_v",
+    "xbias.vfilt": "vref_v",
+    "xbias.su": LOW,
+    "xbias.bd": HIGH,
+    "xbias.vbx": LOW,
+    "xbias.midx": LOW,
+    "xbias.sx": LOW,
+    "xbias.sr": LOW,
+    # TIA_BIAS LOGIC, WINDOW CLOSED
+    "xbias.ready": HIGH,
+    "xbias.rdb": LOW,
+    **{f"xbias.n{index}": HIGH for index in range(1, 5)},
+    "xbias.d1": HIGH, "xbias.d1b": LOW, "xbias.d1s": HIGH, "xbias.d1sb": LOW,
+    "xbias.d2": HIGH, "xbias.d2b": LOW, "xbias.d2s": HIGH, "xbias.d2sb": LOW,
+    "xbias.boost": LOW, "xbias.bypass": LOW, "xbias.hold": HIGH, "xbias.pdb": HIGH,
+    "xbias.g1a": HIGH, "xbias.g1b": LOW, "xbias.g2a": HIGH, "xbias.g2b": LOW, "xbias.g3a": HIGH,
+}
+
+
+class NodesetError(Exception):
+    pass
+
+
+def _decoder(code):
+    """Logic levels of tia_dec and the switch drivers of tia_fb for a gain code (g1, g0)."""
+    g1, g0 = code
+    selected = 2 * g1 + g0
+    levels = {"xdec.g0b": LOW if g0 else HIGH, "xdec.g1b": LOW if g1 else HIGH}
+    # select k is nor(high input, low input, pd), with the PMOS stack a, b from vdd
+    inputs = ((g1, g0), (g1, not g0), (not g1, g0), (not g1, not g0))
+    for index, (first, second) in enumerate(inputs):
+        level = HIGH if index == selected else LOW
+        levels[f"s{index}"] = level
+        levels[f"xfb.sb{index}"] = LOW if index == selected else HIGH
+        levels[f"xdec.b{index}"] = level
+        if not first:
+            levels[f"xdec.a{index}"] = HIGH
+        elif not second:
+            levels[f"xdec.a{index}"] = LOW
+    return levels
+
+
+def required(copy):
+    """Every node the file sets for a copy, relative to the copy."""
+    return (*NODES, *_decoder(COPIES[copy]))
+
+
+def values(sizes, path="design"):
+    """Voltage (V) of every node of one copy at typical, for each gain code."""
+    supply = design._number(sizes, "figures.typical.vdd_v", path)
+    result = {}
+    for copy, code in COPIES.items():
+        nodes = {**NODES, **_decoder(code)}
+        result[copy] = {}
+        for node, source in nodes.items():
+            if source == HIGH:
+                result[copy][node] = supply
+            elif source == LOW:
+                result[copy][node] = 0.0
+            else:
+                result[copy][node] = design._number(sizes, f"figures.typical.{source}", path)
+    return result
+
+
+def render(sizes, source="design/tia.toml", copies=tuple(COPIES)):
+    lines = [f"* Written by kakrxsizer nodeset (make netlist) from {source}, figures at typical. Do not edit.",
+             "* One .nodeset line per copy of tia that the benches instantiate."]
+    for copy, nodes in values(sizes, source).items():
+        if copy not in copies:
+            continue
+        items = [f"v({copy}.{node})={value:.4g}" for node, value in nodes.items()]
+        lines.append(".nodeset " + items[0])
+        lines += [f"+ {item}" for item in items[1:]]
+    return "\n".join(lines) + "\n"
+
+
+# CHECK
+
+def parse(text, path):
+    """Node name to its value as written, from .nodeset lines and their continuations."""
+    statements, nodes = [], {}
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and statements:
+            statements[-1][1].append(stripped[1:])
+        elif stripped.lower().startswith(".nodeset"):
+            statements.append((number, [stripped[len(".nodeset"):]]))
+        else:
+            raise NodesetError(f"{path}: line {number} is not a .nodeset line: {stripped!r}")
+    for number, parts in statements:
+        for item in " ".join(parts).split():
+            match = re.fullmatch(r"v\(([^()]+)\)=(.*)", item, re.IGNORECASE)
+            if not match:
+                raise NodesetError(f"{path}: .nodeset at line {number} holds {item!r}, not v(node)=value")
+            nodes[match.group(1).lower()] = match.group(2)
+    return nodes
+
+
+def copies_of(deck_text):
+    """Instance names of tia in a deck."""
+    found = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] == "tia":
+            found.append(words[0].lower())
+    return found
+
+
+def check(nodeset_path, decks):
+    """Every deck that includes the file finds a number for every node of each of its copies."""
+    nodeset_path = Path(nodeset_path)
+    if not nodeset_path.is_file():
+        raise NodesetError(f"{nodeset_path}: nodeset file not found")
+    nodes = parse(nodeset_path.read_text(), nodeset_path)
+    for deck in decks:
+        deck = Path(deck)
+        text = deck.read_text()
+        if INCLUDE not in text:
+            continue
+        for copy in copies_of(text):
+            if copy not in COPIES:
+                raise NodesetError(f"{deck}: copy {copy} is none of {', '.join(COPIES)}, which the nodeset file covers")
+            for node in required(copy):
+                name = f"{copy}.{node}"
+                if name not in nodes:
+                    raise NodesetError(f"{nodeset_path} lacks {name}, which {deck} needs")
+                try:
+                    value = float(nodes[name])
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise NodesetError(f"{nodeset_path}: {name} is {nodes[name]!r}, not a number")
+
+
+def write(design_path, output, decks):
+    sizes = design.load(design_path)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(render(sizes, design_path))
+    check(output, decks)
+    return output

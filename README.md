@@ -23,7 +23,7 @@ Both commands do all the set-up on a fresh machine. They create a Python environ
 
 Sign-off is the `signoff` command of the machine, which the project needs and does not contain. It judges what the project has built against `signoff/tia.limits.toml`, a copy of the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. Today the cells, benches and faults that are not built yet stand there, so the verdict is OPEN.
 
-The benches `op`, `wake` and `startup` in `benches/` run on the schematic netlist of `tia`, because the cell is not laid out yet. signoff holds the schematic to each of their rows under the item `ROW/schematic`, and every row waits for the layout before it is signed off. The `wake` and `startup` figures come from `benches/settle.py`, which reads the waveforms that the decks write. ngspice stops with "timestep too small" at the logic edges of `tia_bias` on a part of the runs, and a row with such a run is not measured and stays in `signoff/pending` with the count.
+The benches `op`, `wake` and `startup` in `benches/` run on the schematic netlist of `tia`, because the cell is not laid out yet. signoff holds the schematic to each of their rows under the item `ROW/schematic`, and every row waits for the layout before it is signed off. `op` and `wake` start from a DC operating point guided by `build/benches/tia.nodeset`, which `make netlist` writes from the figures of `design/tia.toml` (`build/venv/bin/python -m kakrxsizer nodeset`), and `startup` from the operating point at zero supply. The `wake` and `startup` figures come from `benches/settle.py`, which reads the waveforms that the decks write. ngspice stops with "timestep too small" at the delay edges of `tia_bias` on a few mismatch samples (`doc/cells.rst`), and a row with such a run is not measured and stays in `signoff/pending` with the count.
 
 ## What the project needs
 
