@@ -345,12 +345,14 @@ sample 9 of the old wake bench:
 * Copies of the kit's ``psp103.va`` and ``r3_cmc.va`` with a check that prints the
   instance and its node voltages when a current or charge is not finite, built with
   openvaf outside the project, put the first NaN in the drain junction current of a PMOS
-  at drain voltages of 2e3 to 8e4 V, inside a Newton iteration that did not converge.
+  at drain voltages of thousands of volts (2.7e3 to 8.4e4 V in magnitude), inside a
+  Newton iteration that did not converge.
 * A dump of the node voltages at each iteration showed the iteration running away from an
   RC node of the delay chain as it crossed the threshold of its inverter. In sample 9,
-  ``n2`` of the window delay at 1.3 V sent ``d2b`` (inverter ``MI3``) to -1.8 V, ``d2``
-  to +24 V and the stack node ``g2b`` of the bypass gate to -1171 V. In sample 23 the
-  lead delay ``n3`` and ``MI5`` did the same.
+  ``n2`` of the window delay at 1.3 V sent ``d2b`` (inverter ``MI3``) to -1.8 V and
+  ``d2`` to +24 V, and in sample 23 the same trip took the stack node ``g2b`` of the
+  bypass gate to -1171 V. With the kit's own models, sample 23 stopped where the lead
+  delay ``n3`` crossed the threshold of ``MI5``.
 
 The RC node ramps slowly, so the step control takes 20 to 70 ns steps across the
 threshold. In one iteration the linearised inverter moves its 25 fF output by its gm
@@ -366,11 +368,13 @@ The two other cases named for this fault behave as follows:
   10 ns edges, either bit first, both directions, Gear and trapezoidal steps). The break
   between branches lasts about 0.5 ns and moves ``in`` by less than 20 mV.
   ``tests/test_benches.py`` keeps the change at typical as a case.
-* With the NOR2 PMOS at 2 um instead of 8 um, the wake bench at fast_hot stopped with the
-  old 100 ns ``pd`` edges (now at the window, 0.38 us after the release) and ran through
-  with 1 ns edges. It is the same runaway. A 100 ns edge puts every gate with a ``pd``
-  input in its high-gain region at once, and ngspice named ``su``, the gate of the
-  start-up device, only because the diverged iterate reached it.
+* With the NOR2 PMOS at 2 um instead of 8 um, the old wake bench at fast_hot had stopped
+  at the assertion of ``pd``, naming ``su``, the gate of the start-up device. The old
+  bench was not run again. On the present bench with 100 ns ``pd`` edges the same sizes
+  stopped at the window, 0.38 us after the release, and with 1 ns edges they ran through.
+  We read it as the same runaway: a 100 ns edge holds every gate with a ``pd`` input in
+  its high-gain region at once, and the node ngspice names is wherever the diverged
+  iterate is first found.
 
 These changes were tried against it on the wake bench, with 100 ns ``pd`` edges unless
 the table says otherwise. Free steps means no step limit, and the runs are the three
@@ -394,6 +398,10 @@ corners or the first mismatch samples to finish.
    * - logic gates of 1 um against 0.45 um
      - 20 ns
      - 4 and 3 stops in about the first 18 runs of each
+   * - 1 pF of cap_cmim on each delay's first inverter output (``d1b``, ``d2b``,
+       ``d1sb``, ``d2sb``)
+     - 20 ns, 1 ns ``pd`` edges
+     - 2 stops in the first 20 runs
    * - the end clamp ``MXD2`` closed only after the boost is off
      - 20 ns
      - 8 stops in the first 28 runs
@@ -403,6 +411,9 @@ corners or the first mismatch samples to finish.
    * - ``pd`` edges of 1 ns instead of 100 ns, as a logic pin drives them
      - 20 ns
      - no stop at the ``pd`` edges, 2 of 43 runs stopped at the window
+   * - the same 1 ns edges
+     - free
+     - 8 stops in the first 25 runs
 
 No change of the circuit removed the runaway, and an RC delay read by an inverter is
 sound on silicon. The logic is back at the sizes of its function, since the 1 um gates

@@ -1,8 +1,5 @@
-"""Node guesses for the operating point of the benches, from the design file's figures.
-
-The benches instantiate one copy of tia per gain code and include the file that write()
-makes. ngspice takes the guesses as .nodeset, so the operating point starts next to the
-solution and needs neither .ic nor a settling lead-in."""
+"""Node guesses (.nodeset) for the operating point of the benches, from the figures of the
+design file."""
 
 import math
 import re
