@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from . import design
+from . import design, views
 
 # instance name and gain code (g1, g0) of each copy, as the benches name them
 COPIES = {"x6k25": (0, 0), "x12k5": (0, 1), "x25k": (1, 0), "x50k": (1, 1)}
@@ -60,18 +60,17 @@ class NodesetError(Exception):
 def _decoder(code):
     """Logic levels of tia_dec and the switch drivers of tia_fb for a gain code (g1, g0)."""
     g1, g0 = code
-    selected = 2 * g1 + g0
-    levels = {"xdec.g0b": LOW if g0 else HIGH, "xdec.g1b": LOW if g1 else HIGH}
-    # select k is nor(high input, low input, pd), with the PMOS stack a, b from vdd
-    inputs = ((g1, g0), (g1, not g0), (not g1, g0), (not g1, not g0))
-    for index, (first, second) in enumerate(inputs):
-        level = HIGH if index == selected else LOW
-        levels[f"s{index}"] = level
-        levels[f"xfb.sb{index}"] = LOW if index == selected else HIGH
-        levels[f"xdec.b{index}"] = level
-        if not first:
+    nets = {"g1": g1, "g0": g0, "g1b": not g1, "g0b": not g0}
+    levels = {"xdec.g0b": HIGH if nets["g0b"] else LOW, "xdec.g1b": HIGH if nets["g1b"] else LOW}
+    # select k is nor(first, second, pd), with the PMOS stack a, b from vdd
+    for index, (first, second) in enumerate(views.DECODER_INPUTS):
+        selected = not nets[first] and not nets[second]
+        levels[f"s{index}"] = HIGH if selected else LOW
+        levels[f"xfb.sb{index}"] = LOW if selected else HIGH
+        levels[f"xdec.b{index}"] = HIGH if selected else LOW
+        if not nets[first]:
             levels[f"xdec.a{index}"] = HIGH
-        elif not second:
+        elif not nets[second]:
             levels[f"xdec.a{index}"] = LOW
     return levels
 

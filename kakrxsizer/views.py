@@ -103,12 +103,13 @@ def tia_bias_instances(sizes):
 # Gain decoder: instance, role and nets (drain gate source body). Each select is
 # nor(g1 or its inverse, g0 or its inverse, pd), so every select is low in power-down.
 DECODER_PINS = ("g0", "g1", "pd", "s0", "s1", "s2", "s3", "vdd", "vss")
+DECODER_INPUTS = (("g1", "g0"), ("g1", "g0b"), ("g1b", "g0"), ("g1b", "g0b"))    # of s0 to s3
 DECODER = (
     ("MN0", "inverter_nmos", "g0b g0 vss vss"),
     ("MP0", "inverter_pmos", "g0b g0 vdd vdd"),
     ("MN1", "inverter_nmos", "g1b g1 vss vss"),
     ("MP1", "inverter_pmos", "g1b g1 vdd vdd"),
-    *(device for index, (high, low) in enumerate((("g1", "g0"), ("g1", "g0b"), ("g1b", "g0"), ("g1b", "g0b")))
+    *(device for index, (high, low) in enumerate(DECODER_INPUTS)
       for device in (
           (f"MA{index}", "nor_nmos", f"s{index} {high} vss vss"),
           (f"MB{index}", "nor_nmos", f"s{index} {low} vss vss"),

@@ -20,6 +20,14 @@ def project(tmp_path):
     return tmp_path
 
 
+def bench_deck(path, corner, *extra):
+    """A bench deck with the corner's models, the netlists that make netlist built and any
+    extra lines after its title, as signoff would run it."""
+    title, body = Path(path).read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
+    return "\n".join([title, *corner.lines(), f".param vdd={corner.vdd:g}",
+                      f".include {ROOT / 'build' / 'netlist' / 'tia.spice'}", *extra, body])
+
+
 def make(directory, *targets):
     return subprocess.run(
         ["make", "--no-print-directory", "-C", str(directory), *targets, f"PY={sys.executable}", "SETUP="],

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_deck
 from kakrxsizer import bias, design, spice
 
 CORNERS = spice.corners()
@@ -50,13 +50,6 @@ def test_boost_ratio_meets_the_window_with_its_margin():
 
 # ESTIMATE AGAINST THE WAKE BENCH
 
-def wake_deck(corner):
-    """benches/wake.sp with the corner's models and the netlists that make netlist built."""
-    title, body = (ROOT / "benches" / "wake.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
-    return "\n".join([title, *corner.lines(), f".param vdd={corner.vdd:g}",
-                      f".include {ROOT / 'build' / 'netlist' / 'tia.spice'}", body])
-
-
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     """t_wake of each setting at each corner, from one run of the wake bench each."""
@@ -64,7 +57,7 @@ def bench(tmp_path_factory):
 
     def one(name):
         try:
-            run = spice.run(wake_deck(CORNERS[name]), folder / name)
+            run = spice.run(bench_deck(ROOT / "benches" / "wake.sp", CORNERS[name]), folder / name)
         except spice.SpiceError as error:
             return name, error
         figures, _ = settle.wake(run.folder / "wake.dat")
