@@ -134,6 +134,13 @@ def settling_time(times, values, start, final, band=BAND):
     return t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start
 
 
+def largest_swing(times, values, start, reference):
+    """Signed largest departure of values from reference, from start to the last sample. vref
+    goes on moving after the bypass opens, as the stack recovers from the boost."""
+    points = [value_at(times, values, start)] + [value for t, value in zip(times, values) if t > start]
+    return max((value - reference for value in points), key=abs)
+
+
 # RUNS
 
 def wake(path):
@@ -153,7 +160,7 @@ def wake(path):
         if end is None:
             end = times[-1]
             notes.append(f"bypass_{setting} never falls after the release; vref_{setting} taken at the last sample")
-        swings.append(value_at(times, vref, end) - value_at(times, vref, asserted))
+        swings.append(largest_swing(times, vref, end, value_at(times, vref, asserted)))
 
     figures["dv_vref_mv"] = max(abs(swing) for swing in swings) * 1e3
     return figures, notes

@@ -414,6 +414,18 @@ corners or the first mismatch samples to finish.
    * - the same 1 ns edges
      - free
      - 8 stops in the first 25 runs
+   * - a 5 MHz sine on a lone capacitor, which holds the steps near 20 ns through its
+       truncation error from the release on and leaves the power-down free
+     - free in power-down
+     - 4 of 43 stopped at the window and 2 at the assertion of ``pd``; with a damped second
+       sine across the assertion, 10 of 43 stopped
+   * - ``itl4`` of 6 and of 30, ``gmin`` of 1e-10 (simulator options), samples 11 and 38
+     - 20 ns
+     - both stopped at the same time point with the same iteration count as before
+   * - a control block that runs a stopped run again from the start with a 14 ns limit
+     - 20 ns, then 14 ns
+     - samples 11 and 38 finished on the second run, but signoff voids every run whose log
+       holds an ngspice error, so a stop cannot be run round inside the deck
 
 No change of the circuit removed the runaway, and an RC delay read by an inverter is
 sound on silicon. The logic is back at the sizes of its function, since the 1 um gates

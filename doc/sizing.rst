@@ -152,6 +152,28 @@ does not enter the estimate. From cold, the window and the precharge come before
 loop can settle. The estimate gave 0.29 to 0.32 us after a burst and 0.98 to 1.01 us
 from cold at typical.
 
+Mismatch of vref after the window
+---------------------------------
+
+After a burst the window joins the held ``CF`` to the units, so vref leaves the window at
+the units' voltage, which differs from the stack's by three device pairs.
+``kakrxsizer.mismatch`` estimates each from the kit's own mismatch parameters: the
+threshold and mobility terms of the hv MOS over the root of their area and their 3 nm
+width and length errors, and the sheet, width and length terms of r3_cmc for rppd. The
+current ratio of the boost source to the stack feed is multiplied by the stack's
+I dV/dI, the resistor's drop plus 1/(gm/ID) of the diode. cap_cmim has no term, because its
+mismatch moves no DC voltage of the stack or the units.
+
+``tests/test_mismatch.py`` holds the formulas to hand-worked values at one point, among them
+0.129% for the 1 by 192.675 um stack resistor, and to the kit's own draws: 200 rppd in one
+operating point spread by 0.142%, and 100 pairs of the feed and boost PMOS by 0.50% against
+the estimate's 0.50%. With the sizes of ``design/tia.toml`` the estimate at typical was
+3.80 mV for the boost against the feed, 0.99 mV for the resistors and 0.44 mV for the
+diodes, 3.95 mV in all, against 4.10 mV over 152 copies of 38 mismatch samples of a wake
+run (``study/vref_mismatch``). Area alone cannot bring the first term to a fraction of
+a millivolt, because the 20/2 um feed source would need tens of times its area, and the
+boost ten times that on ``pk``.
+
 Operating point of the benches
 ------------------------------
 

@@ -74,8 +74,9 @@ def test_wake_case_worked_by_hand():
     assert figures["t_wake_25k"] == 0
     assert figures["t_wake_50k"] == pytest.approx(12 - 6.5)
 
-    # dv of 3, -6, 1 and 2 mV; bypass_50k stays high, so its vref is read at the last sample
-    assert figures["dv_vref_mv"] == pytest.approx(6)
+    # largest departures from the bypass edge on: 4, -7, 1 and 2 mV (3 and -6 mV at the
+    # edges themselves); bypass_50k stays high, so its vref is read at the last sample
+    assert figures["dv_vref_mv"] == pytest.approx(7)
     assert "# bypass_50k never falls" in result.stdout
 
 
@@ -96,6 +97,37 @@ def test_largest_vref_swing_in_any_order_and_sign(tmp_path, swings):
     assert code == 0, result.stderr
     assert figures["dv_vref_mv"] == pytest.approx(9)
     assert "#" not in result.stdout
+
+
+def dipping_columns(edge_mv, dip_mv):
+    """A wake run whose vref is edge_mv off when the bypass falls at 5 us, dip_mv off at 6 us
+    and back at 7 us; vref before power-down is 1 V."""
+    high = 3.3
+    times = [t * 1e-6 for t in range(9)]
+    columns = {"time": times, "pd": [0, 0, high, high, 0, 0, 0, 0, 0]}
+    for setting in settle.SETTINGS:
+        columns[f"out_{setting}"] = [1.0] * 9
+        columns[f"vref_{setting}"] = [1.0] * 5 + [1.0 + edge_mv * 1e-3, 1.0 + dip_mv * 1e-3, 1.0, 1.0]
+        columns[f"bypass_{setting}"] = [0, 0, 0, 0, high, 0, 0, 0, 0]
+    return columns
+
+
+@pytest.mark.parametrize("edge, dip, largest", [(1, -3, 3), (-3, 1, 3), (0.5, -4.5, 4.5)])
+def test_vref_swing_after_the_window_counts_its_dip(tmp_path, edge, dip, largest):
+    # the bypass falls half-way between 4 and 5 us, where vref is half its step, so the
+    # departure at the edge itself is edge / 2; the largest later one is the figure
+    code, figures, result = run("wake", write(tmp_path / "wake.dat", dipping_columns(edge, dip)))
+    assert code == 0, result.stderr
+    assert figures["dv_vref_mv"] == pytest.approx(largest)
+
+
+def test_largest_swing_by_hand():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [1.0, 1.002, 0.995, 1.001]
+    # from 0.5: 1.001 at the start, then 1.002, 0.995, 1.001 against 1.0
+    assert settle.largest_swing(times, values, 0.5, 1.0) == pytest.approx(-0.005)
+    # from 2.5 only 0.998 and 1.001 are left
+    assert settle.largest_swing(times, values, 2.5, 1.0) == pytest.approx(-0.002)
 
 
 def test_run_folder_from_the_environment(tmp_path):

@@ -1,0 +1,33 @@
+# vref after the window over mismatch
+
+`run.py` reads the wake runs of the mismatch samples of a sign-off run, takes each copy's vref
+at the falling edge of its bypass and the largest departure after it, both against vref before
+power-down, and sets their spread beside the estimate of `kakrxsizer.mismatch` at typical for
+the sizes of `design/tia.toml`. Nothing here is a check, and CI does not run it.
+
+    build/venv/bin/python study/vref_mismatch/run.py [build/signoff/tia/spec/wake]
+
+The table below is its output for the wake runs of a local sign-off run of 2026-12-20 on
+commit 0bdb4c4 with the settling measure of the first commit that holds this file (eight
+cores). The sizes are those of both commits. Two samples stopped in ngspice and are left
+out, so the spread comes from 38 samples of four copies each.
+
+| figure | mV |
+|---|---|
+| estimate, boost/feed_p | 3.80 |
+| estimate, units/stack resistor | 0.99 |
+| estimate, units/stack diode | 0.44 |
+| estimate, all pairs | 3.95 |
+| samples, standard deviation at the bypass edge | 4.10 |
+| samples, mean at the bypass edge | -0.40 |
+| samples, standard deviation of the largest departure after the edge | 4.68 |
+| samples, mean of the largest departure after the edge | -1.30 |
+estimate over the samples' standard deviation at the edge: 0.962
+
+The estimate is 4% below the samples' standard deviation at the bypass edge, well inside the
+30% that the tool is held to. The current ratio of the boost source to the stack feed makes
+up nearly all of it, because the 20/2 um feed source sits at a gm/ID of 5.9 and the length
+error of 3 nm on 2 um adds 0.15% to each device. The mean of -0.4 mV at the edge is the
+window's own switching. After the edge vref moves a further -0.9 mV on average and the
+spread grows by 0.6 mV, because the stack dips as the boost ends and vref follows it through
+the filter resistor.
