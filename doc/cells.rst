@@ -173,6 +173,19 @@ side, at the ratio of the boost to the feed, and the bypass ``MBY`` connects the
 node ``vbx`` to ``vref``. Outside the window ``vbx`` is held at ``vss`` by ``MXD1`` on
 ``d1b`` and ``MXD2`` on ``d2s``, so the clamp lets go before the boost comes on.
 
+The units match the stack only as well as the boost matches the feed, so ``MPS``, ``MPB``
+and the diode ``MPK`` that sets their gate line ``pk`` carry rppd in their sources (``RSF``,
+``RB`` and ``RK``), which drop 1 V at typical. ``RB`` is eight copies of ``RSF`` in
+parallel, so the ratio rests mostly on rppd matching (``doc/sizing.rst``). The boost flows
+in active mode too: outside the window ``MBD`` steers it to ``vss``, because switching
+``MPB`` itself would move its source by 1 V and kick ``pk`` through its 1 pF of gate, and
+with the source resistors ``pk`` recovers slowly. In a first try without ``MBD`` the boost
+edges took 15 mV off vref at fast_hot and the wake-up at fast_hot grew to 2.3 us. ``MBD``
+and ``MBS`` are NMOS switches on ``boostb`` and ``boost``, so they overlap at each edge
+and ``bd`` always has a path. With a PMOS on ``boost`` in place of ``MBD``, which left
+``bd`` on the current source alone for part of each edge, 7 of the 43 wake runs and two
+of the three start-up runs stopped in ngspice.
+
 Four rppd and cap_cmim delays, each reset by ``pd``, time the window: ``start`` from
 ``ready`` to ``d1``, ``lead`` from ``d1`` to ``d1s``, ``window`` from ``d1s`` to ``d2``
 and ``skew`` from ``d2`` to ``d2s``. The gates are ``boost = NOR(d1b, d2s, pd)``,
@@ -218,7 +231,8 @@ The events after a release of ``pd``, with the delays at typical, are:
      - start delay runs
    * - ``d1``, 0.3 us after ready
      - start delay
-     - boost and units on, ``MXD`` off, ``vbx`` charges to the stack voltage
+     - boost steered from ``MBD`` into the units, ``MXD`` off, ``vbx`` charges to the
+       stack voltage
    * - ``d1s``, 0.25 us later
      - lead delay
      - hold switch and bypass closed, window delay runs
@@ -227,7 +241,7 @@ The events after a release of ``pd``, with the delays at typical, are:
      - bypass open
    * - ``d2s``, 35 ns later
      - skew delay
-     - boost and units off, ``MXD`` on
+     - boost steered back to ``MBD``, units off, ``MXD`` on
 
 Asserting ``pd`` pulls ``na`` and ``vbn`` to ``vss`` and ``pb``, ``pk`` and ``vbp`` to
 ``vdd``, opens the hold switch, the bypass and the boost, and resets the four delays, so
@@ -252,14 +266,21 @@ and the bypass must wait until ``vbx`` is back at the stack voltage.
      - 0.3/5 um
      - a start-up current of about 15 uA at half of ``na``, off once the core runs
    * - ``RT``, ``MB``
-     - 49.8 kOhm, 320/1 um in 64 fingers
-     - vref of 1.30 V at typical
+     - 54.1 kOhm of 2 um wide rppd, 320/1 um in 64 fingers
+     - vref of 1.30 V at typical, and the narrowest rppd of 1, 2, 3 or 4 um that holds the
+       mismatch estimate of vref after the window within 1.0 mV at every corner
+   * - ``RK``, ``RSF``, ``RB``
+     - 73.5 kOhm of 2 um wide rppd each, ``RB`` as eight in parallel
+     - 1 V across each at typical
    * - ``RF``, ``CF``
-     - 1 MOhm, five 29.8 um squares (6.7 pF)
+     - 1 MOhm, four 29.8 um squares (5.3 pF)
      - 5.4 nV/rtHz of vref noise at 2 MHz and fast_hot
    * - ``MPB``, units
-     - 10 times the feed and the stack
+     - 8 times the feed and the stack
      - precharge of ``CF`` from 0 V to within 5 mV of vref in the window, with 1.25 in hand
+   * - ``MBD``
+     - 20/0.45 um NMOS, as ``MBS``
+     - sinks the boost outside the window
    * - ``MU``
      - 70/0.45 um in 14 fingers
      - at most 20 Ohm at slow_cold

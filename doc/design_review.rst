@@ -6,7 +6,10 @@ reviewers worked concrete cases by hand, with small loop models and short ngspic
 the kit's hv models (R1 to R6). The second review read the plan and the specification
 only, and we ran the shortest simulation that shows each of its cases
 (S1 to S3, runs in ``study/second_review``). The bias section of the plan was
-changed after it, and a review of that change gave B1 to B3.
+changed after it, and a review of that change gave B1 to B3. Two repairs of vref over
+mismatch were reviewed each by a fresh reviewer who read the specification, the plan and
+the proposal: a window that runs only for an empty capacitor (V1 to V8, not built) and
+rppd in the sources of the stack feed and the boost (D1 to D7, built).
 
 Every row names the test or run that covers it. A row whose part is not built yet says
 so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row in
@@ -175,13 +178,13 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        boost and the units go at ``d2s``, 35 ns later at typical and 29 ns at fast_hot.
        The unit switch ``MU`` sits on the ``vss`` side with 19.5 Ohm at slow_cold from
        the tables (``make size``).
-     - Partly covered. The ``dv_vref_mv`` row is met at three corners (0.50 mV at most,
-       sign-off run of 2026-12-20). On the mismatch samples it is not: of the 27 samples
-       that ngspice finished, the window moved vref by 1.2 to 10.7 mV, median 5.0 mV,
-       because it sets vref to the units, which differ from the stack by the mismatch
-       of the stack's rppd (0.7 V of the 1.3 V). Ending the window on the stack itself,
-       or a stack with less resistor, changes the plan and waits for a design review.
-       The row stands in ``signoff/pending`` with these figures.
+     - Partly covered. The ``dv_vref_mv`` row is met at three corners (1.46 mV at most in
+       a local run of 2026-12-20, read from the end of the window on). On the mismatch
+       samples the window sets vref to the units, whose error came mostly from the boost
+       against the stack feed (3.95 mV standard deviation estimated, 4.10 mV over the
+       samples). With the source resistors of D1 to D7 the 35 samples that ngspice
+       finished held 1.35 to 3.66 mV. The row stays in ``signoff/pending`` while five
+       samples stop in ngspice.
    * - B3
      - The start-up case with ``pd`` low during the supply ramp, measured from the end of
        the ramp, can give a negative figure at fast_hot.
@@ -193,3 +196,93 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        delay is therefore 0.3 us.
      - The ``t_ready_ramp`` row at three corners on the start-up bench, met with 1.90 us
        at most in the sign-off run of 2026-12-20.
+   * - V1
+     - A held vref between the detector's threshold (about 0.8 V) and 1.3 V latches
+       "charged", no window runs, and vref recovers only through ``RF`` times ``CF``
+       (6.7 us). A ``pd`` pulse inside a cold window or leakage over a long power-down
+       lead there.
+     - high
+     - Not built. The window stays on every release, and the units were brought to the
+       stack by source resistors instead (D1 to D7).
+     - None, the detector was not built.
+   * - V2
+     - With no window, the charge of the amplifier's input, of the hold switch and of
+       the filter resistor's node lands on the held vref with nothing to correct it.
+     - high
+     - Not built, as V1.
+     - None.
+   * - V3
+     - A ``pd`` pulse shorter than the delays' reset inside a cold window flips the latch
+       and aborts the window for good.
+     - medium
+     - Not built, as V1.
+     - None.
+   * - V4
+     - The latch is bistable at the DC operating point of the benches.
+     - medium
+     - Not built, as V1. In a trial netlist the operating point of the cell alone failed
+       with guesses for the latch alone, and converged with every logic node guessed.
+     - None.
+   * - V5
+     - In the ramp with ``pd`` low the weak pull-up may not lift the detector's output
+       before the start delay ends at slow_cold, so an empty capacitor is taken for a
+       charged one.
+     - medium
+     - Not built, as V1.
+     - None.
+   * - V6 to V8
+     - Contention of the reset with the keeper, a slower fourth series PMOS in the boost
+       and bypass gates, and a threshold that moves with corner and mismatch.
+     - low
+     - Not built, as V1.
+     - None.
+   * - D1
+     - ``pk`` now falls 2.35 V after the release through 1/gm plus R of its diode, so the
+       feed may not have settled when the window closes, first at slow_cold.
+     - high
+     - The ready delay and the start and lead delays stay as they were; the benches
+       decide.
+     - The ``dv_vref_mv`` rows and the ``wake`` rows on the schematic at three corners
+       and 40 samples, and ``t_ready_ramp``.
+   * - D2
+     - Switching ``MPB`` moves its source by 1 V and kicks ``pk`` through its gate, and
+       ``pk`` recovers slowly, so every sample sees the same shift of vref.
+     - high
+     - ``MPB`` stays on, and the NMOS ``MBD`` on ``boostb`` steers its current to
+       ``vss`` outside the window, overlapping ``MBS`` at each edge. Without it the first
+       run took 15 mV off vref and gave 2.3 us of wake-up at fast_hot.
+     - The same rows as D1.
+   * - D3
+     - In the 1 us ramp with ``pd`` low the feed reaches its current only near 2.8 V of
+       supply at slow_cold, so the window can end with ``CF`` low.
+     - medium
+     - None beyond D1.
+     - ``t_ready_ramp`` at three corners.
+   * - D4
+     - The headroom of the degenerated sources was given at typical only.
+     - medium
+     - Checked at the operating point of ``tia_bias`` at each corner: ``MPS`` keeps 0.80
+       to 1.10 V from drain to source against a saturation voltage of 0.22 to 0.31 V,
+       ``MPB`` 2.1 to 2.4 V outside the window, and the ``pk`` sink ``MNK`` 0.76 to 1.01 V
+       against 0.12 to 0.16 V. In the window the drain of ``MPB`` follows ``vbx`` to about
+       vref, about 1 V below its source, which was not simulated apart.
+     - A run of the cell outside the benches on 2026-12-20; no check of our own holds it.
+   * - D5
+     - The estimate covers random error only, and 0.99 mV at fast_hot leaves no margin.
+     - medium
+     - The tool sizes for 1.0 mV at every corner as the specification's repair asks; the
+       systematic part is what ``dv_vref_mv`` measures at the corners.
+     - The ``dv_vref_mv`` rows, and ``study/vref_mismatch`` for mean and spread apart.
+   * - D6
+     - ``RSF`` adds noise of its own, and the smaller ``CF`` lets more of the stack's
+       through.
+     - low
+     - ``make size`` sizes ``CF`` from ``.noise`` of the whole cell, source resistors
+       included: 3.3 nV/rtHz at 2 MHz and fast_hot against 5.4.
+     - ``make size`` and the noise bench (issue 9).
+   * - D7
+     - About 14,000 um2 of rppd is added against the area row.
+     - low
+     - Left to the floorplan of step 5. The committed sizes add about 17,000 um2 of rppd
+       and remove one cap_cmim square of 888 um2.
+     - The stretch area row once ``tia`` is laid out.

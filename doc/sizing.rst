@@ -129,6 +129,8 @@ each corner feed the amplifier. Each step runs ngspice on the cell alone
 #. ``RS`` of the core for the amplifier's NMOS finger current at typical;
 #. the ``vbp`` copy and the ``vcp`` resistor for the PMOS finger current and the
    amplifier's own ``vcp``, held within 50 mV at every corner;
+#. ``RK``, ``RSF`` and ``RB`` in the sources of the stack feed, its gate diode and the
+   boost, for 1 V at the feed current at typical;
 #. ``RT`` of the stack for vref of 1.3 V at typical, and the ready load for 1.4 V;
 #. the fewest 29.8 um cap_cmim squares of ``CF`` that keep vref noise at 2 MHz and
    fast_hot under 5.4 nV/rtHz, with ``RF`` at 1 MOhm;
@@ -140,9 +142,12 @@ each corner feed the amplifier. Each step runs ngspice on the cell alone
 #. the unit switch for 20 Ohm at slow_cold from the table's ``gds``, and the replica
    switch in the stack at the same drop.
 
-The run on 2026-12-20 gave a ratio of 10 (147 uA of boost at typical, 189 uA at
-fast_hot), 6.7 pF of ``CF``, vref of 1.301, 1.300 and 1.333 V and a ``tia_bias`` supply
-of 98, 84 and 123 uA at typical, slow_cold and fast_hot.
+These steps run for each width of ``RT`` and the units, 1, 2, 3 and 4 um, until the
+mismatch estimate of vref after the window is at most 1.0 mV at every corner (below).
+The run on 2026-12-20 took 2 um and gave a ratio of 8 (108 uA of boost at typical, 140 uA
+at fast_hot), 5.3 pF of ``CF``, vref of 1.300, 1.300 and 1.331 V and a ``tia_bias`` supply
+of 204, 172 and 260 uA at typical, slow_cold and fast_hot, the boost included, which
+now flows in active mode too.
 
 ``kakrxsizer.wake`` estimates the wake-up from the charge on each line and the current
 that moves it: ``MSU`` lifts ``na``, the core pulls ``pb`` down, the amplifier's lines
@@ -167,12 +172,27 @@ mismatch moves no DC voltage of the stack or the units.
 ``tests/test_mismatch.py`` holds the formulas to hand-worked values at one point, among them
 0.129% for the 1 by 192.675 um stack resistor, and to the kit's own draws: 200 rppd in one
 operating point spread by 0.142%, and 100 pairs of the feed and boost PMOS by 0.50% against
-the estimate's 0.50%. With the sizes of ``design/tia.toml`` the estimate at typical was
-3.80 mV for the boost against the feed, 0.99 mV for the resistors and 0.44 mV for the
-diodes, 3.95 mV in all, against 4.10 mV over 152 copies of 38 mismatch samples of a wake
-run (``study/vref_mismatch``). Area alone cannot bring the first term to a fraction of
-a millivolt, because the 20/2 um feed source would need tens of times its area, and the
-boost ten times that on ``pk``.
+the estimate's 0.50%. With 1 V across rppd in their sources the same pairs spread by
+0.078% against the estimate's 0.085%.
+
+Before the source resistors the estimate at typical was 3.80 mV for the boost against the
+feed, 0.99 mV for the resistors and 0.44 mV for the diodes, 3.95 mV in all, against 4.10 mV
+over 152 copies of 38 mismatch samples of a wake run (``study/vref_mismatch``). Area alone
+could not bring the first term to a fraction of a millivolt, because the 20/2 um feed
+source would need tens of times its area, and the boost eight to ten times that on ``pk``.
+With gm R of 6 the sources' own errors are divided by 7, and the ratio rests on ``RSF``
+against ``RB``. The estimate of the committed sizes is 0.91, 0.87 and 0.99 mV at typical,
+slow_cold and fast_hot (``vref_sigma_mv`` in ``design/tia.toml``), about 0.66 mV of it from
+the sources, 0.44 mV from the 2 um stack resistors and 0.45 mV from the diodes. Over the
+140 copies of the 35 samples that ngspice finished in a local run on 2026-12-20, vref at the
+bypass edge spread by 0.93 mV about a mean of -0.98 mV, and ``dv_vref_mv`` came to 1.35 to
+3.66 mV (``study/vref_mismatch``).
+
+The repair costs about 17,000 um2 of rppd more, most of it in ``RB`` and the wider units,
+and 0.14 mA of supply at fast_hot (0.95 against 0.81 mA), because the boost now flows in
+active mode. The wake-up at the corners did not move (0.56 us at slow_cold and 50 kOhm).
+On the samples that ngspice finished it fell from up to 1.11 us to at most 0.50 us, because
+vref no longer leaves the window millivolts away from its value.
 
 Operating point of the benches
 ------------------------------

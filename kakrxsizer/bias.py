@@ -2,7 +2,7 @@
 tia_amp, the vref stack with its held filter and window, and the power-down switches."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spice
@@ -33,15 +33,25 @@ TOPOLOGY = (
     ("MBP", "vbp_diode", "vbp vbp vdd vdd"),
     # STACK FEED
     ("MNK", "core_n", "pk na vss vss"),
-    ("MPK", "feed_p", "pk pk vdd vdd"),
-    ("MPS", "feed_p", "vstack pk vdd vdd"),
+    ("MPK", "feed_p", "pk pk sk vdd"),
+    ("RK", "degeneration", "vdd sk"),
+    ("MPS", "feed_p", "vstack pk ss vdd"),
+    ("RSF", "degeneration", "vdd ss"),
     # STACK AND ITS REPLICA SWITCH
     ("RT", "stack", "vstack mid"),
     ("MB", "stack", "mid mid sr vss"),
     ("MR", "stack_replica", "sr vdd vss vss"),
     # WINDOW: BOOST AND UNITS
-    ("MPB", "boost", "bd pk vdd vdd"),
+    ("MPB", "boost", "bd pk sb vdd"),
+    ("RB", "boost_degeneration", "vdd sb"),
     ("MBS", "boost_switch", "bd boost vbx vss"),
+    # outside the window the boost flows to vss, so neither MPB nor its source resistor
+    # switches and pk is not kicked at the window's edges. Both steering switches are NMOS
+    # on complementary gates, so they overlap and bd is never left on the current source
+    # alone
+    ("MBIN", "inverter_nmos", "boostb boost vss vss"),
+    ("MBIP", "inverter_pmos", "boostb boost vdd vdd"),
+    ("MBD", "boost_steer", "bd boostb vss vss"),
     ("RTX", "units", "vbx midx"),
     ("MBX", "units", "midx midx sx vss"),
     ("MU", "unit_switch", "sx boost vss vss"),
@@ -119,10 +129,11 @@ TOPOLOGY = (
 
 NMOS_ROLES = ("core_n", "core_n2", "startup", "startup_sense", "startup_hold", "reset", "vbn_diode",
               "vbp_copy", "stack", "stack_replica", "boost_switch", "units", "unit_switch", "bypass",
-              "hold", "ready_nmos", "inverter_nmos", "nor3_nmos", "nor2_nmos")
+              "hold", "ready_nmos", "inverter_nmos", "nor3_nmos", "nor2_nmos", "boost_steer")
 PMOS_ROLES = ("core_p", "feed_p", "startup_pullup", "vbp_diode", "boost", "ready_copy", "ready_pmos",
               "inverter_pmos", "nor3_pmos", "nor2_pmos", "pullup")
-RESISTOR_ROLES = ("core", "vcp", "stack", "units", "filter", "ready", "start", "lead", "window", "skew")
+RESISTOR_ROLES = ("core", "vcp", "stack", "units", "filter", "ready", "start", "lead", "window", "skew",
+                  "degeneration", "boost_degeneration")
 CAPACITOR_ROLES = ("filter", "start", "lead", "window", "skew")
 
 FINGER = 5.0
@@ -148,6 +159,7 @@ FIXED = {
     "vbp_diode": {"w": VBP_FINGERS * FINGER, "l": 1.0, "ng": VBP_FINGERS},
     "stack": {"w": STACK_FINGERS * FINGER, "l": 1.0, "ng": STACK_FINGERS},
     "boost_switch": {"w": 20.0, "l": 0.45, "ng": 4},
+    "boost_steer": {"w": 20.0, "l": 0.45, "ng": 4},
     "bypass": {"w": 2.0, "l": 0.45, "ng": 1},
     "hold": {"w": 2.0, "l": 0.45, "ng": 1},
     "ready_copy": {"w": FINGER, "l": 1.0, "ng": 1},
@@ -164,10 +176,12 @@ UNIT_SWITCH_L = 0.45
 
 # rppd widths (um); the delays and the ready load take the narrowest the rules allow
 RESISTOR_W = {"core": 1.0, "vcp": 1.0, "stack": 1.0, "units": 1.0, "filter": 0.5,
-              "ready": 0.5, "start": 0.5, "lead": 0.5, "window": 0.5, "skew": 0.5}
+              "ready": 0.5, "start": 0.5, "lead": 0.5, "window": 0.5, "skew": 0.5,
+              "degeneration": 2.0, "boost_degeneration": 2.0}
 SHEET = 260.0       # Ohm per square at typical
 CONTACT = 35.0      # Ohm um, both contacts together
 FILTER_OHM = 1e6    # vref filter
+DEGENERATION = 1.0  # V across the source resistors of the stack feed and the boost at typical
 
 # Targets of the sizing
 TIMES = {"start": 0.3e-6, "lead": 0.25e-6, "window": 0.3e-6, "skew": 35e-9}  # s at typical
@@ -321,8 +335,8 @@ def vref_noise(corner, sizes, folder):
 
 # SIZING
 
-def _resistor(role, ohm):
-    w = RESISTOR_W[role]
+def _resistor(role, ohm, w=None):
+    w = RESISTOR_W[role] if w is None else w
     return {"w": w, "l": resistor_length(ohm, w)}
 
 
@@ -336,7 +350,9 @@ def provisional():
     devices["unit_switch"] = {"w": 100.0, "l": UNIT_SWITCH_L, "ng": 20}
     resistors = {"core": _resistor("core", 4400.0), "vcp": _resistor("vcp", 50e3),
                  "stack": _resistor("stack", 50e3), "units": {**_resistor("units", 50e3), "count": 3},
-                 "filter": _resistor("filter", FILTER_OHM), "ready": _resistor("ready", 200e3)}
+                 "filter": _resistor("filter", FILTER_OHM), "ready": _resistor("ready", 200e3),
+                 "degeneration": _resistor("degeneration", 68e3),
+                 "boost_degeneration": {**_resistor("degeneration", 68e3), "count": 3}}
     capacitors = {"filter": {"side": 29.8, "count": 15}}
     for role, (side, count) in DELAY_SIDES.items():
         capacitors[role] = {"side": side, "count": count}
@@ -382,6 +398,19 @@ def size_lines(sizes, i_p, vcp, corner, folder, count=6):
     raise BiasError(f"the vbp copy and the vcp resistor do not settle in {count} steps")
 
 
+def size_degeneration(sizes, corner, folder):
+    """Source resistors of the stack feed and the boost for DEGENERATION at typical. They cut
+    the threshold and length errors of the two sources by 1 + gm R, so the current ratio
+    that sets the units against the stack rests mostly on rppd matching. The feed current
+    is set by the core's NMOS copy, so it hardly moves as the resistors go in."""
+    sizes = _copy(sizes)
+    point = operating_point(corner, sizes, Path(folder) / "degeneration")
+    sizes["resistors"]["degeneration"] = _resistor("degeneration", DEGENERATION / point.feed)
+    count = sizes["resistors"]["boost_degeneration"]["count"]
+    sizes["resistors"]["boost_degeneration"] = {**sizes["resistors"]["degeneration"], "count": count}
+    return sizes
+
+
 def size_stack(sizes, corner, folder, count=6):
     """Stack resistor for vref at VREF at typical. The resistor's drop is the constant-gm
     current times a ratio of rppd, so it rises with temperature as the diode falls."""
@@ -392,7 +421,7 @@ def size_stack(sizes, corner, folder, count=6):
             return sizes
         resistor = sizes["resistors"]["stack"]
         ohm = resistor_ohm(resistor["l"], resistor["w"]) + (VREF - point.vref) / point.feed
-        sizes["resistors"]["stack"] = _resistor("stack", ohm)
+        sizes["resistors"]["stack"] = _resistor("stack", ohm, resistor["w"])
         sizes["resistors"]["units"] = {**sizes["resistors"]["stack"], "count": sizes["resistors"]["units"]["count"]}
     raise BiasError(f"the stack resistor does not settle on vref {VREF:g} V in {count} steps")
 
@@ -482,6 +511,7 @@ def size_window(sizes, ratio, switch_ohm):
     devices["boost"] = {"w": ratio * FIXED["feed_p"]["w"], "l": 2.0, "ng": ratio * FIXED["feed_p"]["ng"]}
     devices["units"] = {"w": ratio * FIXED["stack"]["w"], "l": 1.0, "ng": ratio * FIXED["stack"]["ng"]}
     sizes["resistors"]["units"] = {**sizes["resistors"]["stack"], "count": ratio}
+    sizes["resistors"]["boost_degeneration"] = {**sizes["resistors"]["degeneration"], "count": ratio}
     fingers = math.ceil(switch_ohm / UNIT_SWITCH_OHM / FINGER - 1e-9)
     devices["unit_switch"] = {"w": fingers * FINGER, "l": UNIT_SWITCH_L, "ng": fingers}
     devices["stack_replica"] = {"w": round(fingers * FINGER / ratio / GRID) * GRID, "l": UNIT_SWITCH_L, "ng": 1}
@@ -498,23 +528,34 @@ class Reference:
     switch_ohm: float  # unit switch at slow_cold
     start: dict      # corner: net start-up current (A) at half the NMOS line's voltage
     unit_c: dict     # corner: gate capacitance (F) of one unit's diode
+    mismatch: dict = field(default_factory=dict)   # corner: {pair: standard deviation (V) of vref after the window}
 
 
 def _points(corners, sizes, folder, tag):
     return {name: operating_point(corner, sizes, Path(folder) / f"{tag}-{name}") for name, corner in corners.items()}
 
 
-def size_reference(corners, scales, i_n, i_p, vcp, switch_ohm, unit_c, folder):
+def widen_stack(sizes, width):
+    """The stack resistor and the units' copies at a new width, with the same resistance."""
+    sizes = _copy(sizes)
+    stack = sizes["resistors"]["stack"]
+    sizes["resistors"]["stack"] = _resistor("stack", resistor_ohm(stack["l"], stack["w"]), width)
+    sizes["resistors"]["units"] = {**sizes["resistors"]["stack"], "count": sizes["resistors"]["units"]["count"]}
+    return sizes
+
+
+def size_reference(corners, scales, i_n, i_p, vcp, switch_ohm, unit_c, folder, stack_width=RESISTOR_W["stack"]):
     """Every size of tia_bias. i_n, i_p and vcp are the amplifier's at typical, scales gives
     each corner's rppd and cap_cmim against typical, switch_ohm the on-resistance of a
-    1 um wide NMOS switch at slow_cold (Ohm um), and unit_c each corner's gate capacitance
-    of one unit (F)."""
+    1 um wide NMOS switch at slow_cold (Ohm um), unit_c each corner's gate capacitance
+    of one unit (F), and stack_width the rppd width of the stack and its units (um)."""
     folder = Path(folder)
     if "typical" not in corners or "fast_hot" not in corners:
         raise BiasError("the limits file needs a typical and a fast_hot corner")
     sizes = size_core(provisional(), i_n, corners["typical"], folder)
     sizes = size_lines(sizes, i_p, vcp, corners["typical"], folder)
-    sizes = size_stack(sizes, corners["typical"], folder)
+    sizes = size_degeneration(sizes, corners["typical"], folder)
+    sizes = size_stack(widen_stack(sizes, stack_width), corners["typical"], folder)
     sizes = size_ready(sizes, operating_point(corners["typical"], sizes, folder / "ready"))
     sizes, _ = size_filter(sizes, corners["fast_hot"], folder)
     points = _points(corners, sizes, folder, "window")
@@ -561,6 +602,8 @@ def figures(reference, corner):
         "na_v": point.na, "pb_v": point.pb, "pk_v": point.pk, "ready_v": point.ready, "knee_v": point.knee,
         **{f"{role}_us": delay_time(reference.sizes, role, res_scale, cap_scale) * 1e6
            for role in ("start", "lead", "window", "skew")},
+        **({"vref_sigma_mv": math.sqrt(sum(value ** 2 for value in reference.mismatch[corner].values())) * 1e3}
+           if corner in reference.mismatch else {}),
     }
 
 

@@ -5,7 +5,8 @@ After a burst the window connects the held capacitor to the units, so vref ends 
 at the units' voltage, and the units differ from the stack by three pairs:
 
 * the boost source against the stack feed (current ratio), times the stack's I dV/dI,
-  which is the resistor's drop plus 1 / (gm/ID) of the diode;
+  which is the resistor's drop plus 1 / (gm/ID) of the diode. Both sources carry rppd in
+  their sources, which divides their own errors by 1 + gm R and adds the resistors';
 * the units' rppd against the stack's, times the resistor's drop;
 * the units' diode against the stack's, as its gate-source voltage.
 
@@ -136,10 +137,14 @@ def rppd_sigma(params, w, l, count=1):
     return math.sqrt(sheet ** 2 + width ** 2 + length ** 2)
 
 
-def ratio_sigma(first, second, gm_id):
+def ratio_sigma(first, second, gm_id, degeneration=0.0, resistors=(0.0, 0.0)):
     """Relative standard deviation of the current ratio of two devices at the same gate
-    voltage, from their (threshold, current factor) sigmas and their gm/ID (1/V)."""
-    return math.sqrt(gm_id ** 2 * (first[0] ** 2 + second[0] ** 2) + first[1] ** 2 + second[1] ** 2)
+    voltage, from their (threshold, current factor) sigmas and their gm/ID (1/V). With
+    source resistors that drop degeneration (V), of relative sigmas resistors, each term
+    of the devices is divided by 1 + gm R and the resistors add theirs times gm R."""
+    gm_r = gm_id * degeneration
+    devices = gm_id ** 2 * (first[0] ** 2 + second[0] ** 2) + first[1] ** 2 + second[1] ** 2
+    return math.sqrt(devices + gm_r ** 2 * (resistors[0] ** 2 + resistors[1] ** 2)) / (1 + gm_r)
 
 
 def diode_sigma(first, second, gm_id):
@@ -152,15 +157,17 @@ def diode_sigma(first, second, gm_id):
 
 @dataclass(frozen=True)
 class StackPoint:
-    """The stack at one corner: its feed (A), the drop across its resistor (V) and the
-    gm/ID (1/V) of the feed source and of the diode."""
+    """The stack at one corner: its feed (A), the drop across its resistor (V), the gm/ID
+    (1/V) of the feed source and of the diode, and the drop across the feed's source
+    resistor (V)."""
     feed: float
     drop: float
     gm_id_feed: float
     gm_id_diode: float
+    degeneration: float
 
 
-POINT_PRINT = ("feed", "drop", "gm_id_feed", "gm_id_diode")
+POINT_PRINT = ("feed", "drop", "gm_id_feed", "gm_id_diode", "degeneration")
 
 
 def stack_point(corner, sizes, folder):
@@ -175,6 +182,7 @@ def stack_point(corner, sizes, folder):
         "let drop = v(x1.vstack) - v(x1.mid)",
         "let gm_id_feed = @n.x1.xmps.nsg13_hv_pmos[gm] / feed",
         "let gm_id_diode = @n.x1.xmb.nsg13_hv_nmos[gm] / abs(@n.x1.xmb.nsg13_hv_nmos[ids])",
+        "let degeneration = v(vdd) - v(x1.ss)",
         *(f"print {name}" for name in POINT_PRINT),
         ".endc", ".end", ""])
     return StackPoint(**spice.run(deck, Path(folder)).figures(POINT_PRINT))
@@ -182,22 +190,27 @@ def stack_point(corner, sizes, folder):
 
 def contributions(sizes, point, params):
     """Standard deviation (V) of vref after the window against the stack, by device pair."""
-    _positive(feed=point.feed, drop=point.drop, gm_id_feed=point.gm_id_feed, gm_id_diode=point.gm_id_diode)
+    _positive(feed=point.feed, drop=point.drop, gm_id_feed=point.gm_id_feed, gm_id_diode=point.gm_id_diode,
+              degeneration=point.degeneration)
     try:
         devices = {role: sizes["devices"][role] for role in ("feed_p", "boost", "stack", "units")}
         stack, units = sizes["resistors"]["stack"], sizes["resistors"]["units"]
+        feed_r, boost_r = sizes["resistors"]["degeneration"], sizes["resistors"]["boost_degeneration"]
     except (KeyError, TypeError) as error:
         raise MismatchError(f"the bias sizes lack {error}") from None
 
     def mos(kind, role):
         return mos_sigma(params[kind], devices[role]["w"], devices[role]["l"])
 
+    def rppd(size):
+        return rppd_sigma(params["rppd"], size["w"], size["l"], size.get("count", 1))
+
     stack_volts = point.drop + 1 / point.gm_id_diode     # I dV/dI of the stack
-    ratio = ratio_sigma(mos("pmos", "feed_p"), mos("pmos", "boost"), point.gm_id_feed)
-    resistor = math.hypot(rppd_sigma(params["rppd"], stack["w"], stack["l"]),
-                          rppd_sigma(params["rppd"], units["w"], units["l"], units.get("count", 1)))
+    ratio = ratio_sigma(mos("pmos", "feed_p"), mos("pmos", "boost"), point.gm_id_feed, point.degeneration,
+                        (rppd(feed_r), rppd(boost_r)))
+    resistor = math.hypot(rppd(stack), rppd(units))
     return {
-        "boost/feed_p": ratio * stack_volts,
+        "boost/feed sources": ratio * stack_volts,
         "units/stack resistor": resistor * point.drop,
         "units/stack diode": diode_sigma(mos("nmos", "stack"), mos("nmos", "units"), point.gm_id_diode),
     }

@@ -37,7 +37,7 @@ NODES = {
     "xbias.vstack": "vref_v",
     "xbias.vfilt": "vref_v",
     "xbias.su": LOW,
-    "xbias.bd": HIGH,
+    "xbias.bd": LOW,
     "xbias.vbx": LOW,
     "xbias.midx": LOW,
     "xbias.sx": LOW,
@@ -48,7 +48,7 @@ NODES = {
     **{f"xbias.n{index}": HIGH for index in range(1, 5)},
     "xbias.d1": HIGH, "xbias.d1b": LOW, "xbias.d1s": HIGH, "xbias.d1sb": LOW,
     "xbias.d2": HIGH, "xbias.d2b": LOW, "xbias.d2s": HIGH, "xbias.d2sb": LOW,
-    "xbias.boost": LOW, "xbias.bypass": LOW, "xbias.hold": HIGH, "xbias.pdb": HIGH,
+    "xbias.boost": LOW, "xbias.boostb": HIGH, "xbias.bypass": LOW, "xbias.hold": HIGH, "xbias.pdb": HIGH,
     "xbias.g1a": HIGH, "xbias.g1b": LOW, "xbias.g2a": HIGH, "xbias.g2b": LOW, "xbias.g3a": HIGH,
 }
 

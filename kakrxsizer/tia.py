@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias as bias_cell, loop, noise, spice, tables, wake
+from . import bias as bias_cell, loop, mismatch, noise, spice, tables, wake
 
 SETTINGS = ("6k25", "12k5", "25k", "50k")
 UNITS = (1, 2, 4, 8)
@@ -213,6 +213,31 @@ class Core:
     mirror_out: Device
     i_n: float   # A in one finger of a vbn device at typical
     i_p: float   # A in one finger of a vbp device at typical
+
+
+STACK_WIDTHS = (1.0, 2.0, 3.0, 4.0)   # um of the stack's rppd and its units, narrowest first
+VREF_SIGMA = 1e-3                     # V, vref after the window against the stack
+
+
+def matched_reference(corners, scales, i_n, i_p, vcp, switch, unit_c, folder):
+    """tia_bias with the narrowest stack resistor for which the mismatch estimate holds vref
+    after the window within VREF_SIGMA at every corner. The estimate of each corner is
+    kept with the sizes."""
+    params = mismatch.kit()
+    found = {}
+    for width in STACK_WIDTHS:
+        reference = bias_cell.size_reference(corners, scales, i_n, i_p, vcp, switch, unit_c,
+                                             folder / f"stack-{width:g}", stack_width=width)
+        reference.mismatch = {
+            name: mismatch.contributions(
+                reference.sizes, mismatch.stack_point(corner, reference.sizes, folder / f"mismatch-{width:g}-{name}"),
+                params)
+            for name, corner in corners.items()}
+        found[width] = max(mismatch.total(parts) for parts in reference.mismatch.values())
+        if found[width] <= VREF_SIGMA:
+            return reference
+    tried = ", ".join(f"{width:g} um: {sigma * 1e3:.3g} mV" for width, sigma in found.items())
+    raise SizingError(f"no stack width holds vref after the window within {VREF_SIGMA * 1e3:g} mV ({tried})")
 
 
 def reference_currents(book):
@@ -497,8 +522,8 @@ class Sizer:
         vcp = vcp_estimate(self.book, i_p, self.vdd["typical"])
         unit = bias_cell.STACK_FINGERS * FINGER
         unit_c = {name: self.book("nmos", name)("cgg", l=1.0, vds=0.6, vsb=0.0, vgs=0.6, w=unit) for name in self.corners}
-        self.reference = bias_cell.size_reference(self.corners, scales, i_n, i_p, vcp, switch, unit_c,
-                                                  self.folder / "bias")
+        self.reference = matched_reference(self.corners, scales, i_n, i_p, vcp, switch, unit_c,
+                                           self.folder / "bias")
         self.bank = {name: bank_parasitics(self.book, name, self.vdd[name], self.reference.points[name].vref)
                      for name in self.corners}
         self._stages = {}

@@ -107,17 +107,29 @@ def test_pairs_add_as_root_sum_of_squares():
 SIZES = {
     "devices": {"feed_p": {"w": 20.0, "l": 2.0}, "boost": {"w": 200.0, "l": 2.0},
                 "stack": {"w": 320.0, "l": 1.0}, "units": {"w": 3200.0, "l": 1.0}},
-    "resistors": {"stack": {"w": 1.0, "l": 192.675}, "units": {"w": 1.0, "l": 192.675, "count": 10}},
+    "resistors": {"stack": {"w": 1.0, "l": 192.675}, "units": {"w": 1.0, "l": 192.675, "count": 10},
+                  "degeneration": {"w": 2.0, "l": 567.175}, "boost_degeneration": {"w": 2.0, "l": 567.175, "count": 10}},
 }
-POINT = mismatch.StackPoint(feed=15e-6, drop=0.7, gm_id_feed=6.0, gm_id_diode=25.0)
+POINT = mismatch.StackPoint(feed=15e-6, drop=0.7, gm_id_feed=6.0, gm_id_diode=25.0, degeneration=1.0)
+
+
+def test_source_resistors_divide_the_ratio_error_by_one_plus_gm_r():
+    feed, boost = mismatch.mos_sigma(PARAMS["pmos"], 20.0, 2.0), mismatch.mos_sigma(PARAMS["pmos"], 200.0, 2.0)
+    # feed 0.7115 mV and 0.1635 %, boost 0.2250 mV and 0.1513 % (0.0200 %, 0.0015 %, 0.15 %):
+    # sqrt((6 * 0.7462 mV)^2 + 0.1635^2 % + 0.1513^2 %) = sqrt(0.4477^2 + 0.2228^2) % = 0.5001 %
+    assert mismatch.ratio_sigma(feed, boost, 6.0) == pytest.approx(0.5001e-2, rel=1e-3)
+    # 1 V across 2 by 567.175 um: sheet 1.5 % / sqrt(2.006 * 567.175) = 0.04447 %, width
+    # 0.01 / (2.006 * sqrt(567.175)) = 0.02093 %, length 0.00124 %, so 0.04917 % and 0.01555 %
+    # for ten in parallel; gm R = 6, and sqrt(0.5001^2 + 36 * (0.04917^2 + 0.01555^2)) % / 7 = 0.0840 %
+    resistors = (mismatch.rppd_sigma(PARAMS["rppd"], 2.0, 567.175), mismatch.rppd_sigma(PARAMS["rppd"], 2.0, 567.175, 10))
+    assert resistors[0] == pytest.approx(0.04917e-2, rel=1e-3)
+    assert mismatch.ratio_sigma(feed, boost, 6.0, 1.0, resistors) == pytest.approx(0.0840e-2, rel=2e-3)
 
 
 def test_contributions_at_one_point_by_hand():
     parts = mismatch.contributions(SIZES, POINT, PARAMS)
-    # feed 0.7115 mV and 0.1635 %, boost 0.2250 mV and 0.1513 % (0.0200 %, 0.0015 %, 0.15 %):
-    # the ratio is sqrt((6 * 0.7462 mV)^2 + 0.1635^2 % + 0.1513^2 %) = sqrt(0.4477^2 + 0.2228^2) %
-    # = 0.5001 %, times 0.7 V + 1 / 25 V = 0.74 V: 3.700 mV
-    assert parts["boost/feed_p"] == pytest.approx(3.700e-3, rel=2e-3)
+    # the ratio of 0.0840 % above, times 0.7 V + 1 / 25 V = 0.74 V: 0.622 mV
+    assert parts["boost/feed sources"] == pytest.approx(0.622e-3, rel=2e-3)
     # 0.12947 % and 0.04094 %: 0.13579 % of 0.7 V
     assert parts["units/stack resistor"] == pytest.approx(0.9505e-3, rel=2e-3)
     # threshold 7 mV / sqrt(320) = 0.3913 mV and 0.1237 mV, factor terms over gm/ID are small:
@@ -130,7 +142,9 @@ def test_missing_sizes_or_a_garbled_point_fail():
     with pytest.raises(mismatch.MismatchError, match="lack"):
         mismatch.contributions({"devices": SIZES["devices"], "resistors": {}}, POINT, PARAMS)
     with pytest.raises(mismatch.MismatchError, match="positive"):
-        mismatch.contributions(SIZES, mismatch.StackPoint(0.0, 0.7, 6.0, 25.0), PARAMS)
+        mismatch.contributions(SIZES, mismatch.StackPoint(0.0, 0.7, 6.0, 25.0, 1.0), PARAMS)
+    with pytest.raises(mismatch.MismatchError, match="positive"):
+        mismatch.contributions(SIZES, mismatch.StackPoint(15e-6, 0.7, 6.0, 25.0, float("nan")), PARAMS)
 
 
 # SECOND SIMULATIONS: THE KIT'S OWN DRAWS
@@ -181,3 +195,32 @@ def test_pmos_ratio_spread_of_100_kit_pairs_matches_the_estimate(tmp_path):
     second = mismatch.mos_sigma(PARAMS["pmos"], 200.0, 2.0)
     # 100 pairs know a standard deviation to about 7 %
     assert spread == pytest.approx(mismatch.ratio_sigma(first, second, gm_id), rel=0.2)
+
+
+def test_degenerated_ratio_spread_of_100_kit_pairs_matches_the_estimate(tmp_path):
+    # the same pairs with 1 V across rppd in their sources, the boost's as ten in parallel
+    count = 100
+    lines = []
+    for k in range(count):
+        lines += [f"xs{k} d g s{k} vdd sg13_hv_pmos w=20u l=2u ng=4 m=1",
+                  f"xrs{k} vdd m{k} 0 rppd w=2u l=567.175u m=1 b=0", f"vs{k} m{k} s{k} 0",
+                  f"xb{k} d g t{k} vdd sg13_hv_pmos w=200u l=2u ng=40 m=1",
+                  f"xrb{k} vdd n{k} 0 rppd w=2u l=567.175u m=10 b=0", f"vb{k} n{k} t{k} 0"]
+    names = [f"r{k}" for k in range(count)] + ["gm_id", "drop"]
+    deck = "\n".join([
+        "* degenerated hv PMOS ratio samples", *SAMPLES.lines(), ".option seed=7",
+        f"vdd vdd 0 {TYPICAL.vdd:g}", "vg g 0 0.95", "vd d 0 1.3", *lines,
+        ".control", "set num_threads=1", "op",
+        *(f"let r{k} = i(vb{k}) / (10 * i(vs{k}))" for k in range(count)),
+        *(f"print r{k}" for k in range(count)),
+        "let gm_id = @n.xs0.nsg13_hv_pmos[gm] / abs(@n.xs0.nsg13_hv_pmos[ids])", "print gm_id",
+        "let drop = v(vdd) - v(s0)", "print drop",
+        ".endc", ".end", ""])
+    values = _spread(deck, tmp_path, names)
+    ratios, gm_id, drop = values[:-2], values[-2], values[-1]
+    spread = statistics.stdev(ratios) / statistics.mean(ratios)
+    first = mismatch.mos_sigma(PARAMS["pmos"], 20.0, 2.0)
+    second = mismatch.mos_sigma(PARAMS["pmos"], 200.0, 2.0)
+    resistors = (mismatch.rppd_sigma(PARAMS["rppd"], 2.0, 567.175), mismatch.rppd_sigma(PARAMS["rppd"], 2.0, 567.175, 10))
+    assert 0.7 < drop < 1.3
+    assert spread == pytest.approx(mismatch.ratio_sigma(first, second, gm_id, drop, resistors), rel=0.2)

@@ -141,8 +141,8 @@ C {lab_pin.sym} 1020 240 1 0 {name=p59 sig_type=std_logic lab=vss}
 N 1020 200 1040 200 {lab=vss}
 C {lab_pin.sym} 1040 200 2 0 {name=p60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MPK l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1220 170 1220 160 {lab=vdd}
-C {lab_pin.sym} 1220 160 3 0 {name=p61 sig_type=std_logic lab=vdd}
+N 1220 170 1220 160 {lab=sk}
+C {lab_pin.sym} 1220 160 3 0 {name=p61 sig_type=std_logic lab=sk}
 N 1180 200 1160 200 {lab=pk}
 C {lab_pin.sym} 1160 200 0 0 {name=p62 sig_type=std_logic lab=pk}
 N 1220 230 1220 240 {lab=pk}
@@ -150,15 +150,15 @@ C {lab_pin.sym} 1220 240 1 0 {name=p63 sig_type=std_logic lab=pk}
 N 1220 200 1240 200 {lab=vdd}
 C {lab_pin.sym} 1240 200 2 0 {name=p64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MPS l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1420 170 1420 160 {lab=vdd}
-C {lab_pin.sym} 1420 160 3 0 {name=p65 sig_type=std_logic lab=vdd}
+N 1420 170 1420 160 {lab=ss}
+C {lab_pin.sym} 1420 160 3 0 {name=p65 sig_type=std_logic lab=ss}
 N 1380 200 1360 200 {lab=pk}
 C {lab_pin.sym} 1360 200 0 0 {name=p66 sig_type=std_logic lab=pk}
 N 1420 230 1420 240 {lab=vstack}
 C {lab_pin.sym} 1420 240 1 0 {name=p67 sig_type=std_logic lab=vstack}
 N 1420 200 1440 200 {lab=vdd}
 C {lab_pin.sym} 1440 200 2 0 {name=p68 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RT w=1u l=192.675u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RT w=2u l=417.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1600 170 1600 160 {lab=vstack}
 C {lab_pin.sym} 1600 160 3 0 {name=p69 sig_type=std_logic lab=vstack}
 N 1600 230 1600 240 {lab=mid}
@@ -172,7 +172,7 @@ N 1820 230 1820 240 {lab=sr}
 C {lab_pin.sym} 1820 240 1 0 {name=p73 sig_type=std_logic lab=sr}
 N 1820 200 1840 200 {lab=vss}
 C {lab_pin.sym} 1840 200 2 0 {name=p74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MR l=0.45u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MR l=0.45u w=8.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 370 20 360 {lab=sr}
 C {lab_pin.sym} 20 360 3 0 {name=p75 sig_type=std_logic lab=sr}
 N -20 400 -40 400 {lab=vdd}
@@ -181,9 +181,9 @@ N 20 430 20 440 {lab=vss}
 C {lab_pin.sym} 20 440 1 0 {name=p77 sig_type=std_logic lab=vss}
 N 20 400 40 400 {lab=vss}
 C {lab_pin.sym} 40 400 2 0 {name=p78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MPB l=2u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 220 370 220 360 {lab=vdd}
-C {lab_pin.sym} 220 360 3 0 {name=p79 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MPB l=2u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 220 370 220 360 {lab=sb}
+C {lab_pin.sym} 220 360 3 0 {name=p79 sig_type=std_logic lab=sb}
 N 180 400 160 400 {lab=pk}
 C {lab_pin.sym} 160 400 0 0 {name=p80 sig_type=std_logic lab=pk}
 N 220 430 220 440 {lab=bd}
@@ -199,12 +199,12 @@ N 420 430 420 440 {lab=vbx}
 C {lab_pin.sym} 420 440 1 0 {name=p85 sig_type=std_logic lab=vbx}
 N 420 400 440 400 {lab=vss}
 C {lab_pin.sym} 440 400 2 0 {name=p86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RTX w=1u l=192.675u model=rppd body=vss spiceprefix=X b=0 m=10}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RTX w=2u l=417.6u model=rppd body=vss spiceprefix=X b=0 m=8}
 N 600 370 600 360 {lab=vbx}
 C {lab_pin.sym} 600 360 3 0 {name=p87 sig_type=std_logic lab=vbx}
 N 600 430 600 440 {lab=midx}
 C {lab_pin.sym} 600 440 1 0 {name=p88 sig_type=std_logic lab=midx}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MBX l=1u w=3200u ng=640 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MBX l=1u w=2560u ng=512 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 820 370 820 360 {lab=midx}
 C {lab_pin.sym} 820 360 3 0 {name=p89 sig_type=std_logic lab=midx}
 N 780 400 760 400 {lab=midx}
@@ -263,7 +263,7 @@ N 1820 430 1820 440 {lab=vref}
 C {lab_pin.sym} 1820 440 1 0 {name=p109 sig_type=std_logic lab=vref}
 N 1820 400 1840 400 {lab=vss}
 C {lab_pin.sym} 1840 400 2 0 {name=p110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CF model=cap_cmim w=29.8u l=29.8u m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CF model=cap_cmim w=29.8u l=29.8u m=4 spiceprefix=X}
 N 0 570 0 560 {lab=vref}
 C {lab_pin.sym} 0 560 3 0 {name=p111 sig_type=std_logic lab=vref}
 N 0 630 0 640 {lab=vss}
@@ -752,3 +752,45 @@ N 1420 2430 1420 2440 {lab=hold}
 C {lab_pin.sym} 1420 2440 1 0 {name=p1030 sig_type=std_logic lab=hold}
 N 1420 2400 1440 2400 {lab=vdd}
 C {lab_pin.sym} 1440 2400 2 0 {name=p1031 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=RK w=2u l=567.175u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 2770 0 2760 {lab=vdd}
+C {lab_pin.sym} 0 2760 3 0 {name=p1032 sig_type=std_logic lab=vdd}
+N 0 2830 0 2840 {lab=sk}
+C {lab_pin.sym} 0 2840 1 0 {name=p1033 sig_type=std_logic lab=sk}
+C {sg13g2_pr/rppd.sym} 200 2800 0 0 {name=RSF w=2u l=567.175u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 200 2770 200 2760 {lab=vdd}
+C {lab_pin.sym} 200 2760 3 0 {name=p1034 sig_type=std_logic lab=vdd}
+N 200 2830 200 2840 {lab=ss}
+C {lab_pin.sym} 200 2840 1 0 {name=p1035 sig_type=std_logic lab=ss}
+C {sg13g2_pr/rppd.sym} 400 2800 0 0 {name=RB w=2u l=567.175u model=rppd body=vss spiceprefix=X b=0 m=8}
+N 400 2770 400 2760 {lab=vdd}
+C {lab_pin.sym} 400 2760 3 0 {name=p1036 sig_type=std_logic lab=vdd}
+N 400 2830 400 2840 {lab=sb}
+C {lab_pin.sym} 400 2840 1 0 {name=p1037 sig_type=std_logic lab=sb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2800 0 0 {name=MBIN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 620 2770 620 2760 {lab=boostb}
+C {lab_pin.sym} 620 2760 3 0 {name=p1038 sig_type=std_logic lab=boostb}
+N 580 2800 560 2800 {lab=boost}
+C {lab_pin.sym} 560 2800 0 0 {name=p1039 sig_type=std_logic lab=boost}
+N 620 2830 620 2840 {lab=vss}
+C {lab_pin.sym} 620 2840 1 0 {name=p1040 sig_type=std_logic lab=vss}
+N 620 2800 640 2800 {lab=vss}
+C {lab_pin.sym} 640 2800 2 0 {name=p1041 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2800 0 0 {name=MBIP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 820 2770 820 2760 {lab=vdd}
+C {lab_pin.sym} 820 2760 3 0 {name=p1042 sig_type=std_logic lab=vdd}
+N 780 2800 760 2800 {lab=boost}
+C {lab_pin.sym} 760 2800 0 0 {name=p1043 sig_type=std_logic lab=boost}
+N 820 2830 820 2840 {lab=boostb}
+C {lab_pin.sym} 820 2840 1 0 {name=p1044 sig_type=std_logic lab=boostb}
+N 820 2800 840 2800 {lab=vdd}
+C {lab_pin.sym} 840 2800 2 0 {name=p1045 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2800 0 0 {name=MBD l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1020 2770 1020 2760 {lab=bd}
+C {lab_pin.sym} 1020 2760 3 0 {name=p1046 sig_type=std_logic lab=bd}
+N 980 2800 960 2800 {lab=boostb}
+C {lab_pin.sym} 960 2800 0 0 {name=p1047 sig_type=std_logic lab=boostb}
+N 1020 2830 1020 2840 {lab=vss}
+C {lab_pin.sym} 1020 2840 1 0 {name=p1048 sig_type=std_logic lab=vss}
+N 1020 2800 1040 2800 {lab=vss}
+C {lab_pin.sym} 1040 2800 2 0 {name=p1049 sig_type=std_logic lab=vss}

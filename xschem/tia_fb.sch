@@ -9,7 +9,7 @@ N 0 -30 0 -40 {lab=in}
 C {lab_pin.sym} 0 -40 3 0 {name=p1 sig_type=std_logic lab=in}
 N 0 30 0 40 {lab=x0}
 C {lab_pin.sym} 0 40 1 0 {name=p2 sig_type=std_logic lab=x0}
-C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C0 model=cap_cmim w=25.56u l=25.56u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 0 0 0 {name=C0 model=cap_cmim w=25.555u l=25.555u m=3 spiceprefix=X}
 N 150 -30 150 -40 {lab=in}
 C {lab_pin.sym} 150 -40 3 0 {name=p3 sig_type=std_logic lab=in}
 N 150 30 150 40 {lab=x0}

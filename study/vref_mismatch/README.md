@@ -31,3 +31,27 @@ error of 3 nm on 2 um adds 0.15% to each device. The mean of -0.4 mV at the edge
 window's own switching. After the edge vref moves a further -0.9 mV on average and the
 spread grows by 0.6 mV, because the stack dips as the boost ends and vref follows it through
 the filter resistor.
+
+## With the source resistors
+
+The stack feed, its gate diode and the boost then got rppd in their sources and the boost
+steering switch `MBD`, and the stack resistor became 2 um wide (`doc/cells.rst`). The
+same command on a local run of `signoff run signoff/tia.toml --only spec` of 2026-12-20 on
+the working tree of that change (eight cores) gave the table below. Five samples stopped
+in ngspice and are left out.
+
+| figure | mV |
+|---|---|
+| estimate, boost/feed sources | 0.66 |
+| estimate, units/stack resistor | 0.44 |
+| estimate, units/stack diode | 0.45 |
+| estimate, all pairs | 0.91 |
+| samples, standard deviation at the bypass edge | 0.93 |
+| samples, mean at the bypass edge | -0.98 |
+| samples, standard deviation of the largest departure after the edge | 1.00 |
+| samples, mean of the largest departure after the edge | -1.21 |
+estimate over the samples' standard deviation at the edge: 0.977
+
+The estimate is 2% below the spread at the bypass edge. The mean of about -1 mV is common
+to every copy, and the corners show 0.84 to 1.46 mV of it, so it takes up part of the 4 mV
+that the row allows. The largest figure of a sample was 3.66 mV (sample 11).
