@@ -136,7 +136,7 @@ def settling_time(times, values, start, final, band=BAND):
 
 def largest_swing(times, values, start, reference):
     """Signed largest departure of values from reference, from start to the last sample. vref
-    goes on moving after the bypass opens, as the stack recovers from the boost."""
+    goes on moving after the bypass opens, through the filter resistor."""
     points = [value_at(times, values, start)] + [value for t, value in zip(times, values) if t > start]
     return max((value - reference for value in points), key=abs)
 

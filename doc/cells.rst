@@ -452,8 +452,10 @@ No change of the circuit removed the runaway, and an RC delay read by an inverte
 sound on silicon. The logic is back at the sizes of its function, since the 1 um gates
 made no difference. The benches drive ``pd`` with 1 ns edges and limit the step to 20 ns.
 In the sign-off run of 2026-12-20, 2 of the 43 wake runs still stopped (mismatch samples 11
-and 38, at the window), and with a 10 ns limit 4 did. The step limit is a simulator measure
-and not a fix, so the stop stays open in ``signoff/pending``.
+and 38, at the window), and with a 10 ns limit 4 did. With the source resistors and the
+boost steering of commit 373dc86, 5 of the 43 stopped (samples 8, 22, 29, 35 and 40), three
+at the window and two at the assertion of ``pd``. The step limit is a simulator measure and
+not a fix, so the stop stays open in ``signoff/pending``.
 
 Rules for the OTA
 -----------------

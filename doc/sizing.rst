@@ -213,8 +213,10 @@ took up to about 360 more iterations in the runs we counted, because ``in`` and 
 are held only by leakage then.
 
 The per-run times below are from ``signoff sim signoff/tia.toml op wake startup --schematic
---corner typical,slow_cold`` on 2026-12-20, six runs at once on eight cores, beside the
-plan's budgets. Each includes 3 to 4 s of netlist parsing and expansion for four copies of ``tia``.
+--corner typical,slow_cold --samples 0`` on 2026-12-20 on the sizes of commit 373dc86, six
+runs at once on eight cores, each taken from the deck's writing to the last line of its log,
+beside the plan's budgets. Each includes 3 to 4 s of netlist parsing and expansion for four
+copies of ``tia``.
 
 .. list-table::
    :header-rows: 1
@@ -225,22 +227,23 @@ plan's budgets. Each includes 3 to 4 s of netlist parsing and expansion for four
      - budget
    * - ``op``
      - 9 s
-     - 9 s
+     - 10 s
      - 1 s
    * - ``wake``
-     - 51 s
-     - 51 s
+     - 36 s
+     - 33 s
      - 10 s
    * - ``startup``
-     - 28 s
-     - 24 s
+     - 15 s
+     - 19 s
      - 10 s
 
 Every bench is over its budget, and each stays listed under ``misses:benches`` in
-``signoff/pending``. A wake run takes about 1100 time points at 3.6 Newton iterations each
-and 7.8 ms of device evaluation per iteration, and 460 of the points fall in the 10 us of
-power-down, where the 20 ns step limit holds the step (``doc/cells.rst``). The ac, loop and
-noise benches (2, 3 and 1 s) are not built yet.
+``signoff/pending``. With the sizes before the source resistors, a wake run at typical took
+about 1100 time points at 3.6 Newton iterations each, and 460 of the points fell in the
+10 us of power-down, where the 20 ns step limit holds the step (``doc/cells.rst``). Device
+evaluation of PSP103 takes most of each iteration. The ac, loop and noise benches (2, 3
+and 1 s) are not built yet.
 
 Checks
 ------

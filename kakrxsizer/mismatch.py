@@ -1,19 +1,5 @@
 """Mismatch estimate of vref after the window, pair by pair, from the kit's own mismatch
-parameters.
-
-After a burst the window connects the held capacitor to the units, so vref ends the window
-at the units' voltage, and the units differ from the stack by three pairs:
-
-* the boost source against the stack feed (current ratio), times the stack's I dV/dI,
-  which is the resistor's drop plus 1 / (gm/ID) of the diode. Both sources carry rppd in
-  their sources, which divides their own errors by 1 + gm R and adds the resistors';
-* the units' rppd against the stack's, times the resistor's drop;
-* the units' diode against the stack's, as its gate-source voltage.
-
-cap_cmim mismatch moves no DC voltage of the stack or the units, so it has no term; it moves
-the delays, which the wake bench sees in time and not in vref. The unit switch and its
-replica carry a few millivolts each, and their mismatch is left out.
-"""
+parameters."""
 
 import math
 import re
@@ -189,7 +175,13 @@ def stack_point(corner, sizes, folder):
 
 
 def contributions(sizes, point, params):
-    """Standard deviation (V) of vref after the window against the stack, by device pair."""
+    """Standard deviation (V) of vref after the window against the stack, by device pair.
+
+    The window leaves vref at the units' voltage. The boost's ratio to the feed moves it by
+    the stack's I dV/dI (the resistor's drop plus 1 / (gm/ID) of the diode), the units'
+    rppd by the resistor's drop, and the units' diode by its gate-source voltage. cap_cmim
+    moves no DC voltage here, and the unit switch and its replica, a few millivolts each,
+    are left out."""
     _positive(feed=point.feed, drop=point.drop, gm_id_feed=point.gm_id_feed, gm_id_diode=point.gm_id_diode,
               degeneration=point.degeneration)
     try:

@@ -37,7 +37,7 @@ the filter resistor.
 The stack feed, its gate diode and the boost then got rppd in their sources and the boost
 steering switch `MBD`, and the stack resistor became 2 um wide (`doc/cells.rst`). The
 same command on a local run of `signoff run signoff/tia.toml --only spec` of 2026-12-20 on
-the working tree of that change (eight cores) gave the table below. Five samples stopped
+the sizes and netlists of commit 373dc86 (eight cores) gave the table below. Five samples stopped
 in ngspice and are left out.
 
 | figure | mV |
