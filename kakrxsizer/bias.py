@@ -265,13 +265,16 @@ class Point:
 OP_PRINT = ("i_n", "i_p", "vbn", "vbp", "vcp", "vref", "feed", "supply", "startup", "na", "pb", "pk", "ready", "knee")
 
 
+def deck_head(corner, sizes, title, supply=None):
+    """Title, corner, subcircuit and supply of a deck of tia_bias alone, instance x1 with pd
+    low. supply replaces the plain DC source of vdd."""
+    return [f"* {title} at {corner.name}", *corner.lines(), subckt(sizes).rstrip(),
+            supply or f"vdd vdd 0 {corner.vdd:g}", "vpd pd 0 0", "x1 pd vbn vbp vcp vref vdd 0 tia_bias"]
+
+
 def _op_deck(corner, sizes, title):
     return "\n".join([
-        f"* {title} at {corner.name}", *corner.lines(),
-        subckt(sizes).rstrip(),
-        f"vdd vdd 0 {corner.vdd:g}",
-        "vpd pd 0 0",
-        "x1 pd vbn vbp vcp vref vdd 0 tia_bias",
+        *deck_head(corner, sizes, title),
         ".control", "set num_threads=1", "op",
         "let i_n = @n.x1.xmbn.nsg13_hv_nmos[ids]",
         f"let i_p = abs(@n.x1.xmbp.nsg13_hv_pmos[ids])/{sizes['devices']['vbp_diode']['ng']}",
@@ -314,11 +317,7 @@ def startup_current(corner, sizes, point, folder):
 
 def _noise_deck(corner, sizes):
     return "\n".join([
-        f"* vref noise of tia_bias at {corner.name}", *corner.lines(),
-        subckt(sizes).rstrip(),
-        f"vdd vdd 0 dc {corner.vdd:g} ac 1",
-        "vpd pd 0 0",
-        "x1 pd vbn vbp vcp vref vdd 0 tia_bias",
+        *deck_head(corner, sizes, "vref noise of tia_bias", supply=f"vdd vdd 0 dc {corner.vdd:g} ac 1"),
         ".control", "set num_threads=1",
         f"noise v(vref) vdd lin 1 {NOISE_AT:g} {NOISE_AT:g}",
         "setplot noise1",

@@ -159,10 +159,7 @@ POINT_PRINT = ("feed", "drop", "gm_id_feed", "gm_id_diode", "degeneration")
 def stack_point(corner, sizes, folder):
     """Operating point of the stack in tia_bias with pd low, from ngspice."""
     deck = "\n".join([
-        f"* tia_bias stack at {corner.name}", *corner.lines(),
-        bias.subckt(sizes).rstrip(),
-        f"vdd vdd 0 {corner.vdd:g}", "vpd pd 0 0",
-        "x1 pd vbn vbp vcp vref vdd 0 tia_bias",
+        *bias.deck_head(corner, sizes, "tia_bias stack"),
         ".control", "set num_threads=1", "op",
         "let feed = abs(@n.x1.xmps.nsg13_hv_pmos[ids])",
         "let drop = v(x1.vstack) - v(x1.mid)",
