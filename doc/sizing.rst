@@ -171,7 +171,8 @@ mismatch moves no DC voltage of the stack or the units.
 
 ``tests/test_mismatch.py`` holds the formulas to hand-worked values at one point, among them
 0.129% for the 1 by 192.675 um stack resistor, and to the kit's own draws: 200 rppd in one
-operating point spread by 0.142%, and 100 pairs of the feed and boost PMOS by 0.50% against
+operating point spread by 0.142%, 200 of them as ten in parallel (``m=10``) by 0.045%
+against the estimate's 0.041%, and 100 pairs of the feed and boost PMOS by 0.50% against
 the estimate's 0.50%. With 1 V across rppd in their sources the same pairs spread by
 0.078% against the estimate's 0.085%.
 

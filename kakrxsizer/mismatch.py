@@ -101,12 +101,12 @@ def _positive(**values):
             raise MismatchError(f"{name} must be a positive number, not {value!r}")
 
 
-def mos_sigma(params, w, l, count=1):
+def mos_sigma(params, w, l):
     """Standard deviations of threshold (V) and of relative current factor for one device of
     total width w and length l (um), as the kit draws them: delvto and factuo over the root
     of the area, and the width and length errors relative to their sizes."""
-    _positive(w=w, l=l, count=count)
-    root = math.sqrt(count * w * l)
+    _positive(w=w, l=l)
+    root = math.sqrt(w * l)
     vt = params.delvto / root
     beta = math.hypot(params.factuo / root, params.dw * 1e6 / w, params.dl * 1e6 / l)
     return vt, beta

@@ -3,8 +3,7 @@ import statistics
 
 import pytest
 
-from conftest import ROOT
-from kakrxsizer import design, mismatch, spice
+from kakrxsizer import mismatch, spice
 
 PARAMS = mismatch.kit()
 TYPICAL = spice.corners()["typical"]
@@ -155,11 +154,13 @@ def _spread(deck, folder, names):
     return [values[name] for name in names]
 
 
-def test_rppd_spread_of_200_kit_samples_matches_the_estimate(tmp_path):
+@pytest.mark.parametrize("copies", [1, 10])
+def test_rppd_spread_of_200_kit_samples_matches_the_estimate(tmp_path, copies):
+    # ten in parallel as one instance with m, as RB and the units are drawn
     count = 200
     names = [f"i{k}" for k in range(count)]
     # each resistor gets its own ammeter
-    lines = [f"vm{k} a m{k} 0\nxr{k} m{k} 0 0 rppd w=1u l=192.675u m=1 b=0" for k in range(count)]
+    lines = [f"vm{k} a m{k} 0\nxr{k} m{k} 0 0 rppd w=1u l=192.675u m={copies} b=0" for k in range(count)]
     deck = "\n".join([
         "* rppd mismatch samples", *SAMPLES.lines(), ".option seed=7",
         "va a 0 0.7", *lines, ".control", "set num_threads=1", "op",
@@ -168,7 +169,7 @@ def test_rppd_spread_of_200_kit_samples_matches_the_estimate(tmp_path):
     currents = _spread(deck, tmp_path, names)
     spread = statistics.stdev(currents) / statistics.mean(currents)
     # 200 samples know a standard deviation to about 5 %
-    assert spread == pytest.approx(mismatch.rppd_sigma(PARAMS["rppd"], 1.0, 192.675), rel=0.15)
+    assert spread == pytest.approx(mismatch.rppd_sigma(PARAMS["rppd"], 1.0, 192.675, copies), rel=0.15)
 
 
 def test_pmos_ratio_spread_of_100_kit_pairs_matches_the_estimate(tmp_path):
