@@ -8,7 +8,7 @@ layout: build/layout/tia_fb.gds
 
 # Magic reads its script from the project root and would wait on stdin after a
 # Tcl error, so stdin is closed and a missing raw GDS stops the rule.
-build/layout/tia_fb.gds: layout/tia_fb.tcl layout/extblock.py build/layout/tia_fb.params.tcl
+build/layout/tia_fb.gds: layout/tia_fb.tcl layout/draw.tcl layout/extblock.py build/layout/tia_fb.params.tcl
 	rm -f build/layout/tia_fb.magic.gds $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_fb.tcl < /dev/null
 	test -f build/layout/tia_fb.magic.gds
