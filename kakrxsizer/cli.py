@@ -16,6 +16,8 @@ def schematic(arguments):
     xschem.write_layout_parameters(
         Path(arguments.layout) / "tia_fb.params.tcl", views.tia_fb_layout(bank, sizes["kit"]), arguments.design)
     print(f"tia_fb: schematic {'updated' if changed else 'unchanged'}, layout parameters written")
+    xschem.write_layout_parameters(
+        Path(arguments.layout) / "tia_amp.params.tcl", views.tia_amp_layout(amp, sizes["kit"]), arguments.design)
     cells = {"tia_amp": views.tia_amp_instances(amp),
              "tia_bias": views.tia_bias_instances(design.bias(sizes, arguments.design)),
              "tia_dec": views.tia_dec_instances(design.decoder(sizes, arguments.design))}

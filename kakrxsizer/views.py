@@ -57,6 +57,16 @@ def tia_amp_instances(amp):
     return instances
 
 
+def tia_amp_layout(amp, kit):
+    """Tcl variables for layout/tia_amp.tcl: each device role as a dict, and cc."""
+    variables = {"kit": kit}
+    for role in AMP_INSTANCES:
+        variables[role] = _tcl_dict(amp["devices"][role])
+    variables["cc_side"] = f"{amp['cc_side']:.6g}"
+    variables["cc_count"] = str(amp["cc_count"])
+    return variables
+
+
 def _tcl_dict(size):
     return "{" + " ".join(f"{key} {size[key]}" for key in ("w", "l", "ng")) + "}"
 

@@ -2,9 +2,9 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout pictures
 
-layout: build/layout/tia_fb.gds
+layout: build/layout/tia_fb.gds build/layout/tia_amp.gds
 
 # Magic reads its script from the project root and would wait on stdin after a
 # Tcl error, so stdin is closed and a missing raw GDS stops the rule.
@@ -13,3 +13,14 @@ build/layout/tia_fb.gds: layout/tia_fb.tcl layout/draw.tcl layout/extblock.py bu
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_fb.tcl < /dev/null
 	test -f build/layout/tia_fb.magic.gds
 	$(PYTHON_EXE) layout/extblock.py build/layout/tia_fb.magic.gds $@
+
+build/layout/tia_amp.gds: layout/tia_amp.tcl layout/draw.tcl build/layout/tia_amp.params.tcl
+	rm -f build/layout/tia_amp.magic.gds $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_amp.tcl < /dev/null
+	test -f build/layout/tia_amp.magic.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/tia_amp.magic.gds $@
+
+# The picture in doc/ is committed; this redraws it from the built GDS.
+pictures: build/layout/tia_amp.gds
+	klayout -zz -r layout/picture.py -rd gds=build/layout/tia_amp.gds \
+	  -rd png=doc/pictures/tia_amp.png -rd width=900

@@ -1,0 +1,7 @@
+* a third device on in that the layout does not hold
+.subckt amp in vref vss
+X0 da in sa vss sg13_hv_nmos w=1u l=0.45u
+X1 db vref sb vss sg13_hv_nmos w=1u l=0.45u
+X2 dc in
++ sc vss sg13_hv_nmos w=1u l=0.45u
+.ends amp
