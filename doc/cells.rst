@@ -143,8 +143,66 @@ at ``vss``.
      - dominant pole
 
 Every finger is 5 um wide, as in the gm/ID tables. The sizes and the figures each was
-sized for are written by ``make size`` (``doc/sizing.rst``). The input pair is drawn
-common-centroid with dummies when the cell is laid out.
+sized for are written by ``make size`` (``doc/sizing.rst``).
+
+Layout of ``tia_amp``
+~~~~~~~~~~~~~~~~~~~~~
+
+``layout/tia_amp.tcl`` draws the cell in Magic from the sizes of ``design/tia.toml``,
+which ``make schematic`` writes into ``build/layout/tia_amp.params.tcl``. Every device is
+drawn as units of a few fingers, and netgen adds the parallel units back into one device.
+From the bottom, the rows are:
+
+* the follower sink ``MFS``, the follower ``MF`` and the pull-downs ``MPD`` and ``MPH``;
+* the tail ``MT``, then ``MNM1``/``MNM2`` and ``MNC1``/``MNC2`` interleaved one finger at a
+  time (AB BA AB), each pair with a dummy finger at both ends;
+* ``MI1`` and ``MI2`` in two rows, ABBA over BAAB in units of three fingers, with a dummy
+  finger at each end of each row, inside a closed p+ ring on ``vss``;
+* ``MPS1``/``MPS2`` in units of four fingers and ``MPC1``/``MPC2`` in units of five,
+  interleaved with end dummies, in one n-well inside an n+ ring on ``vdd``.
+
+The dummies have gate, source and drain on their rail. Each unit takes its even source
+and drain columns up and its odd columns down on Metal3 to Metal4 tracks beside its row,
+and the tracks run left to a channel of Metal3 columns, one per net. ``cc`` sits left of
+the channel, with its bottom plate on ``vss`` and its top plate on ``hi``. An outer p+
+ring on ``vss`` surrounds the whole cell. The pins are labelled on the channel columns.
+
+``in`` reaches only the gates of ``MI1``, on tracks of the pair's own rows and the last
+column of the channel. Its column neighbours only ``vref``, and no track of ``out`` or
+``hi`` runs beside it. In the extracted netlist ``in`` carries 34.6 fF of wiring in
+``tia_amp`` and 33.9 fF in ``tia_fb``, 68.5 fF in all against the 0.3 pF that the plan
+gives the feedback bank and the wiring in its Cin budget. It has no coupling to ``out`` or
+``hi``. The figures are the sums of the capacitors on ``in`` in the netlists of the loop
+bench at typical, from the local run of ``make signoff`` on commit 35ad65d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - height
+     - area
+   * - ``tia_amp``
+     - 107.1 um
+     - 85.1 um
+     - 9118 um2
+
+The width and height are those of the GDS bounding box, whose area signoff reports as
+``tia_amp.area_um2``.
+
+.. image:: pictures/tia_amp.png
+   :width: 100%
+
+The picture is drawn from the built GDS by ``layout/picture.py`` (``make pictures``).
+
+``layout/guard_ring.py`` is our own check of the pair's ring, in KLayout Python. It finds
+the gates on ``in`` and ``vref`` through the connectivity of the flattened cell, and it
+passes only when every one of them lies in the hole of one closed ring of contacted p+
+tap, with no point of the ring more than 1 um from a contact, on a net labelled ``vss``,
+and holding no gate but those of the pair and of devices on ``vss``. The outer ring of the
+cell therefore cannot stand in for it. signoff runs it as the command bench ``guard`` and
+judges its figure in the row ``guard_ring_amp``. Given the extracted netlist, it also
+requires as many MOS devices on each gate net as it found gates.
 
 Bias and power-down ``tia_bias``
 --------------------------------

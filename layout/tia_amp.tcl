@@ -177,7 +177,21 @@ set ports {in vref pd vbn vbp vcp out vdd vss}
 set row_list [list $output_row $mirror_row {*}$pair_rows $source_row $cascode_row]
 set block_gap {0.5 4.0 0.5 5.0 0.5}
 
-set cap_width [expr {$cc_side + 1.205}]
+# Magic's cap_cmim generator puts no Vmim on a plate under 1.7 um, which would
+# leave the top plate open.
+if {$cc_side < 1.7} {
+    error "cc of $cc_side um is under the 1.7 um whose top plate the generator contacts"
+}
+
+# cc is measured before the top cell is made. Its lowest unit is a square as
+# wide as the whole cell.
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cc_side l $cc_side \
+    nx 1 ny $cc_count bconnect 1 tconnect 1 doports 0]
+load $cap_cell
+select top cell
+lassign [box values] left bottom right top
+set cap_width [expr {$right - $left}]
+set cap_height [expr {$top - $bottom}]
 set cap_left 3.0
 set cap_right [expr {$cap_left + $cap_width}]
 set channel_left [expr {$cap_right + 3.0}]
@@ -286,28 +300,21 @@ tie vss 1.0 1.0
 
 # CC
 # Its bottom plate (vss) is reached by Metal4 from the plate's edge, its top
-# plate (hi) by TopMetal1 to a stack beside it. Both wires cross the channel at
-# the height of a row's devices, where no track runs.
+# plate (hi) by TopMetal1 to a stack beside it. Both wires cross the channel in
+# the tail row, where no track runs, 0.5 um either side of the middle of the
+# lowest unit.
 
-set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cc_side l $cc_side \
-    nx 1 ny $cc_count bconnect 1 tconnect 1 doports 0]
 proc row_middle {index} {
     global rows
     lassign [dict get $rows $index] bottom top
     expr {($bottom + $top) / 2}
 }
 
-set y_vss [expr {[row_middle 1] + 1.5}]
-set y_hi [expr {[row_middle 4] - 1.5}]
-set cap_middle [expr {($y_vss + $y_hi) / 2}]
-place $cap_cell [expr {$cap_left + $cap_width / 2}] $cap_middle
+set y_cap [row_middle 1]
+set y_vss [expr {$y_cap - 0.5}]
+set y_hi [expr {$y_cap + 0.5}]
+place $cap_cell [expr {$cap_left + $cap_width / 2}] [expr {$y_cap + ($cap_height - $cap_width) / 2}]
 
-set cap_half [expr {$cc_count * ($cc_side + 1.2) / 2}]
-foreach y [list $y_vss $y_hi] {
-    if {abs($y - $cap_middle) > $cap_half - 1.5 || abs($y - $cap_middle) < 2.0} {
-        error "a wire of cc at $y misses its plates"
-    }
-}
 set x_plate [expr {$cap_right - 0.3}]
 via via4 $x_plate $y_vss
 horizontal m4 $x_plate [lane vss] $y_vss
@@ -317,7 +324,8 @@ reach_column vss $y_vss
 set x_hi [expr {$cap_right + 1.5}]
 stack $x_hi $y_hi 4 5
 via via5 $x_hi $y_hi 0.62 0.62 0.51
-rectangle m6 [expr {$cap_right - 3.0}] [expr {$y_hi - 1.0}] [expr {$x_hi + 0.82}] [expr {$y_hi + 1.0}]
+rectangle m6 [expr {$cap_right - min(3.0, $cap_width / 2)}] [expr {$y_hi - 0.9}] \
+    [expr {$x_hi + 0.82}] [expr {$y_hi + 0.9}]
 horizontal m4 $x_hi [lane hi] $y_hi
 via via3 [lane hi] $y_hi
 reach_column hi $y_hi
