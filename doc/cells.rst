@@ -173,7 +173,7 @@ column of the channel. Its column neighbours only ``vref``, and no track of ``ou
 ``tia_amp`` and 33.9 fF in ``tia_fb``, 68.5 fF in all against the 0.3 pF that the plan
 gives the feedback bank and the wiring in its Cin budget. It has no coupling to ``out`` or
 ``hi``. The figures are the sums of the capacitors on ``in`` in the netlists of the loop
-bench at typical, from the local run of ``make signoff`` on commit 35ad65d.
+bench at typical, from the local run of ``make signoff`` on commit 46a134c.
 
 .. list-table::
    :header-rows: 1

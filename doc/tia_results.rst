@@ -256,3 +256,66 @@ benches at every corner, and the 6.25 kOhm margin of the loop bench agrees with 
 that the closed loop of the ac bench implies within 7.5 degrees (``tests/test_small_signal.py``).
 The noise at 50 kOhm and fast_hot is within 20% of the tool's, and the feedback resistor's
 noise current at 85 C is 4kT/R within 2%.
+
+Phase margins with the extracted amplifier
+------------------------------------------
+
+Since ``tia_amp`` is laid out, signoff gives the ``loop`` bench the extracted netlists of
+``tia_amp`` and ``tia_fb``, with the schematic of ``tia_bias``. The table sets the margins
+of the local run of ``make signoff`` on commit 46a134c (six cores, 2026-12-21) beside those
+of the run on 2bbf28f above, which had the schematic of ``tia_amp``. The design file and
+the bench are the same in both. The last line gives the least margin over the 40 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 6.25 kOhm (deg)
+     - 12.5 kOhm (deg)
+     - 25 kOhm (deg)
+     - 50 kOhm (deg)
+   * - typical
+     - 60.09 to 58.99
+     - 60.03 to 58.55
+     - 60.58 to 58.97
+     - 61.41 to 59.84
+   * - slow_cold
+     - 62.06 to 60.91
+     - 61.98 to 60.53
+     - 62.44 to 60.90
+     - 63.15 to 61.66
+   * - fast_hot
+     - 57.65 to 56.57
+     - 57.56 to 56.01
+     - 58.20 to 56.50
+     - 59.18 to 57.50
+   * - 40 samples, least
+     - 59.47 to 58.35
+     - 59.46 to 58.12
+     - 59.84 to 58.50
+     - 60.43 to 59.01
+
+Every margin stays above the 50 degrees of the specification, by 6.0 degrees at least
+(12.5 kOhm, fast_hot). The extraction costs 1.1 to 1.7 degrees, most at 25 and 50 kOhm.
+The largest change is at 25 kOhm and fast_hot, 58.20 to 56.50 degrees. The extracted
+netlist of ``tia_amp`` adds 108.7 fF on ``hi`` (21.4 fF of it to ``mir``, 13.7 fF to ``f1``
+and 8.2 fF to ``out``), 37.8 fF on ``out`` and 34.6 fF on ``in``. With the capacitors on
+those three nets taken out of the extracted netlist, and the deck of that run otherwise
+unchanged, the margin at 25 kOhm and fast_hot is 58.18 degrees, the schematic's figure
+within 0.02 degrees. Taken out one net at a time, ``hi`` gives back 1.01 degrees, ``out``
+0.52 and ``in`` 0.16. The wiring of ``mir`` and of ``f1`` and ``f2`` costs about 0.9 and
+0.5 degrees more, and the source and drain areas of the drawn fingers give it back, since
+the extracted netlist with every wiring capacitor taken out reads 58.97 degrees. These
+runs were made with ngspice on copies of the run's folder at fast_hot
+(``build/signoff/tia/spec/loop/fast_hot``), with ``benches/margin.py`` reading each.
+
+
+The same run caught all seven faults. ``input_half_width`` failed LVS (``XMI1`` drawn at
+30 um against the schematic's 60 um) and ``guard_ring_deleted`` failed ``guard_ring_amp``.
+The two ``cc_removed`` entries now draw ``cc`` as one 1.7 um cap_cmim, because Magic's
+generator gives a smaller one no Vmim and leaves its top plate open, and they rebuild the
+layout, since the loop bench reads the extracted ``tia_amp``. They read 8.0 degrees at
+6.25 kOhm and 46.3 degrees at 50 kOhm, both at slow_cold. The 50 kOhm entry is caught by
+3.7 degrees only, because the wiring of ``hi`` (108.7 fF) and the 5 fF cap still
+compensate the loop at the lowest crossover. The other three faults read as in the run on
+2bbf28f.
