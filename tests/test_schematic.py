@@ -149,6 +149,10 @@ def test_changed_amplifier_size_reaches_its_schematic(project):
     assert (follower["w"], follower["l"], follower["ng"]) == ("50u", "0.5u", "10")
     assert attributes(schematic, "CC")["m"] == "3"
     assert attributes(schematic, "MFS") == before
+    layout = (project / "build" / "layout" / "tia_amp.params.tcl").read_text()
+    assert "set follower {w 50.0 l 0.5 ng 10}\n" in layout
+    assert "set cc_count 3\n" in layout
+    assert "set sink {w 105.0 l 1.0 ng 21}\n" in layout
 
 
 def test_amplifier_without_its_compensation_capacitor_fails(tmp_path):
@@ -242,3 +246,24 @@ def test_decoder_with_a_fractional_finger_count_fails(tmp_path):
     sizes.write_text(text[:start] + re.sub(r"ng = 2", "ng = 1.5", text[start:], count=1))
     with pytest.raises(design.DesignError, match="dec"):
         design.decoder(design.load(sizes), str(sizes))
+
+
+def test_compensation_capacitor_too_small_for_a_top_contact_stops_the_layout(project):
+    sizes = project / "design" / "tia.toml"
+    sizes.write_text(re.sub(r"(\[amp.cc\][^\[]*?side = )[0-9.]+", r"\g<1>1.69", sizes.read_text()))
+    assert make(project, "schematic").returncode == 0
+
+    result = make(project, "build/layout/tia_amp.gds")
+    assert result.returncode != 0
+    assert "cc of 1.69 um is under the 1.7 um" in result.stdout + result.stderr
+    assert not (project / "build" / "layout" / "tia_amp.gds").exists()
+
+
+def test_compensation_capacitor_of_the_least_side_is_drawn(project):
+    sizes = project / "design" / "tia.toml"
+    sizes.write_text(re.sub(r"(\[amp.cc\][^\[]*?side = )[0-9.]+", r"\g<1>1.7", sizes.read_text()))
+    assert make(project, "schematic").returncode == 0
+
+    result = make(project, "build/layout/tia_amp.gds")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (project / "build" / "layout" / "tia_amp.gds").exists()
