@@ -157,7 +157,7 @@ proc draw_row {index units x y0} {
         rectangle m2 [expr {$left - $reach}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
         lappend stubs [list $index down $gate [expr {$left - $reach / 2}] $y]
     }
-    dict set rows $index [list $bottom $top]
+    dict set rows $index [list $bottom $top $x]
     return $x
 }
 
@@ -271,17 +271,7 @@ proc tie {net x y} {
 set ring_margin 1.5
 set pair_bottom [expr {[lindex [dict get $rows 2] 0] - $ring_margin}]
 set pair_top [expr {[lindex [dict get $rows 3] 1] + $ring_margin}]
-set pair_right [expr {$rows_left + 2 * $ring_margin}]
-foreach pair_row $pair_rows {
-    set width 0
-    set previous ""
-    foreach u $pair_row {
-        set gap [expr {[dict get $u gate] eq $previous ? $unit_gap : $group_gap}]
-        set width [expr {$width + $gap + 2 * [half_width [dict get $u device]]}]
-        set previous [dict get $u gate]
-    }
-    set pair_right [expr {max($pair_right, $rows_left + $width + $ring_margin)}]
-}
+set pair_right [expr {max([lindex [dict get $rows 2] 2], [lindex [dict get $rows 3] 2]) + $ring_margin}]
 ring hvpsc hvpsd $rows_left $pair_bottom $pair_right $pair_top
 tie vss $rows_left $pair_bottom
 
