@@ -8,17 +8,11 @@ layout: build/layout/tia_fb.gds build/layout/tia_amp.gds
 
 # Magic reads its script from the project root and would wait on stdin after a
 # Tcl error, so stdin is closed and a missing raw GDS stops the rule.
-build/layout/tia_fb.gds: layout/tia_fb.tcl layout/draw.tcl layout/extblock.py build/layout/tia_fb.params.tcl
-	rm -f build/layout/tia_fb.magic.gds $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_fb.tcl < /dev/null
-	test -f build/layout/tia_fb.magic.gds
-	$(PYTHON_EXE) layout/extblock.py build/layout/tia_fb.magic.gds $@
-
-build/layout/tia_amp.gds: layout/tia_amp.tcl layout/draw.tcl build/layout/tia_amp.params.tcl
-	rm -f build/layout/tia_amp.magic.gds $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_amp.tcl < /dev/null
-	test -f build/layout/tia_amp.magic.gds
-	$(PYTHON_EXE) layout/extblock.py build/layout/tia_amp.magic.gds $@
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py build/layout/%.params.tcl
+	rm -f build/layout/$*.magic.gds $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null
+	test -f build/layout/$*.magic.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*.magic.gds $@
 
 # The picture in doc/ is committed; this redraws it from the built GDS.
 pictures: build/layout/tia_amp.gds
