@@ -21,7 +21,7 @@ SETTLE = ROOT / "benches" / "settle.py"
 STEPS = ("14n", "10n", "5n")
 STOP = re.compile(r"timestep too small", re.IGNORECASE)
 STOP_TIME = re.compile(r"timestep too small;\s*time\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
-TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
+TRAN = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 # The operating point at time 0 comes before any step, so the same sample gives the same

@@ -218,6 +218,9 @@ def test_stops_in_both_edges_are_known(tmp_path):
     ({"typical_sample_4": {"log": "", "figures": {"t_wake_6k25": 0.3}}}, "neither stopped nor measured"),
     ({"typical_sample_3": {"deck": DECK.replace("tran 5n 13.3u 0 1u", "tran 5n 13.3u")}}, "one tran line"),
     ({"typical_sample_3": {"deck": DECK + "tran 5n 13.3u 0 1u\n"}}, "one tran line"),
+    # a tran line with no step limit, last before .endc, must not take the lines below it
+    ({"typical_sample_3": {"deck": DECK.replace("tran 5n 13.3u 0 1u\nwrdata wake.dat pd", "wrdata wake.dat pd\ntran 5n 13.3u")}},
+     "one tran line"),
 ])
 def test_runs_nothing_can_stand_in_for_fail(tmp_path, special, message):
     with pytest.raises(rerun.RerunError, match=message):
