@@ -1,10 +1,11 @@
-tia loop gain between the amplifier and the feedback bank, four settings
-* Each copy is tia_amp, tia_fb and tia_bias wired as in tia, with the selects driven
+tia loop gain between the amplifier and the feedback bank, the four settings in turn
+* One copy of tia_amp, tia_fb and tia_bias wired as in tia, with the selects driven
 * directly and the loop broken between the amplifier's output oa and the bank's out ob.
 * There a series source and a shunt current source inject in turn (Middlebrook's double
 * injection, in Tian's form), and the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) of each
-* setting goes to loop.dat as its real and imaginary parts. The load and the sensor model
-* sit where they sit in tia.
+* setting goes to loop.dat as its real and imaginary parts. The selects step from s0 (6.25
+* kOhm) to s3 (50 kOhm), two AC sweeps each. The load and the sensor model sit where they
+* sit in tia.
 .subckt tia_loop in oa ob pd s0 s1 s2 s3 vdd vss
 xamp in vref pd vbn vbp vcp oa vdd vss tia_amp
 xfb in ob s0 s1 s2 s3 vdd vss tia_fb
@@ -13,70 +14,92 @@ xbias pd vbn vbp vcp vref vdd vss tia_bias
 
 vdd vdd 0 {vdd}
 vpd pd 0 dc 0
-x6k25 in0 oa0 ob0 pd vdd 0 0 0 vdd 0 tia_loop
-x12k5 in1 oa1 ob1 pd 0 vdd 0 0 vdd 0 tia_loop
-x25k in2 oa2 ob2 pd 0 0 vdd 0 vdd 0 tia_loop
-x50k in3 oa3 ob3 pd 0 0 0 vdd vdd 0 tia_loop
-.include $ROOT/build/benches/tia.nodeset
+vs0 s0 0 dc 0
+vs1 s1 0 dc 0
+vs2 s2 0 dc 0
+vs3 s3 0 dc 0
+xtia in oa ob pd s0 s1 s2 s3 vdd 0 tia_loop
+.include $ROOT/build/benches/xtia.nodeset
+.csparam supply={vdd}
 
-* PROBES: v(ob) - v(oa) is the injected voltage, and the current source pushes into ob
-vp0 ob0 oa0 dc 0 ac 1
-vp1 ob1 oa1 dc 0 ac 1
-vp2 ob2 oa2 dc 0 ac 1
-vp3 ob3 oa3 dc 0 ac 1
-ip0 0 ob0 dc 0 ac 0
-ip1 0 ob1 dc 0 ac 0
-ip2 0 ob2 dc 0 ac 0
-ip3 0 ob3 dc 0 ac 0
+* PROBE: v(ob) - v(oa) is the injected voltage, and the current source pushes into ob
+vp ob oa dc 0 ac 1
+ip 0 ob dc 0 ac 0
 
 * SENSOR AND LOAD
-cs0 in0 0 3p
-cs1 in1 0 3p
-cs2 in2 0 3p
-cs3 in3 0 3p
-cl0 oa0 0 2p
-cl1 oa1 0 2p
-cl2 oa2 0 2p
-cl3 oa3 0 2p
+cs in 0 3p
+cl oa 0 2p
 
 .options itl1=1000
 
 .control
 set num_threads=1
 
-* voltage injection: Tv = -v(oa) / v(ob)
+* 6k25: select s0, voltage injection Tv = -v(oa) / v(ob) in plot ac1, then current
+* injection in plot ac2: of the current into ob, i(vp) returns to oa through the
+* probe, so Ti = i(vp) / (1 - i(vp))
+alter vs0 dc = $&supply
+alter vp acmag = 1
+alter ip acmag = 0
 ac dec 20 10k 500meg
-let tv0 = -v(oa0) / v(ob0)
-let tv1 = -v(oa1) / v(ob1)
-let tv2 = -v(oa2) / v(ob2)
-let tv3 = -v(oa3) / v(ob3)
-
-* current injection: of the current into ob, i(vp) returns to oa through the probe, so
-* Ti = i(vp) / (1 - i(vp))
-alter vp0 acmag = 0
-alter vp1 acmag = 0
-alter vp2 acmag = 0
-alter vp3 acmag = 0
-alter ip0 acmag = 1
-alter ip1 acmag = 1
-alter ip2 acmag = 1
-alter ip3 acmag = 1
+let tv = -v(oa) / v(ob)
+alter vp acmag = 0
+alter ip acmag = 1
 ac dec 20 10k 500meg
-let ti0 = i(vp0) / (1 - i(vp0))
-let ti1 = i(vp1) / (1 - i(vp1))
-let ti2 = i(vp2) / (1 - i(vp2))
-let ti3 = i(vp3) / (1 - i(vp3))
+let ti = i(vp) / (1 - i(vp))
+let t_6k25 = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 
-let t_6k25 = (ac1.tv0 * ti0 - 1) / (ac1.tv0 + ti0 + 2)
-let t_12k5 = (ac1.tv1 * ti1 - 1) / (ac1.tv1 + ti1 + 2)
-let t_25k = (ac1.tv2 * ti2 - 1) / (ac1.tv2 + ti2 + 2)
-let t_50k = (ac1.tv3 * ti3 - 1) / (ac1.tv3 + ti3 + 2)
-let re_6k25 = real(t_6k25)
-let im_6k25 = imag(t_6k25)
-let re_12k5 = real(t_12k5)
-let im_12k5 = imag(t_12k5)
-let re_25k = real(t_25k)
-let im_25k = imag(t_25k)
+* 12k5: select s1, voltage injection Tv = -v(oa) / v(ob) in plot ac3, then current
+* injection in plot ac4: of the current into ob, i(vp) returns to oa through the
+* probe, so Ti = i(vp) / (1 - i(vp))
+alter vs0 dc = 0
+alter vs1 dc = $&supply
+alter vp acmag = 1
+alter ip acmag = 0
+ac dec 20 10k 500meg
+let tv = -v(oa) / v(ob)
+alter vp acmag = 0
+alter ip acmag = 1
+ac dec 20 10k 500meg
+let ti = i(vp) / (1 - i(vp))
+let t_12k5 = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+
+* 25k: select s2, voltage injection Tv = -v(oa) / v(ob) in plot ac5, then current
+* injection in plot ac6: of the current into ob, i(vp) returns to oa through the
+* probe, so Ti = i(vp) / (1 - i(vp))
+alter vs1 dc = 0
+alter vs2 dc = $&supply
+alter vp acmag = 1
+alter ip acmag = 0
+ac dec 20 10k 500meg
+let tv = -v(oa) / v(ob)
+alter vp acmag = 0
+alter ip acmag = 1
+ac dec 20 10k 500meg
+let ti = i(vp) / (1 - i(vp))
+let t_25k = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
+
+* 50k: select s3, voltage injection Tv = -v(oa) / v(ob) in plot ac7, then current
+* injection in plot ac8: of the current into ob, i(vp) returns to oa through the
+* probe, so Ti = i(vp) / (1 - i(vp))
+alter vs2 dc = 0
+alter vs3 dc = $&supply
+alter vp acmag = 1
+alter ip acmag = 0
+ac dec 20 10k 500meg
+let tv = -v(oa) / v(ob)
+alter vp acmag = 0
+alter ip acmag = 1
+ac dec 20 10k 500meg
+let ti = i(vp) / (1 - i(vp))
+let t_50k = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
+
+let re_6k25 = real(ac2.t_6k25)
+let im_6k25 = imag(ac2.t_6k25)
+let re_12k5 = real(ac4.t_12k5)
+let im_12k5 = imag(ac4.t_12k5)
+let re_25k = real(ac6.t_25k)
+let im_25k = imag(ac6.t_25k)
 let re_50k = real(t_50k)
 let im_50k = imag(t_50k)
 set wr_singlescale

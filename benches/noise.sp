@@ -3,19 +3,19 @@ tia input-referred noise, 50 kOhm setting
 * and 2 pF at out, one point at 2 MHz, referred to the input current in pA/rtHz.
 vdd vdd 0 {vdd}
 vpd pd 0 dc 0
-x50k in3 out3 pd vdd vdd vdd 0 tia
-.include $ROOT/build/benches/tia.nodeset
+xtia in out pd vdd vdd vdd 0 tia
+.include $ROOT/build/benches/xtia.nodeset
 
 * SENSOR AND LOAD
-is3 0 in3 dc 0 ac 1
-cs3 in3 0 3p
-cl3 out3 0 2p
+is 0 in dc 0 ac 1
+cs in 0 3p
+cl out 0 2p
 
 .options itl1=1000
 
 .control
 set num_threads=1
-noise v(out3) is3 lin 1 2meg 2meg
+noise v(out) is lin 1 2meg 2meg
 setplot noise1
 let in_2meg_50k = inoise_spectrum * 1e12
 print in_2meg_50k

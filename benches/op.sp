@@ -1,41 +1,48 @@
-tia supply current and offset with pd released and asserted, four gain codes
-* Both figures come from operating points. Each copy has its own supply, and each supply
-* figure is the largest of the four. vos is the input node against vref at 50 kOhm.
-vdd0 vdd0 0 {vdd}
-vdd1 vdd1 0 {vdd}
-vdd2 vdd2 0 {vdd}
-vdd3 vdd3 0 {vdd}
+tia supply current and offset with pd released and asserted, the four gain codes in turn
+* All figures come from operating points of one copy of tia, stepped through the gain codes
+* (g1 g0 from 00 to 11). idd_active is the largest of the four codes, and vos is the input
+* node against vref at 50 kOhm.
+vdd vdd 0 {vdd}
 vpd pd 0 dc 0
-x6k25 in0 out0 pd 0 0 vdd0 0 tia
-x12k5 in1 out1 pd vdd1 0 vdd1 0 tia
-x25k in2 out2 pd 0 vdd2 vdd2 0 tia
-x50k in3 out3 pd vdd3 vdd3 vdd3 0 tia
-.include $ROOT/build/benches/tia.nodeset
+vg0 g0 0 dc 0
+vg1 g1 0 dc 0
+xtia in out pd g0 g1 vdd 0 tia
+.include $ROOT/build/benches/xtia.nodeset
+.csparam supply={vdd}
 
 * SENSOR AND LOAD
-cs0 in0 0 3p
-cs1 in1 0 3p
-cs2 in2 0 3p
-cs3 in3 0 3p
-cl0 out0 0 2p
-cl1 out1 0 2p
-cl2 out2 0 2p
-cl3 out3 0 2p
+cs in 0 3p
+cl out 0 2p
 
-* The guided operating point takes 60 to 130 Newton iterations, and the one with pd
-* asserted up to a few hundred more, past ngspice's default of 100.
+* The guided operating point takes about 100 to 130 Newton iterations, and the one with pd
+* asserted up to a few hundred, past ngspice's default of 100.
 .options itl1=1000
 
 .control
 set num_threads=1
+
+* pd low, 6k25, 12k5, 25k, 50k; the 50 kOhm point gives vos
 op
-let idd_active = -min(i(vdd0), min(i(vdd1), min(i(vdd2), i(vdd3)))) * 1e3
-let vos = (v(in3) - v(x50k.vref)) * 1e3
+let idd_6k25 = -i(vdd)
+alter vg0 dc = $&supply
+op
+let idd_12k5 = -i(vdd)
+alter vg0 dc = 0
+alter vg1 dc = $&supply
+op
+let idd_25k = -i(vdd)
+alter vg0 dc = $&supply
+op
+let idd_50k = -i(vdd)
+let vos = (v(in) - v(xtia.vref)) * 1e3
+let idd_active = max(op1.idd_6k25, max(op2.idd_12k5, max(op3.idd_25k, idd_50k))) * 1e3
 print idd_active vos
-let supply = v(vdd0)
+
+* pd high, at 50k: the decoder holds every select low in power-down, so the gain code
+* does not reach the bank
 alter vpd dc = $&supply
 op
-let idd_pd = -min(i(vdd0), min(i(vdd1), min(i(vdd2), i(vdd3)))) * 1e6
+let idd_pd = -i(vdd) * 1e6
 print idd_pd
 .endc
 .end

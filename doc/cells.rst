@@ -508,6 +508,18 @@ corners or the first mismatch samples to finish.
      - 20 ns, then 14 ns
      - samples 11 and 38 finished on the second run, but signoff voids every run whose log
        holds an ngspice error, so a stop cannot be run round inside the deck
+   * - one copy stepped through the four gain codes, a transient from its own operating
+       point for each code (the plan's one copy per bench)
+     - free in power-down
+     - 17 of 43 runs stopped, slow_cold among them, each in one of its four transients
+       at 0.3 to 1.0 us after the release, naming ``xtia.xamp.f1``
+   * - the same, with a 10 MHz sine from the release on
+     - free in power-down
+     - 2 of the 15 samples that had stopped in a first run of the stepped copy stopped
+       again, and a run took about 30 s against about 20 s
+   * - the same, with the 10 MHz sine cancelled 1.2 us after the release by a second one
+     - free in power-down
+     - 4 of those 15 samples stopped, and the typical corner in two of its transients
 
 No change of the circuit removed the runaway, and an RC delay read by an inverter is
 sound on silicon. The logic is back at the sizes of its function, since the 1 um gates
@@ -554,6 +566,17 @@ Newton iterations. Most of the rest is spent in the two cascades of logic edges,
 release (2300 to 2800), where the steps fall to 20 ps across edges of up to 22 V/ns. The
 counts come from runs of the deck, with and without the pacers, that end at times between
 0.5 and 13.3 us.
+
+The wake bench keeps four copies of ``tia`` side by side, although the plan asks every
+bench for one copy that steps through the gain codes and the other benches do so. One
+copy costs far less per Newton iteration (1.1 ms against 5.3 ms on the typical deck, one
+run alone), and a run of the stepped copy took about 20 s against about 35 s. But each of
+its four transients crosses the delay edges on its own, with longer steps than four copies
+whose edges fall at different times allow, and in the local run of 2026-12-21 on the work
+tree 17 of the 43 runs stopped, slow_cold among them (table above). signoff leaves every
+row of a stopped corner run unmeasured, and our own rerun stands in only for mismatch
+samples, so the stepped wake deck would fail the sign-off run. Each transient of the
+stepped copy wrote its own file, so the settling measure would have been unchanged.
 
 Rules for the OTA
 -----------------

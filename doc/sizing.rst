@@ -255,28 +255,43 @@ vref no longer leaves the window millivolts away from its value.
 Operating point of the benches
 ------------------------------
 
-Every bench starts from a DC operating point. ``make netlist`` writes
-``build/benches/tia.nodeset`` (``kakrxsizer nodeset``), a ``.nodeset`` line for each of
-the four copies that the benches instantiate: the reference lines and the amplifier's
-nodes from the typical figures of ``design/tia.toml``, and the logic at its level with
-the window closed and the copy's own gain code. The build stops when a deck that
-includes the file finds a node of one of its copies missing or a value that is not a
-number (``tests/test_nodeset.py``). The core's NMOS line ``na`` is left out: set to its
-typical 0.64 V, 57 mV from its slow_cold value in weak inversion, it sent the operating
-point at slow_cold through every fallback of ngspice to a transient one that had not
-settled, and that point read 0.540 mA of supply against 0.523 mA. Without it the
-operating point converges directly at every corner, in 61 to 125 Newton iterations. The
-``op`` bench reads the supply with ``pd`` asserted from a second operating point, which
-took up to about 360 more iterations in the runs we counted, because ``in`` and ``vref``
-are held only by leakage then.
+Every bench starts from a DC operating point. The ``op``, ``ac``, ``loop`` and ``noise``
+benches hold one copy of ``tia`` (the loop bench one copy of its three cells), named
+``xtia``, and step it through the four gain codes by ``alter`` of the sources on ``g0`` and
+``g1`` (or on the selects) between analyses. The wake bench keeps four copies side by
+side, one per code, for the reason given in ``doc/cells.rst``. ``make netlist`` writes the
+node guesses of both from the typical figures of ``design/tia.toml`` (``kakrxsizer
+nodeset``):
 
-The per-run times below are from ``signoff sim signoff/tia.toml op wake startup --schematic
---corner typical,slow_cold --samples 0`` on 2026-12-20 on the sizes of commit 373dc86, six
-runs at once on eight cores, each taken from the deck's writing to the last line of its log,
-beside the plan's budgets. Each includes 3 to 4 s of netlist parsing and expansion for four
-copies of ``tia``. The wake row is from the same command for the wake bench alone, two runs
-at once, and the ac, loop and noise rows from ``signoff sim signoff/tia.toml ac loop noise
---schematic --samples 40``, six runs at once, both on the sizes of commit 6470dd4.
+* ``build/benches/tia.nodeset`` for the four copies of the wake bench, with the reference
+  lines, the amplifier's nodes, the logic of ``tia_bias`` at its level with the window
+  closed, and the decoder and switch drivers at each copy's own gain code;
+* ``build/benches/xtia.nodeset`` for the stepped copy, with the same nodes but no decoder
+  or switch driver, since one guess must serve all four codes, and every node of the
+  feedback bank at vref instead.
+
+The bank's nodes are guessed because, left free, the operating point of mismatch sample 8
+at 50 kOhm, just after the switch to that code, met a singular matrix at a series node of
+the selected branch and went on through gmin stepping. The build stops when a deck finds
+a node of one of its copies missing from the file it includes, a value that is not a
+number, or a copy that the file does not cover (``tests/test_nodeset.py``). The core's NMOS
+line ``na`` is left out: set to its typical 0.64 V, 57 mV from its slow_cold value in weak
+inversion, it sent the operating point at slow_cold through every fallback of ngspice to a
+transient one that had not settled, and that point read 0.540 mA of supply against 0.523
+mA. The ``op`` bench reads the supply with ``pd`` asserted from one further operating point
+at 50 kOhm, since the decoder holds every select low in power-down. That point takes a few
+hundred iterations, because ``in`` and ``vref`` are held only by leakage then.
+
+The per-run times below are taken from the deck's writing to the last line of its log,
+beside the plan's budgets. The ``op``, ``ac``, ``loop`` and ``noise`` rows are from
+``signoff sim signoff/tia.toml BENCH --corner typical,slow_cold --samples 0`` on
+2026-12-21, on the one-copy decks of this change, two runs at once held to two cores
+(``taskset -c 2,3``). ``op``, ``ac`` and ``noise`` ran on the schematic, and ``loop`` on the
+extracted ``tia_amp`` and ``tia_fb``, as in sign-off. The ``wake`` and ``startup`` rows are
+from ``signoff sim signoff/tia.toml op wake startup --schematic --corner
+typical,slow_cold --samples 0`` on 2026-12-20 on the sizes of commit 373dc86, six runs at
+once on eight cores (the wake row from the wake bench alone, two runs at once). Both decks
+are unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -286,8 +301,8 @@ at once, and the ac, loop and noise rows from ``signoff sim signoff/tia.toml ac 
      - slow_cold
      - budget
    * - ``op``
-     - 9 s
-     - 10 s
+     - 2.2 s
+     - 3.3 s
      - 1 s
    * - ``wake``
      - 43 s
@@ -298,29 +313,31 @@ at once, and the ac, loop and noise rows from ``signoff sim signoff/tia.toml ac 
      - 19 s
      - 10 s
    * - ``ac``
-     - 6 s
-     - 6 s
+     - 2.1 s
+     - 2.2 s
      - 2 s
    * - ``loop``
-     - 5 s
-     - 4 s
+     - 3.8 s
+     - 4.3 s
      - 3 s
    * - ``noise``
-     - 1 s
-     - 1 s
+     - 1.0 s
+     - 0.7 s
      - 1 s
 
-Every bench but ``noise`` is over its budget, and each stays listed under
-``misses:benches`` in ``signoff/pending``. The machine ran slower during the wake runs than during the others: the
-same two wake decks with the old 20 ns limit through power-down took 47 s each, four runs
-at once, against 43 s with the pacers, so the free steps save about 8%. A wake run at typical
-takes about 770 time points at 5 Newton iterations each, most of them in the logic edges
-after the assertion and after the release (``doc/cells.rst``). Device evaluation of PSP103
-takes most of each iteration. In ``rusage`` of the typical ``op`` deck, the operating point
-with ``pd`` asserted takes 524 of its 588 iterations, and without the node guesses the one
-with ``pd`` low takes 1755, so the guesses stay. In ``rusage`` of the typical ac deck, 2.5 s of
-its 5.5 s go to parsing and expansion and 2.8 s to the operating point, and the sweep of 94
-frequencies takes 0.35 s.
+With four copies side by side, the same benches took 9 to 10 s (``op``), 6 s (``ac``) and 4
+to 6 s (``loop``) a run, in the runs of the earlier table. One copy stepped through the
+codes costs about a fifth as much per Newton iteration as four, and its netlist is parsed
+and expanded in about 0.6 s against 3 to 4 s. The ``op`` bench spends most of the rest on
+its operating point with ``pd`` asserted, and the ``loop`` bench on the operating point that
+ngspice solves again before each of its eight sweeps. Every bench but ``noise`` is still
+over its budget, and each stays listed under ``misses:benches`` in ``signoff/pending``.
+
+A wake run at typical takes about 770 time points at 5 Newton iterations each, most of
+them in the logic edges after the assertion and after the release (``doc/cells.rst``).
+Device evaluation of PSP103 takes most of each iteration. The pacers of the wake deck save
+about 8% against the old 20 ns limit through power-down: the same two wake decks took 47
+s each with that limit, four runs at once, against 43 s.
 
 Checks
 ------

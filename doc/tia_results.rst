@@ -319,3 +319,54 @@ layout, since the loop bench reads the extracted ``tia_amp``. They read 8.0 degr
 3.7 degrees only, because the wiring of ``hi`` (108.7 fF) and the 5 fF cap still
 compensate the loop at the lowest crossover. The other three faults read as in the run on
 2bbf28f.
+
+One copy stepped through the gain codes
+---------------------------------------
+
+The ``op``, ``ac``, ``loop`` and ``noise`` benches now hold one copy of ``tia`` (or of its
+three cells) and step it through the four gain codes, where they held four copies side by
+side (``doc/sizing.rst``). The local run of ``make signoff`` on 2026-12-21 on the work tree
+of that change, six cores, gave every corner figure of the CI run on e86a3c4 back within
+1e-4 of its value but one, and the same wake runs stopped (samples 3, 17, 21 and 30). The
+exception is the supply with ``pd`` asserted, which is now read at 50 kOhm only and moved
+from 1.281 to 1.276 pA at slow_cold.
+
+The mismatch figures of 12.5, 25 and 50 kOhm changed, because a sample now holds one
+chip for all four codes, where the four copies each drew their own devices. The 6.25 kOhm
+figures and the noise, whose copy drew first in both decks, are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - four copies (e86a3c4)
+     - one copy stepped
+   * - ``tz_12k5_mc`` (kOhm)
+     - 12.52 to 12.67
+     - 12.54 to 12.67
+   * - ``tz_25k_mc`` (kOhm)
+     - 25.06 to 25.24
+     - 24.97 to 25.20
+   * - ``tz_50k_mc`` (kOhm)
+     - 49.99 to 50.24
+     - 49.99 to 50.30
+   * - ``bw_50k_mc`` (MHz), least
+     - 7.30
+     - 7.29
+   * - ``pm_12k5_mc`` (deg), least
+     - 58.12
+     - 58.04
+   * - ``pm_25k_mc`` (deg), least
+     - 58.50
+     - 58.39
+   * - ``pm_50k_mc`` (deg), least
+     - 59.01
+     - 58.99
+   * - ``idd_active_mc`` (mA), greatest
+     - 0.80
+     - 0.79
+   * - ``offset_sigma`` (mV)
+     - 2.62
+     - 2.95
+
+All seven faults were caught in that run, with the figures given above.

@@ -27,8 +27,8 @@ def schematic(arguments):
 
 
 def guesses(arguments):
-    path = nodeset.write(arguments.design, arguments.output, sorted(Path(arguments.benches).glob("*.sp")))
-    print(f"nodeset: {path} written")
+    paths = nodeset.write(arguments.design, arguments.folder, sorted(Path(arguments.benches).glob("*.sp")))
+    print(f"nodeset: {', '.join(map(str, paths))} written")
 
 
 def size(arguments):
@@ -91,7 +91,7 @@ def main(argv=None):
     guess = commands.add_parser("nodeset", help="write the node guesses of the benches' operating point")
     guess.add_argument("--design", default="design/tia.toml")
     guess.add_argument("--benches", default="benches")
-    guess.add_argument("--output", default=nodeset.INCLUDE)
+    guess.add_argument("--folder", default=nodeset.FOLDER)
     guess.set_defaults(run=guesses)
     again = commands.add_parser("rerun", help="run again the runs of a sign-off bench that ngspice stopped")
     again.add_argument("bench")

@@ -8,9 +8,14 @@ from pathlib import Path
 from . import design
 from .topology import DECODER_INPUTS
 
-# instance name and gain code (g1, g0) of each copy, as the benches name them
+# The wake bench holds four copies side by side, each at its own gain code (g1, g0), and
+# every other bench one copy that steps through the codes, so that one guesses only the
+# nodes that no code moves
 COPIES = {"x6k25": (0, 0), "x12k5": (0, 1), "x25k": (1, 0), "x50k": (1, 1)}
-INCLUDE = "build/benches/tia.nodeset"
+STEPPED = "xtia"
+CELLS = ("tia", "tia_loop")
+FOLDER = "build/benches"
+FILES = {"tia.nodeset": tuple(COPIES), "xtia.nodeset": (STEPPED,)}    # file name to its copies
 
 HIGH, LOW = "high", "low"
 
@@ -53,6 +58,14 @@ NODES = {
     "xbias.g1a": HIGH, "xbias.g1b": LOW, "xbias.g2a": HIGH, "xbias.g2b": LOW, "xbias.g3a": HIGH,
 }
 
+# With no input current every node of tia_fb sits at vref, whichever branch is selected.
+# Left free in the stepped copy, the series nodes of a branch just selected gave a singular
+# matrix in the first Newton solve, and ngspice went on through gmin stepping.
+BANK = {
+    **{f"xfb.x{branch}": "vref_v" for branch in range(4)},
+    **{f"xfb.r{branch}_{index}": "vref_v" for branch, count in enumerate((1, 2, 4, 8)) for index in range(1, count)},
+}
+
 
 class NodesetError(Exception):
     pass
@@ -76,19 +89,24 @@ def _decoder(code):
     return levels
 
 
+def _nodes(copy):
+    if copy == STEPPED:
+        return {**NODES, **BANK}
+    return {**NODES, **_decoder(COPIES[copy])}
+
+
 def required(copy):
     """Every node the file sets for a copy, relative to the copy."""
-    return (*NODES, *_decoder(COPIES[copy]))
+    return tuple(_nodes(copy))
 
 
 def values(sizes, path="design"):
     """Voltage (V) of every node of one copy at typical, for each gain code."""
     supply = design._number(sizes, "figures.typical.vdd_v", path)
     result = {}
-    for copy, code in COPIES.items():
-        nodes = {**NODES, **_decoder(code)}
+    for copy in (*COPIES, STEPPED):
         result[copy] = {}
-        for node, source in nodes.items():
+        for node, source in _nodes(copy).items():
             if source == HIGH:
                 result[copy][node] = supply
             elif source == LOW:
@@ -100,7 +118,7 @@ def values(sizes, path="design"):
 
 def render(sizes, source="design/tia.toml", copies=tuple(COPIES)):
     lines = [f"* Written by kakrxsizer nodeset (make netlist) from {source}, figures at typical. Do not edit.",
-             "* One .nodeset line per copy of tia that the benches instantiate."]
+             f"* One .nodeset line for each copy of tia: {', '.join(copies)}."]
     for copy, nodes in values(sizes, source).items():
         if copy not in copies:
             continue
@@ -135,45 +153,50 @@ def parse(text, path):
 
 
 def copies_of(deck_text):
-    """Instance names of tia in a deck."""
+    """Instance names of tia, or of tia_loop, in a deck."""
     found = []
     for line in deck_text.splitlines():
         words = line.split()
-        if words and words[0][0] in "xX" and words[-1] == "tia":
+        if words and words[0][0] in "xX" and words[-1].lower() in CELLS:
             found.append(words[0].lower())
     return found
 
 
-def check(nodeset_path, decks):
-    """Every deck that includes the file finds a number for every node of each of its copies."""
-    nodeset_path = Path(nodeset_path)
-    if not nodeset_path.is_file():
-        raise NodesetError(f"{nodeset_path}: nodeset file not found")
-    nodes = parse(nodeset_path.read_text(), nodeset_path)
+def check(folder, decks):
+    """Every deck finds a number for every node of each of its copies in the file that it
+    includes, and holds no copy that the file does not cover."""
+    folder = Path(folder)
     for deck in decks:
         deck = Path(deck)
         text = deck.read_text()
-        if INCLUDE not in text:
-            continue
-        for copy in copies_of(text):
-            if copy not in COPIES:
-                raise NodesetError(f"{deck}: copy {copy} is none of {', '.join(COPIES)}, which the nodeset file covers")
-            for node in required(copy):
-                name = f"{copy}.{node}"
-                if name not in nodes:
-                    raise NodesetError(f"{nodeset_path} lacks {name}, which {deck} needs")
-                try:
-                    value = float(nodes[name])
-                except ValueError:
-                    value = math.nan
-                if not math.isfinite(value):
-                    raise NodesetError(f"{nodeset_path}: {name} is {nodes[name]!r}, not a number")
+        for name, covered in FILES.items():
+            if f"$ROOT/{FOLDER}/{name}" not in text:
+                continue
+            path = folder / name
+            if not path.is_file():
+                raise NodesetError(f"{path}: nodeset file not found")
+            nodes = parse(path.read_text(), path)
+            for copy in copies_of(text):
+                if copy not in covered:
+                    raise NodesetError(f"{deck}: copy {copy} is none of {', '.join(covered)}, which {name} covers")
+                for node in required(copy):
+                    key = f"{copy}.{node}"
+                    if key not in nodes:
+                        raise NodesetError(f"{path} lacks {key}, which {deck} needs")
+                    try:
+                        value = float(nodes[key])
+                    except ValueError:
+                        value = math.nan
+                    if not math.isfinite(value):
+                        raise NodesetError(f"{path}: {key} is {nodes[key]!r}, not a number")
 
 
-def write(design_path, output, decks):
+def write(design_path, folder, decks):
+    """Both nodeset files into folder, checked against the decks."""
     sizes = design.load(design_path)
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(render(sizes, design_path))
-    check(output, decks)
-    return output
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, copies in FILES.items():
+        (folder / name).write_text(render(sizes, design_path, copies))
+    check(folder, decks)
+    return [folder / name for name in FILES]
