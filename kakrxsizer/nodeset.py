@@ -61,9 +61,10 @@ NODES = {
 # With no input current every node of tia_fb sits at vref, whichever branch is selected.
 # Left free in the stepped copy, the series nodes of a branch just selected gave a singular
 # matrix in the first Newton solve, and ngspice went on through gmin stepping.
+UNITS = (1, 2, 4, 8)    # rppd units in series in each branch, as tia_fb.sch draws them
 BANK = {
-    **{f"xfb.x{branch}": "vref_v" for branch in range(4)},
-    **{f"xfb.r{branch}_{index}": "vref_v" for branch, count in enumerate((1, 2, 4, 8)) for index in range(1, count)},
+    **{f"xfb.x{branch}": "vref_v" for branch in range(len(UNITS))},
+    **{f"xfb.r{branch}_{index}": "vref_v" for branch, count in enumerate(UNITS) for index in range(1, count)},
 }
 
 
@@ -101,7 +102,7 @@ def required(copy):
 
 
 def values(sizes, path="design"):
-    """Voltage (V) of every node of one copy at typical, for each gain code."""
+    """Voltage (V) of every node of each copy at typical."""
     supply = design._number(sizes, "figures.typical.vdd_v", path)
     result = {}
     for copy in (*COPIES, STEPPED):

@@ -109,3 +109,7 @@ def test_a_copy_the_file_does_not_cover_fails(tmp_path, deck, copy):
 
 def test_a_deck_without_an_include_needs_nothing(tmp_path):
     nodeset.check(tmp_path, [ROOT / "benches" / "startup.sp"])
+
+
+def test_the_guessed_bank_is_the_bank_of_the_design_file():
+    assert nodeset.UNITS == tuple(SIZES["fb"]["units"])
