@@ -4,8 +4,10 @@ tia loop gain between the amplifier and the feedback bank, the four settings in 
 * There a series source and a shunt current source inject in turn (Middlebrook's double
 * injection, in Tian's form), and the loop gain T = (Tv Ti - 1) / (Tv + Ti + 2) of each
 * setting goes to loop.dat as its real and imaginary parts. The selects step from s0 (6.25
-* kOhm) to s3 (50 kOhm), two AC sweeps each. The load and the sensor model sit where they
-* sit in tia.
+* kOhm) to s3 (50 kOhm), two AC sweeps each: Tv = -v(oa) / v(ob) from the voltage
+* injection, and Ti = i(vp) / (1 - i(vp)) from the current injection, since of the current
+* into ob, i(vp) returns to oa through the probe. The load and the sensor model sit where
+* they sit in tia.
 .subckt tia_loop in oa ob pd s0 s1 s2 s3 vdd vss
 xamp in vref pd vbn vbp vcp oa vdd vss tia_amp
 xfb in ob s0 s1 s2 s3 vdd vss tia_fb
@@ -35,9 +37,7 @@ cl oa 0 2p
 .control
 set num_threads=1
 
-* 6k25: select s0, voltage injection Tv = -v(oa) / v(ob) in plot ac1, then current
-* injection in plot ac2: of the current into ob, i(vp) returns to oa through the
-* probe, so Ti = i(vp) / (1 - i(vp))
+* 6k25: select s0, plots ac1 and ac2
 alter vs0 dc = $&supply
 alter vp acmag = 1
 alter ip acmag = 0
@@ -49,9 +49,7 @@ ac dec 20 10k 500meg
 let ti = i(vp) / (1 - i(vp))
 let t_6k25 = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 
-* 12k5: select s1, voltage injection Tv = -v(oa) / v(ob) in plot ac3, then current
-* injection in plot ac4: of the current into ob, i(vp) returns to oa through the
-* probe, so Ti = i(vp) / (1 - i(vp))
+* 12k5: select s1, plots ac3 and ac4
 alter vs0 dc = 0
 alter vs1 dc = $&supply
 alter vp acmag = 1
@@ -64,9 +62,7 @@ ac dec 20 10k 500meg
 let ti = i(vp) / (1 - i(vp))
 let t_12k5 = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 
-* 25k: select s2, voltage injection Tv = -v(oa) / v(ob) in plot ac5, then current
-* injection in plot ac6: of the current into ob, i(vp) returns to oa through the
-* probe, so Ti = i(vp) / (1 - i(vp))
+* 25k: select s2, plots ac5 and ac6
 alter vs1 dc = 0
 alter vs2 dc = $&supply
 alter vp acmag = 1
@@ -79,9 +75,7 @@ ac dec 20 10k 500meg
 let ti = i(vp) / (1 - i(vp))
 let t_25k = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
 
-* 50k: select s3, voltage injection Tv = -v(oa) / v(ob) in plot ac7, then current
-* injection in plot ac8: of the current into ob, i(vp) returns to oa through the
-* probe, so Ti = i(vp) / (1 - i(vp))
+* 50k: select s3, plots ac7 and ac8
 alter vs2 dc = 0
 alter vs3 dc = $&supply
 alter vp acmag = 1
