@@ -339,6 +339,68 @@ Device evaluation of PSP103 takes most of each iteration. The pacers of the wake
 about 8% against the old 20 ns limit through power-down: the same two wake decks took 47
 s each with that limit, four runs at once, against 43 s.
 
+Time of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``make signoff`` on commit 154a873 on 2026-12-21, held to two cores
+(``taskset -c 2,3``). ``signoff run signoff/tia.toml`` took 1265 s, of which the spec group
+took 1165 s, the faults 98 s and DRC, LVS and extraction 26 s. The table sums the run times
+of each bench in ``build/signoff/tia/spec``, from the writing of each deck to the last line
+of its log, with two runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - run time summed
+     - median per run
+     - plan's budget per run
+   * - ``wake``
+     - 43
+     - 1653 s
+     - 37.3 s
+     - 10 s
+   * - ``loop``
+     - 43
+     - 181 s
+     - 4.0 s
+     - 3 s
+   * - ``ac``
+     - 43
+     - 173 s
+     - 3.0 s
+     - 2 s
+   * - ``op``
+     - 43
+     - 167 s
+     - 3.3 s
+     - 1 s
+   * - ``noise``
+     - 43
+     - 61 s
+     - 1.1 s
+     - 1 s
+   * - ``startup``
+     - 3
+     - 49 s
+     - 17.4 s
+     - 10 s
+
+The wake bench takes 72% of the run time. Without it, the other benches, the faults and
+the layout checks of this run add up to about 440 s on two cores, so a sign-off run of 10
+minutes would leave the wake bench 160 s, or 7.4 s a run for its 43 runs. A typical wake run spends 29 of its 33 s in the transient (4559 Newton
+iterations, ``rusage all`` of the typical deck run alone on one core), and 23 s of it in
+loading the matrix, which is device evaluation of the 520 PSP103 and 120 r3_cmc instances
+of the four copies through OSDI. The netlist is parsed and expanded in 2 s. The sparse
+solver takes 4.8 s of the transient, and KLU (``.options klu``) cut that to 3.4 s on the
+same deck, about 4% of the run, while it moved the iteration count by 10%, so the deck
+keeps the default solver. One copy stepped through the four codes needs about as many
+iterations per code as four copies need together (``doc/cells.rst``), so the wake bench
+cannot fall below about 20 s a run with this circuit and this simulator, and the sign-off
+run below about 15 minutes on two cores. The rows ``misses:benches:*`` and
+``misses:ci:signoff_time`` of ``signoff/pending`` stay listed.
+
 Checks
 ------
 
