@@ -389,12 +389,14 @@ of its log, with two runs at once.
 
 The wake bench takes 72% of the run time. Without it, the other benches, the faults and
 the layout checks of this run add up to about 440 s on two cores, so a sign-off run of 10
-minutes would leave the wake bench 160 s, or 7.4 s a run for its 43 runs. A typical wake run spends 29 of its 33 s in the transient (4559 Newton
-iterations, ``rusage all`` of the typical deck run alone on one core), and 23 s of it in
-loading the matrix, which is device evaluation of the 520 PSP103 and 120 r3_cmc instances
+minutes would leave the wake bench 160 s, or 7.4 s a run for its 43 runs. The wake run of
+mismatch sample 1 at typical, run alone on one core with ``rusage all`` (the deck that
+``signoff sim signoff/tia.toml wake --corner typical --schematic`` wrote on 2026-12-21),
+spends 29 of its 33 s in the transient (4559 Newton iterations) and 23 s of it in loading
+the matrix, which is device evaluation of the 520 PSP103 and 120 r3_cmc instances
 of the four copies through OSDI. The netlist is parsed and expanded in 2 s. The sparse
 solver takes 4.8 s of the transient, and KLU (``.options klu``) cut that to 3.4 s on the
-same deck, about 4% of the run, while it moved the iteration count by 10%, so the deck
+same deck, run beside a sign-off run on other cores, about 4% of the run, while it moved the iteration count by 10%, so the deck
 keeps the default solver. One copy stepped through the four codes needs about as many
 iterations per code as four copies need together (``doc/cells.rst``), so the wake bench
 cannot fall below about 20 s a run with this circuit and this simulator, and the sign-off
