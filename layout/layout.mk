@@ -8,7 +8,7 @@ layout: build/layout/tia_fb.gds build/layout/tia_amp.gds
 
 # Magic reads its script from the project root and would wait on stdin after a
 # Tcl error, so stdin is closed and a missing raw GDS stops the rule.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py build/layout/%.params.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/extblock.py build/layout/%.params.tcl
 	rm -f build/layout/$*.magic.gds $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null
 	test -f build/layout/$*.magic.gds

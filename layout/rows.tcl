@@ -1,0 +1,334 @@
+# Needs layout/draw.tcl first. A generator sets nets and channel_left before it
+# routes, and reads rows, stubs and levels after it has drawn its rows.
+
+# DEVICES
+# Every device is drawn as units of a few fingers, so that the pairs can be
+# interleaved. Netgen adds the parallel units back into one device.
+
+proc unit_device {size fingers} {
+    dict create width [expr {[dict get $size w] / [dict get $size ng]}] count $fingers \
+        length [dict get $size l]
+}
+
+proc unit_count {size fingers} {
+    set count [dict get $size ng]
+    if {$count % $fingers != 0} {
+        error "[dict get $size ng] fingers do not split into units of $fingers"
+    }
+    expr {$count / $fingers}
+}
+
+proc unit {kind device gate high low} {
+    dict create kind $kind device $device gate $gate high $high low $low
+}
+
+# Units of two devices that share their gate net, as AB BA AB ..., with a dummy
+# finger tied to the rail at each end.
+proc interleave {kind size fingers first second rail} {
+    set device [unit_device $size $fingers]
+    set dummy [unit_device $size 1]
+    set units [list [unit $kind $dummy $rail $rail $rail]]
+    for {set i 0} {$i < [unit_count $size $fingers]} {incr i} {
+        set pair [list [unit $kind $device {*}$first] [unit $kind $device {*}$second]]
+        if {$i % 2} {
+            set pair [lreverse $pair]
+        }
+        lappend units {*}$pair
+    }
+    lappend units [unit $kind $dummy $rail $rail $rail]
+}
+
+set cells [dict create]
+
+proc mos {kind device} {
+    global cells
+    set key [list $kind {*}[dict values $device]]
+    if {![dict exists $cells $key]} {
+        dict set cells $key [mos_cell sg13_hv_$kind $device]
+    }
+    dict get $cells $key
+}
+
+# ROWS
+# A unit sends its even columns up and its odd columns down on Metal3 stubs to
+# Metal4 tracks above and below its row. Gates of a run of units on one net
+# share a Metal2 bar that reaches left of the run, where one stub takes it down.
+# The tracks run left to a channel of Metal3 columns, one for each net.
+
+set unit_gap 0.6
+set group_gap 1.6
+set reach 0.9
+set track_pitch 0.8
+set track_clear 0.6
+set gate_overhang [expr {[dict get $ruleset gate_to_polycont] + 0.15}]
+
+# A finger under 1 um has no room for a Metal2 strap between its gate bars, so
+# its two columns are led out on Metal1 to pads beyond the bars, the left one
+# past the reach of its group's gate bar.
+set narrow_width 1.0
+set narrow_left 1.35
+set narrow_right 0.6
+set narrow_margin 1.5
+
+proc narrow {device} {
+    global narrow_width
+    expr {[dict get $device width] < $narrow_width}
+}
+
+proc unit_half {u} {
+    global narrow_margin
+    switch [dict get $u kind] {
+        rppd - cmim {
+            expr {[dict get $u span] / 2}
+        }
+        default {
+            set device [dict get $u device]
+            set half [half_width $device]
+            if {[narrow $device]} {
+                set half [expr {$half + $narrow_margin}]
+            }
+            return $half
+        }
+    }
+}
+
+proc unit_height {u} {
+    switch [dict get $u kind] {
+        rppd - cmim {
+            dict get $u height
+        }
+        default {
+            dict get $u device width
+        }
+    }
+}
+
+# the nets a unit takes to the tracks above and below its row
+proc unit_sides {u} {
+    switch [dict get $u kind] {
+        rppd - cmim {
+            list [dict get $u up] [dict get $u down]
+        }
+        default {
+            list [list [dict get $u high]] [list [dict get $u low] [dict get $u gate]]
+        }
+    }
+}
+
+proc side_nets {units} {
+    set up {}
+    set down {}
+    foreach u $units {
+        lassign [unit_sides $u] ups downs
+        foreach net $ups {
+            if {[lsearch -exact $up $net] < 0} {
+                lappend up $net
+            }
+        }
+        foreach net $downs {
+            if {[lsearch -exact $down $net] < 0} {
+                lappend down $net
+            }
+        }
+    }
+    list $up $down
+}
+
+proc band {count} {
+    global track_pitch track_clear
+    expr {$count ? $track_clear + $track_pitch * ($count - 1) + 0.15 : 0}
+}
+
+proc row_height {units} {
+    set height 0
+    foreach u $units {
+        set height [expr {max($height, [unit_height $u])}]
+    }
+    return $height
+}
+
+proc narrow_straps {device x y0} {
+    global gate_offset narrow_left narrow_right
+    set width [dict get $device width]
+    set left [expr {$x + [column $device 0] - 0.15}]
+    set right [expr {$x + [column $device 1] + 0.15}]
+    set y [expr {$y0 + $width / 2}]
+    set inner_x [expr {$left - $narrow_left}]
+    set outer_x [expr {$right + $narrow_right}]
+    rectangle m1 [expr {$inner_x - 0.15}] [expr {$y - 0.08}] [expr {$x + [column $device 0]}] [expr {$y + 0.08}]
+    rectangle m1 [expr {$x + [column $device 1]}] [expr {$y - 0.08}] [expr {$outer_x + 0.15}] [expr {$y + 0.08}]
+    foreach pad [list $inner_x $outer_x] {
+        via via1 $pad $y
+    }
+    set gate_low [expr {$y0 - $gate_offset}]
+    set gate_high [expr {$y0 + $width + $gate_offset}]
+    foreach level [list $gate_low $gate_high] {
+        rectangle m2 $left [expr {$level - 0.15}] $right [expr {$level + 0.15}]
+    }
+    dict create left $left right $right inner $y outer $y inner_x $inner_x outer_x $outer_x \
+        gate_low $gate_low gate_high $gate_high
+}
+
+# Places a row with its diffusion from y0, starting at x, and records its
+# stubs and track levels. Returns the right end of the row.
+proc draw_row {index units x y0} {
+    global unit_gap group_gap reach stubs levels gate_overhang track_pitch track_clear rows
+    lassign [side_nets $units] up down
+    set height [row_height $units]
+    set bottom [expr {$y0 - $gate_overhang}]
+    set top [expr {$y0 + $height + $gate_overhang}]
+    foreach net $up {
+        dict set levels $index up $net [expr {$top + $track_clear + $track_pitch * [lsearch $up $net]}]
+    }
+    foreach net $down {
+        dict set levels $index down $net \
+            [expr {$bottom - $track_clear - $track_pitch * [lsearch $down $net]}]
+    }
+
+    set groups {}
+    set previous ""
+    foreach u $units {
+        set kind [dict get $u kind]
+        if {$kind in {rppd cmim}} {
+            set x [expr {$x + $group_gap + [unit_half $u]}]
+            draw_$kind $index $u $x $y0
+            set x [expr {$x + [unit_half $u]}]
+            set previous ""
+            continue
+        }
+        set device [dict get $u device]
+        set half [unit_half $u]
+        set gate [dict get $u gate]
+        set x [expr {$x + ($gate eq $previous ? $unit_gap : $group_gap) + $half}]
+        place [mos $kind $device] $x [expr {$y0 + [dict get $device width] / 2}]
+        if {[narrow $device]} {
+            set s [narrow_straps $device $x $y0]
+            lappend stubs [list $index up [dict get $u high] [dict get $s inner_x] [dict get $s inner]]
+            lappend stubs [list $index down [dict get $u low] [dict get $s outer_x] [dict get $s outer]]
+        } else {
+            set s [straps $device $x $y0 1]
+            lappend stubs [list $index up [dict get $u high] $x [dict get $s inner]]
+            lappend stubs [list $index down [dict get $u low] $x [dict get $s outer]]
+        }
+        if {$gate ne $previous} {
+            lappend groups [list $gate [dict get $s left] [dict get $s right] [dict get $s gate_low]]
+        } else {
+            lset groups end 2 [dict get $s right]
+        }
+        set x [expr {$x + $half}]
+        set previous $gate
+    }
+    foreach group $groups {
+        lassign $group gate left right y
+        rectangle m2 [expr {$left - $reach}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        lappend stubs [list $index down $gate [expr {$left - $reach / 2}] $y]
+    }
+    dict set rows $index [list $bottom $top $x]
+    return $x
+}
+
+proc row_levels {units} {
+    lassign [side_nets $units] up down
+    list [band [llength $up]] [band [llength $down]]
+}
+
+# Rows from y up, each gaps(i) above row i. Returns the top of the last row and
+# the right end of the widest.
+proc stack_rows {row_list gaps x y} {
+    global gate_overhang
+    set right_end 0
+    for {set index 0} {$index < [llength $row_list]} {incr index} {
+        set units [lindex $row_list $index]
+        lassign [row_levels $units] above below
+        set y0 [expr {$y + $below + $gate_overhang}]
+        set right_end [expr {max($right_end, [draw_row $index $units $x $y0])}]
+        set y [expr {$y0 + [row_height $units] + $gate_overhang + $above}]
+        if {$index < [llength $gaps]} {
+            set y [expr {$y + [lindex $gaps $index]}]
+        }
+    }
+    list $y $right_end
+}
+
+proc row_middle {index} {
+    global rows
+    lassign [dict get $rows $index] bottom top
+    expr {($bottom + $top) / 2}
+}
+
+# CHANNEL
+
+proc lane {net} {
+    global channel_left nets track_pitch
+    set index [lsearch -exact $nets $net]
+    if {$index < 0} {
+        error "net $net has no lane in the channel"
+    }
+    expr {$channel_left + $track_pitch * $index}
+}
+
+set reaches [dict create]
+proc reach_column {net y} {
+    global reaches
+    dict lappend reaches $net $y
+}
+
+# every stub to its track, and every track left to its lane
+proc route_tracks {} {
+    global stubs levels
+    set track_ends [dict create]
+    foreach stub $stubs {
+        lassign $stub index side net x y
+        set track [dict get $levels $index $side $net]
+        vertical m3 $x $y $track
+        via via2 $x $y
+        via via3 $x $track
+        set key [list $index $side $net]
+        if {![dict exists $track_ends $key] || [dict get $track_ends $key] < $x} {
+            dict set track_ends $key $x
+        }
+    }
+    dict for {key x} $track_ends {
+        lassign $key index side net
+        set track [dict get $levels $index $side $net]
+        horizontal m4 [lane $net] $x $track
+        via via3 [lane $net] $track
+        reach_column $net $track
+    }
+}
+
+# each lane from its lowest to its highest reach, and a pin on each port's lane
+proc finish_channel {ports} {
+    global reaches
+    dict for {net ys} $reaches {
+        vertical m3 [lane $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    }
+    set index 1
+    foreach net $ports {
+        if {![dict exists $reaches $net]} {
+            error "port $net reaches no device"
+        }
+        set ys [dict get $reaches $net]
+        pin $net $index m3 [lane $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+        incr index
+    }
+}
+
+# RINGS
+
+# A ring's thick-oxide diffusion is 0.4 um wide, because Magic grows ThickGateOx
+# around a 0.3 um tap to 0.84 um, under the 0.86 um of TGO.f.
+proc ring {contact diffusion x0 y0 x1 y1} {
+    foreach {left bottom right top} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1 $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
+        rectangle $diffusion [expr {$left - 0.2}] [expr {$bottom - 0.2}] [expr {$right + 0.2}] [expr {$top + 0.2}]
+        rectangle m1 [expr {$left - 0.2}] [expr {$bottom - 0.2}] [expr {$right + 0.2}] [expr {$top + 0.2}]
+        rectangle $contact [expr {$left - 0.08}] [expr {$bottom - 0.08}] [expr {$right + 0.08}] [expr {$top + 0.08}]
+    }
+}
+
+# a ring's Metal1 joined to the column of its net
+proc tie {net x y} {
+    horizontal m1 [lane $net] $x $y 0.4
+    stack [lane $net] $y 1 3
+    reach_column $net $y
+}
