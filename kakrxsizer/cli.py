@@ -18,8 +18,12 @@ def schematic(arguments):
     print(f"tia_fb: schematic {'updated' if changed else 'unchanged'}, layout parameters written")
     xschem.write_layout_parameters(
         Path(arguments.layout) / "tia_amp.params.tcl", views.tia_amp_layout(amp, sizes["kit"]), arguments.design)
+    bias_sizes = design.bias(sizes, arguments.design)
+    xschem.write_layout_parameters(
+        Path(arguments.layout) / "tia_bias.params.tcl", views.tia_bias_layout(bias_sizes, sizes["kit"]),
+        arguments.design)
     cells = {"tia_amp": views.tia_amp_instances(amp),
-             "tia_bias": views.tia_bias_instances(design.bias(sizes, arguments.design)),
+             "tia_bias": views.tia_bias_instances(bias_sizes),
              "tia_dec": views.tia_dec_instances(design.decoder(sizes, arguments.design))}
     for cell, instances in cells.items():
         changed = xschem.write_parameters(Path(arguments.xschem) / f"{cell}.sch", instances)

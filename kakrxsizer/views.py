@@ -110,6 +110,20 @@ def tia_bias_instances(sizes):
     return instances
 
 
+def tia_bias_layout(sizes, kit):
+    """Tcl variables for layout/tia_bias.tcl: dicts of the device, resistor and capacitor roles."""
+    def nested(table, keys):
+        return "{" + " ".join(
+            f"{role} {{" + " ".join(f"{key} {size[key]}" for key in keys) + "}" for role, size in table.items()) + "}"
+
+    return {
+        "kit": kit,
+        "devices": nested(sizes["devices"], ("w", "l", "ng")),
+        "resistors": nested(sizes["resistors"], ("w", "l", "count")),
+        "capacitors": nested(sizes["capacitors"], ("side", "count")),
+    }
+
+
 def tia_dec_instances(decoder):
     """Schematic instance name to its parameters, for xschem/tia_dec.sch."""
     return {name: _mos(decoder[role]) for name, role, _ in DECODER}

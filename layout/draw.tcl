@@ -84,8 +84,33 @@ proc column {device j} {
     expr {($j - [dict get $device count] / 2.0) * [finger_pitch $device]}
 }
 
+# Magic names a generated cell by a short hash of its parameters and draws into
+# a cell of that name if it exists, so two sizes can end up merged in one cell.
+# An older cell of the same name is renamed before the new one is made.
+set generated [dict create]
+set made [dict create]
+proc generate {device args} {
+    global generated made
+    set key [list $device {*}$args]
+    if {[dict exists $made $key]} {
+        return [dict get $made $key]
+    }
+    set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$args]]
+    set name ${device}_[magic::get_gencell_hash $parameters]
+    if {[dict exists $generated $name]} {
+        set older ${name}_[dict size $generated]
+        cellname rename $name $older
+        dict set generated $older [dict get $generated $name]
+        dict set made [dict get $generated $name] $older
+    }
+    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
+    dict set generated $cell $key
+    dict set made $key $cell
+    return $cell
+}
+
 proc mos_cell {kind device} {
-    magic::gencell_makecell sg13g2::$kind w [dict get $device width] l [dict get $device length] \
+    generate $kind w [dict get $device width] l [dict get $device length] \
         nf [dict get $device count] m 1 guard 0 topc 1 botc 1 conn_gates 1 full_metal 1 \
         viagate 100 viasrc 0 viadrn 0 doports 0
 }

@@ -4,7 +4,7 @@ MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout pictures
 
-layout: build/layout/tia_fb.gds build/layout/tia_amp.gds
+layout: build/layout/tia_fb.gds build/layout/tia_amp.gds build/layout/tia_bias.gds
 
 # Magic reads its script from the project root and would wait on stdin after a
 # Tcl error, so stdin is closed and a missing raw GDS stops the rule.

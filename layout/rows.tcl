@@ -38,15 +38,8 @@ proc interleave {kind size fingers first second rail} {
     lappend units [unit $kind $dummy $rail $rail $rail]
 }
 
-set cells [dict create]
-
 proc mos {kind device} {
-    global cells
-    set key [list $kind {*}[dict values $device]]
-    if {![dict exists $cells $key]} {
-        dict set cells $key [mos_cell sg13_hv_$kind $device]
-    }
-    dict get $cells $key
+    mos_cell sg13_hv_$kind $device
 }
 
 # ROWS
@@ -62,10 +55,10 @@ set track_pitch 0.8
 set track_clear 0.6
 set gate_overhang [expr {[dict get $ruleset gate_to_polycont] + 0.15}]
 
-# A finger under 1 um has no room for a Metal2 strap between its gate bars, so
+# A finger under 1.5 um has no room for Metal2 straps between its gate bars, so
 # its two columns are led out on Metal1 to pads beyond the bars, the left one
 # past the reach of its group's gate bar.
-set narrow_width 1.0
+set narrow_width 1.5
 set narrow_left 1.35
 set narrow_right 0.6
 set narrow_margin 1.5
@@ -158,7 +151,7 @@ proc narrow_straps {device x y0} {
     rectangle m1 [expr {$inner_x - 0.15}] [expr {$y - 0.08}] [expr {$x + [column $device 0]}] [expr {$y + 0.08}]
     rectangle m1 [expr {$x + [column $device 1]}] [expr {$y - 0.08}] [expr {$outer_x + 0.15}] [expr {$y + 0.08}]
     foreach pad [list $inner_x $outer_x] {
-        via via1 $pad $y
+        via via1 $pad $y 0.2 0.2 0.1
     }
     set gate_low [expr {$y0 - $gate_offset}]
     set gate_high [expr {$y0 + $width + $gate_offset}]
@@ -199,6 +192,10 @@ proc draw_row {index units x y0} {
         set device [dict get $u device]
         set half [unit_half $u]
         set gate [dict get $u gate]
+        # a narrow unit's pads lie beside its gate bar, so it takes a bar of its own
+        if {[narrow $device]} {
+            set previous ""
+        }
         set x [expr {$x + ($gate eq $previous ? $unit_gap : $group_gap) + $half}]
         place [mos $kind $device] $x [expr {$y0 + [dict get $device width] / 2}]
         if {[narrow $device]} {
@@ -216,7 +213,7 @@ proc draw_row {index units x y0} {
             lset groups end 2 [dict get $s right]
         }
         set x [expr {$x + $half}]
-        set previous $gate
+        set previous [expr {[narrow $device] ? "" : $gate}]
     }
     foreach group $groups {
         lassign $group gate left right y
@@ -225,6 +222,135 @@ proc draw_row {index units x y0} {
     }
     dict set rows $index [list $bottom $top $x]
     return $x
+}
+
+# PASSIVE UNITS
+# A resistor unit is one row of equal straight rppd segments. Each chain takes
+# adjacent segments, joined in series on Metal2 at their ends, top and bottom in
+# turn, and a dummy segment is shorted by Metal3 along it and tied to its net.
+
+set segment_space 0.48
+set head_margin 0.2
+
+proc resistor_unit {w l chains {dummy ""}} {
+    global segment_space head_margin
+    set count 0
+    foreach chain $chains {
+        incr count [lindex $chain 2]
+    }
+    if {$dummy ne ""} {
+        incr count 2
+    }
+    set up {}
+    set down {}
+    foreach chain $chains {
+        lassign $chain first last segments
+        lappend down $first
+        if {$segments % 2} {
+            lappend up $last
+        } else {
+            lappend down $last
+        }
+    }
+    if {$dummy ne ""} {
+        lappend down $dummy
+    }
+    set cell [generate rppd w $w l $l m 1 nx $count bar 0 guard 0 doports 0]
+    dict create kind rppd cell $cell w $w l $l chains $chains dummy $dummy count $count \
+        span [expr {$count * $w + ($count - 1) * $segment_space + 2 * $head_margin}] \
+        height [expr {$l + 0.2}] up [lsort -unique $up] down [lsort -unique $down]
+}
+
+# the segment's own Metal2 pad is under the least Metal2 area where a stub
+# leaves it
+proc end_pad {x y} {
+    rectangle m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via2 $x $y
+}
+
+proc draw_rppd {index u x y0} {
+    global segment_space head_margin stubs
+    dict with u {}
+    set middle [expr {$y0 + $height / 2}]
+    place $cell $x $middle
+    set pitch [expr {$w + $segment_space}]
+    set first_x [expr {$x - $span / 2 + $head_margin + $w / 2}]
+    set ends(top) [expr {$middle + $l / 2 + 0.24}]
+    set ends(low) [expr {$middle - $l / 2 - 0.24}]
+    set position 0
+    set segments {}
+    if {$dummy ne ""} {
+        lappend segments dummy
+    }
+    foreach chain $chains {
+        lappend segments $chain
+    }
+    if {$dummy ne ""} {
+        lappend segments dummy
+    }
+    foreach entry $segments {
+        set here [expr {$first_x + $position * $pitch}]
+        if {$entry eq "dummy"} {
+            vertical m3 $here $ends(low) $ends(top)
+            end_pad $here $ends(top)
+            end_pad $here $ends(low)
+            lappend stubs [list $index down $dummy $here $ends(low)]
+            incr position
+            continue
+        }
+        lassign $entry first last length
+        end_pad $here $ends(low)
+        lappend stubs [list $index down $first $here $ends(low)]
+        for {set k 1} {$k < $length} {incr k} {
+            set side [expr {$k % 2 ? "top" : "low"}]
+            horizontal m2 [expr {$here + ($k - 1) * $pitch}] [expr {$here + $k * $pitch}] $ends($side)
+        }
+        set tail [expr {$here + ($length - 1) * $pitch}]
+        end_pad $tail [expr {$length % 2 ? $ends(top) : $ends(low)}]
+        if {$length % 2} {
+            lappend stubs [list $index up $last $tail $ends(top)]
+        } else {
+            lappend stubs [list $index down $last $tail $ends(low)]
+        }
+        incr position $length
+    }
+}
+
+# A capacitor unit is one cap_cmim array. Its bottom plate is taken down from
+# its left edge and its top plate on TopMetal1 to a stack right of it, both
+# beside the lowest plate, and both go to tracks below the row.
+set plate_reach 1.5
+
+proc capacitor_unit {side nx ny bottom_net top_net} {
+    global plate_reach
+    set cell [generate cap_cmim w $side l $side nx $nx ny $ny bconnect 1 tconnect 1 doports 0]
+    load $cell
+    select top cell
+    lassign [box values] left bottom right top
+    set width [expr {$right - $left}]
+    set height [expr {$top - $bottom}]
+    dict create kind cmim cell $cell side $side width $width height $height \
+        span [expr {$width + 2 * ($plate_reach + 1.0)}] up {} down [list $bottom_net $top_net] \
+        bottom_net $bottom_net top_net $top_net
+}
+
+proc draw_cmim {index u x y0} {
+    global plate_reach stubs
+    dict with u {}
+    set left [expr {$x - $width / 2}]
+    set right [expr {$x + $width / 2}]
+    place $cell $x [expr {$y0 + $height / 2}]
+    set y [expr {$y0 + min($side / 2, 3.0)}]
+
+    set plate_x [expr {$left + 0.3}]
+    stack $plate_x $y 2 5
+    lappend stubs [list $index down $bottom_net $plate_x $y]
+
+    set stack_x [expr {$right + $plate_reach}]
+    stack $stack_x $y 2 5
+    via via5 $stack_x $y 0.62 0.62 0.51
+    rectangle m6 [expr {$right - min(3.0, $side / 2)}] [expr {$y - 0.9}] [expr {$stack_x + 0.82}] [expr {$y + 0.9}]
+    lappend stubs [list $index down $top_net $stack_x $y]
 }
 
 proc row_levels {units} {
@@ -324,6 +450,13 @@ proc ring {contact diffusion x0 y0 x1 y1} {
         rectangle m1 [expr {$left - 0.2}] [expr {$bottom - 0.2}] [expr {$right + 0.2}] [expr {$top + 0.2}]
         rectangle $contact [expr {$left - 0.08}] [expr {$bottom - 0.08}] [expr {$right + 0.08}] [expr {$top + 0.08}]
     }
+}
+
+# a horizontal tap across a ring, to keep every device near a tap
+proc strip {contact diffusion x0 x1 y} {
+    rectangle $diffusion [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
+    rectangle m1 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
+    rectangle $contact [expr {$x0 - 0.08}] [expr {$y - 0.08}] [expr {$x1 + 0.08}] [expr {$y + 0.08}]
 }
 
 # a ring's Metal1 joined to the column of its net
