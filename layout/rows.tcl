@@ -180,8 +180,14 @@ proc draw_row {index units x y0} {
 
     set groups {}
     set previous ""
+    set overlays {}
+    set start $x
     foreach u $units {
         set kind [dict get $u kind]
+        if {[dict exists $u over]} {
+            lappend overlays $u
+            continue
+        }
         if {$kind in {rppd cmim}} {
             set x [expr {$x + $group_gap + [unit_half $u]}]
             draw_$kind $index $u $x $y0
@@ -220,6 +226,18 @@ proc draw_row {index units x y0} {
         rectangle m2 [expr {$left - $reach}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
         lappend stubs [list $index down $gate [expr {$left - $reach / 2}] $y]
     }
+
+    # capacitors over the resistors, centred on the row
+    set width 0
+    foreach u $overlays {
+        set width [expr {$width + [dict get $u span]}]
+    }
+    set left [expr {($start + $x - $width) / 2}]
+    foreach u $overlays {
+        set centre [expr {$left + [dict get $u span] / 2}]
+        draw_cmim $index $u $centre [expr {$y0 + ($height - [dict get $u height]) / 2}]
+        set left [expr {$left + [dict get $u span]}]
+    }
     dict set rows $index [list $bottom $top $x]
     return $x
 }
@@ -231,6 +249,7 @@ proc draw_row {index units x y0} {
 
 set segment_space 0.48
 set head_margin 0.2
+set clear [dict create]    ;# free columns between the segments of each row
 
 proc resistor_unit {w l chains {dummy ""}} {
     global segment_space head_margin
@@ -269,7 +288,7 @@ proc end_pad {x y} {
 }
 
 proc draw_rppd {index u x y0} {
-    global segment_space head_margin stubs
+    global segment_space head_margin stubs clear
     dict with u {}
     set middle [expr {$y0 + $height / 2}]
     place $cell $x $middle
@@ -287,6 +306,9 @@ proc draw_rppd {index u x y0} {
     }
     if {$dummy ne ""} {
         lappend segments dummy
+    }
+    for {set k 0} {$k < $count - 1} {incr k} {
+        dict lappend clear $index [expr {$first_x + ($k + 0.5) * $pitch}]
     }
     foreach entry $segments {
         set here [expr {$first_x + $position * $pitch}]
@@ -334,6 +356,22 @@ proc capacitor_unit {side nx ny bottom_net top_net} {
         bottom_net $bottom_net top_net $top_net
 }
 
+# Over a resistor row, each plate's stub leaves from the free column between
+# two segments nearest to it, joined on Metal4.
+proc drop {index x} {
+    global clear
+    if {![dict exists $clear $index]} {
+        return $x
+    }
+    set best ""
+    foreach column [dict get $clear $index] {
+        if {$best eq "" || abs($column - $x) < abs($best - $x)} {
+            set best $column
+        }
+    }
+    return $best
+}
+
 proc draw_cmim {index u x y0} {
     global plate_reach stubs
     dict with u {}
@@ -343,14 +381,23 @@ proc draw_cmim {index u x y0} {
     set y [expr {$y0 + min($side / 2, 3.0)}]
 
     set plate_x [expr {$left + 0.3}]
-    stack $plate_x $y 2 5
-    lappend stubs [list $index down $bottom_net $plate_x $y]
+    set stub_x [drop $index $plate_x]
+    stack $plate_x $y 4 5
+    horizontal m4 $plate_x $stub_x $y
+    via via3 $stub_x $y
+    rectangle m2 [expr {$stub_x - 0.2}] [expr {$y - 0.2}] [expr {$stub_x + 0.2}] [expr {$y + 0.2}]
+    lappend stubs [list $index down $bottom_net $stub_x $y]
 
     set stack_x [expr {$right + $plate_reach}]
-    stack $stack_x $y 2 5
-    via via5 $stack_x $y 0.62 0.62 0.51
-    rectangle m6 [expr {$right - min(3.0, $side / 2)}] [expr {$y - 0.9}] [expr {$stack_x + 0.82}] [expr {$y + 0.9}]
-    lappend stubs [list $index down $top_net $stack_x $y]
+    set stub_x [drop $index $stack_x]
+    set y_top [expr {$y + 1.0}]
+    stack $stack_x $y_top 4 5
+    via via5 $stack_x $y_top 0.62 0.62 0.51
+    rectangle m6 [expr {$right - min(3.0, $side / 2)}] [expr {$y_top - 0.9}] [expr {$stack_x + 0.82}] [expr {$y_top + 0.9}]
+    horizontal m4 $stack_x $stub_x $y_top
+    via via3 $stub_x $y_top
+    rectangle m2 [expr {$stub_x - 0.2}] [expr {$y_top - 0.2}] [expr {$stub_x + 0.2}] [expr {$y_top + 0.2}]
+    lappend stubs [list $index down $top_net $stub_x $y_top]
 }
 
 proc row_levels {units} {
@@ -385,12 +432,63 @@ proc row_middle {index} {
 # CHANNEL
 
 proc lane {net} {
-    global channel_left nets track_pitch
+    global channel_left nets track_pitch lane_of channel_right
+    if {[info exists lane_of]} {
+        if {![dict exists $lane_of $net]} {
+            error "net $net has no lane in the channel"
+        }
+        return [expr {$channel_right - $track_pitch * [dict get $lane_of $net]}]
+    }
     set index [lsearch -exact $nets $net]
     if {$index < 0} {
         error "net $net has no lane in the channel"
     }
     expr {$channel_left + $track_pitch * $index}
+}
+
+# Nets whose reaches are apart share a lane. Each net, lowest reach first, takes
+# the lane nearest the rows that is free from 1 um below it, and the lanes are
+# counted leftwards from channel_right. extra holds net and height pairs that
+# the rows do not show, such as the ties of the rings.
+proc pack_lanes {extra} {
+    global levels lane_of lane_count
+    set low [dict create]
+    set high [dict create]
+    set points $extra
+    dict for {index sides} $levels {
+        dict for {side tracks} $sides {
+            dict for {net y} $tracks {
+                lappend points $net $y
+            }
+        }
+    }
+    foreach {net y} $points {
+        if {![dict exists $low $net] || $y < [dict get $low $net]} {
+            dict set low $net $y
+        }
+        if {![dict exists $high $net] || $y > [dict get $high $net]} {
+            dict set high $net $y
+        }
+    }
+    set lane_of [dict create]
+    set lane_ends {}
+    foreach entry [lsort -real -index 1 [lmap net [lsort [dict keys $low]] {list $net [dict get $low $net]}]] {
+        lassign $entry net bottom
+        set chosen -1
+        for {set k 0} {$k < [llength $lane_ends]} {incr k} {
+            if {[lindex $lane_ends $k] + 1.0 < $bottom} {
+                set chosen $k
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $lane_ends]
+            lappend lane_ends 0
+        }
+        lset lane_ends $chosen [dict get $high $net]
+        dict set lane_of $net $chosen
+    }
+    set lane_count [llength $lane_ends]
 }
 
 set reaches [dict create]

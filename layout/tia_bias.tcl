@@ -3,6 +3,9 @@ source build/layout/tia_bias.params.tcl
 source layout/draw.tcl
 source layout/rows.tcl
 
+# the pitch of tracks and lanes: 0.3 um wires and 0.3 um spaces
+set track_pitch 0.6
+
 # DEVICES
 
 proc size {role} {
@@ -192,6 +195,11 @@ dict for {role size} $capacitors {
     }
 }
 
+# the capacitors sit over the two arrays of 2 um segments
+proc over {units} {
+    lmap u $units {dict set u over 1}
+}
+
 set passive_row [list \
     [single filter vstack vfilt] \
     [single ready rr vss] \
@@ -200,23 +208,22 @@ set passive_row [list \
     [single lead d1 n3] \
     [single skew d2 n4] \
     [single core rs vss] \
-    [single vcp vbp vcp] \
-    {*}[capacitor filter 2 vss vref]]
-set delay_row [concat \
+    [single vcp vbp vcp]]
+set stack_row [concat [list $stack_array] [over [concat \
     [capacitor start 1 vss n1] \
     [capacitor window 1 vss n2] \
     [capacitor lead 1 vss n3] \
-    [capacitor skew 1 vss n4]]
+    [capacitor skew 1 vss n4]]]]
+set degeneration_row [concat [list $degeneration_array] [over [capacitor filter 2 vss vref]]]
 
 # FLOORPLAN
 # From the bottom: the NMOS rows in a p+ ring, the PMOS rows in an n-well with
-# an n+ ring, the resistor arrays and the capacitors. The channel runs up the
-# left side.
+# an n+ ring, and the resistors with the capacitors over them. The channel runs
+# up the left side.
 
 set nmos_rows [list $logic_row $switch_row $start_row {*}$core_rows {*}$stack_rows]
 set pmos_rows [list $feed_row $pmos_row]
-set row_list [concat $nmos_rows $pmos_rows \
-    [list [list $stack_array] [list $degeneration_array] $passive_row $delay_row]]
+set row_list [concat $nmos_rows $pmos_rows [list $stack_row $degeneration_row $passive_row]]
 set first_pmos [llength $nmos_rows]
 set last_pmos [expr {$first_pmos + [llength $pmos_rows] - 1}]
 set gaps {}
@@ -225,19 +232,7 @@ for {set index 0} {$index < [llength $row_list] - 1} {incr index} {
 }
 
 set ports {pd vbn vbp vcp vref vdd vss}
-set nets $ports
-foreach units $row_list {
-    foreach side [side_nets $units] {
-        foreach net $side {
-            if {[lsearch -exact $nets $net] < 0} {
-                lappend nets $net
-            }
-        }
-    }
-}
-
-set channel_left 3.0
-set rows_left [expr {$channel_left + $track_pitch * [llength $nets] + 1.0}]
+set rows_left 0.0
 
 cellname create tia_bias
 load tia_bias
@@ -247,11 +242,9 @@ set levels [dict create]
 set rows [dict create]
 lassign [stack_rows $row_list $gaps $rows_left 3.0] rows_top right_end
 
-# STUBS AND TRACKS
-
-route_tracks
-
-# RINGS
+# RINGS AND CHANNEL
+# The rings are placed first, because the lanes are packed from the reaches of
+# the tracks and of the ties of the rings.
 
 set ring_margin 1.5
 proc block_right {first last} {
@@ -266,6 +259,17 @@ proc block_right {first last} {
 set nmos_bottom [expr {[lindex [dict get $rows 0] 0] - $ring_margin}]
 set nmos_top [expr {[lindex [dict get $rows [expr {$first_pmos - 1}]] 1] + $ring_margin}]
 set nmos_right [expr {[block_right 0 [expr {$first_pmos - 1}]] + $ring_margin}]
+set well_bottom [expr {[lindex [dict get $rows $first_pmos] 0] - $ring_margin}]
+set well_top [expr {[lindex [dict get $rows $last_pmos] 1] + $ring_margin}]
+set well_right [expr {[block_right $first_pmos $last_pmos] + $ring_margin}]
+set outer_bottom 1.0
+
+pack_lanes [list vss $nmos_bottom vdd $well_bottom vss $outer_bottom]
+set channel_right [expr {$rows_left - 1.0}]
+set outer_left [expr {$channel_right - $track_pitch * ($lane_count - 1) - 2.0}]
+
+route_tracks
+
 ring hvpsc hvpsd $rows_left $nmos_bottom $nmos_right $nmos_top
 tie vss $rows_left $nmos_bottom
 
@@ -277,9 +281,6 @@ for {set index 1} {$index < $first_pmos} {incr index} {
     strip hvpsc hvpsd $rows_left $nmos_right [expr {($below + $above) / 2}]
 }
 
-set well_bottom [expr {[lindex [dict get $rows $first_pmos] 0] - $ring_margin}]
-set well_top [expr {[lindex [dict get $rows $last_pmos] 1] + $ring_margin}]
-set well_right [expr {[block_right $first_pmos $last_pmos] + $ring_margin}]
 rectangle nwell [expr {$rows_left - 1.0}] [expr {$well_bottom - 1.0}] \
     [expr {$well_right + 1.0}] [expr {$well_top + 1.0}]
 ring hvnsc hvnsd $rows_left $well_bottom $well_right $well_top
@@ -287,10 +288,10 @@ tie vdd $rows_left $well_bottom
 
 set outer_right [expr {$right_end + 4.5}]
 set outer_top [expr {$rows_top + 2.5}]
-ring hvpsc hvpsd 1.0 1.0 $outer_right $outer_top
-tie vss 1.0 1.0
+ring hvpsc hvpsd $outer_left $outer_bottom $outer_right $outer_top
+tie vss $outer_left $outer_bottom
 
-# CHANNEL AND PORTS
+# PORTS
 
 finish_channel $ports
 
