@@ -86,7 +86,8 @@ proc column {device j} {
 
 # Magic names a generated cell by a short hash of its parameters and draws into
 # a cell of that name if it exists, so two sizes can end up merged in one cell.
-# An older cell of the same name is renamed before the new one is made.
+# A device whose name is taken is drawn by the kit's own procedure into a cell
+# of a name of its own.
 set generated [dict create]
 set made [dict create]
 proc generate {device args} {
@@ -96,14 +97,21 @@ proc generate {device args} {
         return [dict get $made $key]
     }
     set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$args]]
-    set name ${device}_[magic::get_gencell_hash $parameters]
-    if {[dict exists $generated $name]} {
-        set older ${name}_[dict size $generated]
-        cellname rename $name $older
-        dict set generated $older [dict get $generated $name]
-        dict set made [dict get $generated $name] $older
+    set cell ${device}_[magic::get_gencell_hash $parameters]
+    if {[dict exists $generated $cell]} {
+        set cell ${cell}_[dict size $generated]
+        suspendall
+        cellname create $cell
+        pushstack $cell
+        sg13g2::${device}_draw $parameters
+        property library sg13g2
+        property gencell $device
+        property parameters $parameters
+        popstack
+        resumeall
+    } else {
+        set cell [magic::gencell_makecell sg13g2::$device {*}$args]
     }
-    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
     dict set generated $cell $key
     dict set made $key $cell
     return $cell

@@ -21,6 +21,18 @@ def project(tmp_path):
     return tmp_path
 
 
+@pytest.fixture
+def python_exe():
+    """The interpreter with the klayout module. The venv has none, and a missing one
+    fails the test rather than skipping it."""
+    path = os.environ.get("PYTHON_EXE")
+    if not path:
+        pytest.fail("PYTHON_EXE is not set; it names the Python that has the klayout module")
+    if not os.access(path, os.X_OK):
+        pytest.fail(f"PYTHON_EXE={path} is not an executable")
+    return path
+
+
 def bench_script(name):
     """A script of benches/, such as settle.py, loaded as a module."""
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")

@@ -1,4 +1,3 @@
-import os
 import subprocess
 from pathlib import Path
 
@@ -9,18 +8,6 @@ SCRIPT = ROOT / "layout" / "guard_ring.py"
 NETLISTS = ROOT / "tests" / "cases" / "guard_ring"
 DRAW = NETLISTS / "draw.py"
 BUILT = ROOT / "build" / "layout" / "tia_amp.gds"
-
-
-@pytest.fixture
-def python_exe():
-    """The interpreter with the klayout module. The venv has none, and a missing one
-    fails the test rather than skipping it."""
-    path = os.environ.get("PYTHON_EXE")
-    if not path:
-        pytest.fail("PYTHON_EXE is not set; it names the Python that has the klayout module")
-    if not os.access(path, os.X_OK):
-        pytest.fail(f"PYTHON_EXE={path} is not an executable")
-    return path
 
 
 @pytest.fixture
