@@ -349,6 +349,97 @@ and the bypass must wait until ``vbx`` is back at the stack voltage.
      - 2/0.45 um NMOS, 4/0.4 um PMOS inverters, NOR gates with 8/0.4 and 12/0.4 um PMOS
      - static levels and edges of a few ns
 
+Layout of ``tia_bias``
+~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/tia_bias.tcl`` draws the cell in Magic from the sizes of ``design/tia.toml``,
+which ``make schematic`` writes into ``build/layout/tia_bias.params.tcl``. It uses the row,
+track, channel and ring procedures of ``layout/rows.tcl``, which ``tia_amp`` uses too.
+From the bottom, the rows are:
+
+* the logic NMOS, the switches of the window and the ready detector's NMOS, and the
+  start-up devices with ``MNP`` and ``MBN``;
+* ``MN1``, ``MN2`` and ``MNK`` in two rows of units of four fingers, BBABBKKBBABB in each,
+  so the core ratio of 1 to 4 and the stack feed follow unit matching;
+* ``MB`` among its units ``MBX`` in eight rows of units of four fingers, XXXXTXXXXXXXXTXXXX
+  in each, 1 to 8 in every row;
+* in the n-well, ``MPK``, ``MPS`` and ``MPB`` in units of two fingers,
+  BBBBKSBBBBBBBBSKBBBB, then ``MP1``, ``MP2``, ``MPN`` and ``MPR`` one finger at a time
+  (ACNRNCA) and the logic PMOS;
+* ``RT`` in the middle of its eight units ``RTX``, each as six straight segments of
+  69.6 um, with the delay capacitors ``C1`` to ``C4`` over them;
+* ``RK`` and ``RSF`` in the middle of the eight parts of ``RB``, each as six straight
+  segments of 94.5 um, with ``CF`` over them as two columns of two squares;
+* ``RF``, ``RR``, ``R1`` to ``R4``, ``RS`` and ``RC``, each as straight segments of about
+  50 um.
+
+Every matched row has a dummy finger or a dummy segment at each end. A dummy MOS has gate,
+source and drain on its rail, and a dummy segment is shorted along its length and tied to
+``vss``, so LVS drops both. The segments of one resistor are adjacent and joined in series
+on Metal2 at their ends, top and bottom in turn, and no resistor is bent. A resistor of N
+segments has 2(N - 1) more contact ends than the schematic's single body. The kit's model
+gives each end 35 Ohm um over the width, so a resistor gains at most 0.5% (``RF``), and the
+stack and its units gain the same 0.3%, which keeps their ratio. The
+NMOS rows sit inside a p+ ring on ``vss`` with a p+ tap between every two rows, because the
+block is taller than the 20 um from any device to a tap that LU.b allows. The PMOS rows sit
+in one n-well inside an n+ ring on ``vdd``, and an outer p+ ring on ``vss`` surrounds the
+cell.
+
+Devices under 1.5 um wide, such as ``MSU``, ``MSH``, ``MSP``, ``MRP`` and the reset
+switches, have no room for Metal2 straps between their gate bars, so their source and
+drain are led out on Metal1 to pads beyond the bars. The tracks and the channel lanes of
+this cell are 0.3 um wires at a 0.6 um pitch, and nets whose reaches are apart share a
+lane.
+
+Magic names a generated device by a six-letter hash of its parameters and draws into an
+existing cell of that name. The 2/0.4 um PMOS and the 6/0.4 um PMOS of two fingers share
+one name, so the first draft merged the pull-ups and the NOR gates into one cell, which DRC
+found. ``layout/draw.tcl`` now draws a device whose name is taken into a cell of its own,
+and ``tests/test_layout.py`` holds that case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - height
+     - area
+   * - ``tia_bias``
+     - 190.1 um
+     - 473.5 um
+     - 90017 um2
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of ``tia_bias``
+     - area
+   * - rppd bodies, the dummy segments included
+     - 21589 um2
+   * - cap_cmim plates, all over the resistor arrays
+     - 7527 um2
+   * - MOS gates, the dummies included
+     - 4798 um2
+   * - the rest: contacts and heads of the segments, spaces, tracks, channel and rings
+     - 63630 um2
+
+The figures come from ``layout/area.py`` on the GDS that ``make layout`` builds from commit
+d4fdedc. ``tests/test_area.py`` holds the rppd and cap_cmim areas to the sums of the
+design file.
+
+``tia_bias`` alone is more than twice the 0.04 mm2 of the stretch row ``area`` of the whole
+TIA, so that row will be missed. The resistors set it. Their bodies alone are 21589 um2,
+most of it in ``RB`` (8 x 2 x 567 um, 9074 um2), the units ``RTX`` (8 x 2 x 418 um,
+6682 um2) and ``RK`` with ``RSF`` (2269 um2), which are 2 um wide for the mismatch estimate
+of vref after the window (``RT``, ``MB`` in the table above). The largest MOS device is
+``MBX`` with 2560 um2 of gate. The wiring takes 70% of the box. Every net runs on tracks
+beside its row to one channel on the left, and the logic rows need a track for each of
+their 20 to 30 nets. A layout that wires the logic locally and the arrays through shared
+bands of tracks would take much of that back.
+
+.. image:: pictures/tia_bias.png
+   :width: 40%
+
 Gain decoder ``tia_dec``
 ------------------------
 

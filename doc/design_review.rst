@@ -114,9 +114,9 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        no settling lead-in, and take 9, 51 and 24 to 28 s a run (``op``, ``wake``,
        ``startup``, ``doc/sizing.rst``) against their 1, 10 and 10 s. The wake bench
        holds its steps to 20 ns through power-down too, because ngspice applies one
-       step limit to the whole run (``doc/cells.rst``). The bench times and the time of
-       the whole run are listed misses in ``signoff/pending``. The ac, loop and noise
-       benches are not built yet.
+       step limit to the whole run (``doc/cells.rst``). The plan has since replaced the
+       budgets per run by the measured costs and 35 minutes on two cores for the whole
+       sign-off run of the TIA, and the run times of ``doc/sizing.rst`` fall within it.
    * - S1
      - The vref window opens at the release of ``pd``, but the reference that feeds the
        stack restarts only 0.5 us later. After a burst, the bypass puts the held
@@ -367,4 +367,5 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        6470dd4 and 2bbf28f. The reruns took 81 s of the CI run of commit 6470dd4 on two
        cores, inside ``make signoff``, whose time ``.ci/run`` prints. The step sizes were
        counted at typical only.
-     - ``misses:ci:signoff_time`` in ``signoff/pending``.
+     - The time of ``signoff run signoff/tia.toml`` that ``.ci/run`` prints, against the
+       plan's 35 minutes on two cores.

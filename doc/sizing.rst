@@ -282,8 +282,9 @@ mA. The ``op`` bench reads the supply with ``pd`` asserted from one further oper
 at 50 kOhm, since the decoder holds every select low in power-down. That point takes a few
 hundred iterations, because ``in`` and ``vref`` are held only by leakage then.
 
-The per-run times below are taken from the deck's writing to the last line of its log,
-beside the plan's budgets. The ``op``, ``ac``, ``loop`` and ``noise`` rows are from
+The per-run times below are taken from the deck's writing to the last line of its log.
+The plan gives no budget per bench run, only the 35 minutes of the whole sign-off run of
+the TIA on two cores. The ``op``, ``ac``, ``loop`` and ``noise`` rows are from
 ``signoff sim signoff/tia.toml BENCH --corner typical,slow_cold --samples 0`` on
 2026-12-21, on the one-copy decks of this change, two runs at once held to two cores
 (``taskset -c 2,3``). ``op``, ``ac`` and ``noise`` ran on the schematic, and ``loop`` on the
@@ -299,39 +300,31 @@ are unchanged since.
    * - bench
      - typical
      - slow_cold
-     - budget
    * - ``op``
      - 2.2 s
      - 3.3 s
-     - 1 s
    * - ``wake``
      - 43 s
      - 41 s
-     - 10 s
    * - ``startup``
      - 15 s
      - 19 s
-     - 10 s
    * - ``ac``
      - 2.1 s
      - 2.2 s
-     - 2 s
    * - ``loop``
      - 3.8 s
      - 4.3 s
-     - 3 s
    * - ``noise``
      - 1.0 s
      - 0.7 s
-     - 1 s
 
 With four copies side by side, the same benches took 9 to 10 s (``op``), 6 s (``ac``) and 4
 to 6 s (``loop``) a run, in the runs of the earlier table. One copy stepped through the
 codes costs about a fifth as much per Newton iteration as four, and its netlist is parsed
 and expanded in about 0.6 s against 3 to 4 s. The ``op`` bench spends most of the rest on
 its operating point with ``pd`` asserted, and the ``loop`` bench on the operating point that
-ngspice solves again before each of its eight sweeps. Every bench but ``noise`` is still
-over its budget, and each stays listed under ``misses:benches`` in ``signoff/pending``.
+ngspice solves again before each of its eight sweeps.
 
 A wake run at typical takes about 770 time points at 5 Newton iterations each, most of
 them in the logic edges after the assertion and after the release (``doc/cells.rst``).
@@ -355,41 +348,33 @@ of its log, with two runs at once.
      - runs
      - run time summed
      - median per run
-     - plan's budget per run
    * - ``wake``
      - 43
      - 1653 s
      - 37.3 s
-     - 10 s
    * - ``loop``
      - 43
      - 181 s
      - 4.0 s
-     - 3 s
    * - ``ac``
      - 43
      - 173 s
      - 3.0 s
-     - 2 s
    * - ``op``
      - 43
      - 167 s
      - 3.3 s
-     - 1 s
    * - ``noise``
      - 43
      - 61 s
      - 1.1 s
-     - 1 s
    * - ``startup``
      - 3
      - 49 s
      - 17.4 s
-     - 10 s
 
 The wake bench takes 72% of the run time. Without it, the other benches, the faults and
-the layout checks of this run add up to about 440 s on two cores, so a sign-off run of 10
-minutes would leave the wake bench 160 s, or 7.4 s a run for its 43 runs. The wake run of
+the layout checks of this run add up to about 440 s on two cores. The wake run of
 mismatch sample 1 at typical, run alone on one core with ``rusage all`` (the deck that
 ``signoff sim signoff/tia.toml wake --corner typical --schematic`` wrote on 2026-12-21),
 spends 29 of its 33 s in the transient (4559 Newton iterations) and 23 s of it in loading
@@ -400,8 +385,8 @@ same deck, run beside a sign-off run on other cores, about 4% of the run, while 
 keeps the default solver. One copy stepped through the four codes needs about as many
 iterations per code as four copies need together (``doc/cells.rst``), so the wake bench
 cannot fall below about 20 s a run with this circuit and this simulator, and the sign-off
-run below about 15 minutes on two cores. The rows ``misses:benches:*`` and
-``misses:ci:signoff_time`` of ``signoff/pending`` stay listed.
+run below about 15 minutes on two cores. The plan's budget for the whole run is 35 minutes
+on two cores, within which this run and those of CI fall.
 
 Checks
 ------

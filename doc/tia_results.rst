@@ -320,6 +320,61 @@ layout, since the loop bench reads the extracted ``tia_amp``. They read 8.0 degr
 compensate the loop at the lowest crossover. The other three faults read as in the run on
 2bbf28f.
 
+Phase margins on three extracted cells
+--------------------------------------
+
+Since ``tia_bias`` is laid out, signoff gives the ``loop`` bench the extracted netlists of
+all three cells, and the eight ``pm_*`` rows are signed off. The table sets the margins of
+``signoff sim signoff/tia.toml loop --samples 40`` on commit d4fdedc (2026-12-21) beside
+those of the same bench with ``tia_bias`` on its schematic, from a copy of the
+configuration with no layout for that cell, run on the same commit. ``tia_amp`` and
+``tia_fb`` are extracted in both. The last line gives the least margin over the 40 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 6.25 kOhm (deg)
+     - 12.5 kOhm (deg)
+     - 25 kOhm (deg)
+     - 50 kOhm (deg)
+   * - typical
+     - 58.99 to 59.20
+     - 58.55 to 58.76
+     - 58.97 to 59.14
+     - 59.84 to 59.95
+   * - slow_cold
+     - 60.91 to 61.12
+     - 60.53 to 60.72
+     - 60.90 to 61.05
+     - 61.66 to 61.75
+   * - fast_hot
+     - 56.57 to 56.79
+     - 56.01 to 56.25
+     - 56.50 to 56.69
+     - 57.50 to 57.63
+   * - 40 samples, least
+     - 58.35 to 58.68
+     - 58.04 to 58.11
+     - 58.39 to 58.33
+     - 58.99 to 59.01
+
+Every margin is above the 50 degrees of the specification, by 6.2 degrees at least
+(12.5 kOhm, fast_hot). The extracted ``tia_bias`` raises the corner margins by 0.1 to 0.2
+degrees. With every wiring capacitor of ``tia_bias`` taken out of the extracted netlist,
+the margins at fast_hot come back to those of the schematic within 0.01 degrees, so the
+wiring and not the bias point makes the change, although vref sits 2.3 mV higher. Most of
+it is the 132.5 fF on ``vbn``, which holds the gates of the amplifier's NMOS current
+sources quieter: taken out alone, it brings the 6.25 kOhm margin back from 56.79 to 56.51
+degrees. The 163.1 fF on ``vcp`` accounts for about 0.07 degrees at 25 and 50 kOhm. These
+runs were made with ngspice on copies of the run's folder at fast_hot, with
+``benches/margin.py`` reading each.
+
+In the local run of ``make signoff`` on commit 2153567, the first drawing of ``tia_bias``
+(2026-12-21, eight cores), the rows read 56.70, 56.11, 56.55 and 57.50 degrees at
+fast_hot, all seven faults were caught, and ``cc_removed`` read 45.65 degrees at 50 kOhm
+and ``cc_removed_6k25`` 7.21 degrees at 6.25 kOhm, both at slow_cold.
+
 One copy stepped through the gain codes
 ---------------------------------------
 

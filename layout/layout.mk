@@ -14,7 +14,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/extblock
 	test -f build/layout/$*.magic.gds
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*.magic.gds $@
 
-# The picture in doc/ is committed; this redraws it from the built GDS.
-pictures: build/layout/tia_amp.gds
+# The pictures in doc/ are committed; this redraws them from the built GDS.
+pictures: build/layout/tia_amp.gds build/layout/tia_bias.gds
 	klayout -zz -r layout/picture.py -rd gds=build/layout/tia_amp.gds \
 	  -rd png=doc/pictures/tia_amp.png -rd width=900
+	klayout -zz -r layout/picture.py -rd gds=build/layout/tia_bias.gds \
+	  -rd png=doc/pictures/tia_bias.png -rd width=600
