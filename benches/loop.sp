@@ -34,6 +34,11 @@ cl oa 0 2p
 
 .options itl1=1000
 
+* The extracted tia_bias brings the matrix to about 9000 equations with its coupling
+* capacitors, and KLU factors it about ten times faster than the default solver. The
+* margins are the same to four decimals (doc/sizing.rst).
+.options klu
+
 .control
 set num_threads=1
 

@@ -388,6 +388,17 @@ cannot fall below about 20 s a run with this circuit and this simulator, and the
 run below about 15 minutes on two cores. The plan's budget for the whole run is 35 minutes
 on two cores, within which this run and those of CI fall.
 
+With ``tia_bias`` laid out, the ``loop`` bench runs on three extracted cells. The extracted
+``tia_bias`` holds one device for each of its 855 MOS fingers and 199 rppd segments, and
+about 3300 coupling capacitors, so the loop deck grew to 9153 circuit equations. Run alone
+on one core at typical (the deck of ``signoff sim signoff/tia.toml loop --samples 40`` on
+commit d4fdedc), it took 84 s, most of it in the factorisation of the AC matrix (5.5 of the
+8.8 s of one sweep with its operating point). With the parallel fingers merged into one
+device each, the same sweep took 6.5 s, because the capacitors and not the devices fill
+the matrix. With ``.options klu`` the whole deck took 16.4 s, and ``benches/margin.py``
+read the same four margins to four decimals (59.2016, 58.7612, 59.1351 and 59.9447
+degrees), so the loop deck uses KLU. With the schematic of ``tia_bias`` the deck took 5.1 s.
+
 Checks
 ------
 
