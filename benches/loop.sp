@@ -20,8 +20,8 @@ vs0 s0 0 dc 0
 vs1 s1 0 dc 0
 vs2 s2 0 dc 0
 vs3 s3 0 dc 0
-xtia in oa ob pd s0 s1 s2 s3 vdd 0 tia_loop
-.include $ROOT/build/benches/xtia.nodeset
+xloop in oa ob pd s0 s1 s2 s3 vdd 0 tia_loop
+.include $ROOT/build/benches/xloop.nodeset
 .csparam supply={vdd}
 
 * PROBE: v(ob) - v(oa) is the injected voltage, and the current source pushes into ob

@@ -268,7 +268,12 @@ nodeset``):
   closed, and the decoder and switch drivers at each copy's own gain code;
 * ``build/benches/xtia.nodeset`` for the stepped copy, with the same nodes but no decoder
   or switch driver, since one guess must serve all four codes, and every node of the
-  feedback bank at vref instead.
+  feedback bank at vref instead;
+* ``build/benches/xloop.nodeset`` for the copy ``xloop`` of the loop bench, the same but
+  for the series nodes between the rppd units of the bank. The loop bench always gets the
+  extracted ``tia_fb``, whose series nodes have other names, and ngspice-45 stopped its KLU
+  solve with "doAnalyses: out of memory" at every sweep of the schematic deck in pytest
+  while those guesses were in it, and ran it through with them left out.
 
 The bank's nodes are guessed because, left free, the operating point of mismatch sample 8
 at 50 kOhm, just after the switch to that code, met a singular matrix at a series node of

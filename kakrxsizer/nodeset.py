@@ -13,9 +13,10 @@ from .topology import DECODER_INPUTS
 # nodes that no code moves
 COPIES = {"x6k25": (0, 0), "x12k5": (0, 1), "x25k": (1, 0), "x50k": (1, 1)}
 STEPPED = "xtia"
+LOOP = "xloop"    # the stepped copy of tia_loop in the loop bench
 CELLS = ("tia", "tia_loop")
 FOLDER = "build/benches"
-FILES = {"tia.nodeset": tuple(COPIES), "xtia.nodeset": (STEPPED,)}    # file name to its copies
+FILES = {"tia.nodeset": tuple(COPIES), "xtia.nodeset": (STEPPED,), "xloop.nodeset": (LOOP,)}    # file to copies
 
 HIGH, LOW = "high", "low"
 
@@ -61,11 +62,12 @@ NODES = {
 # With no input current every node of tia_fb sits at vref, whichever branch is selected.
 # Left free in the stepped copy, the series nodes of a branch just selected gave a singular
 # matrix in the first Newton solve, and ngspice went on through gmin stepping.
+# The loop bench always gets the extracted tia_fb, whose series nodes have other names, and
+# ngspice-45 stops its KLU solve with "out of memory" where a .nodeset sits on a series node
+# between rppd units of the schematic, so the loop copy leaves them out.
 UNITS = (1, 2, 4, 8)    # rppd units in series in each branch, as tia_fb.sch draws them
-BANK = {
-    **{f"xfb.x{branch}": "vref_v" for branch in range(len(UNITS))},
-    **{f"xfb.r{branch}_{index}": "vref_v" for branch, count in enumerate(UNITS) for index in range(1, count)},
-}
+BANK = {f"xfb.x{branch}": "vref_v" for branch in range(len(UNITS))}
+SERIES = {f"xfb.r{branch}_{index}": "vref_v" for branch, count in enumerate(UNITS) for index in range(1, count)}
 
 
 class NodesetError(Exception):
@@ -92,6 +94,8 @@ def _decoder(code):
 
 def _nodes(copy):
     if copy == STEPPED:
+        return {**NODES, **BANK, **SERIES}
+    if copy == LOOP:
         return {**NODES, **BANK}
     return {**NODES, **_decoder(COPIES[copy])}
 
@@ -105,7 +109,7 @@ def values(sizes, path="design"):
     """Voltage (V) of every node of each copy at typical."""
     supply = design._number(sizes, "figures.typical.vdd_v", path)
     result = {}
-    for copy in (*COPIES, STEPPED):
+    for copy in (*COPIES, STEPPED, LOOP):
         result[copy] = {}
         for node, source in _nodes(copy).items():
             if source == HIGH:
@@ -193,7 +197,7 @@ def check(folder, decks):
 
 
 def write(design_path, folder, decks):
-    """Both nodeset files into folder, checked against the decks."""
+    """The nodeset files into folder, checked against the decks."""
     sizes = design.load(design_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

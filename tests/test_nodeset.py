@@ -11,8 +11,8 @@ CASES = ROOT / "tests" / "cases" / "nodeset"
 
 
 def written(folder, **texts):
-    """Both nodeset files in folder, as the writer makes them unless a text is given by the
-    file's stem (tia, xtia)."""
+    """The nodeset files in folder, as the writer makes them unless a text is given by the
+    file's stem (tia, xtia, xloop)."""
     for name, copies in nodeset.FILES.items():
         stem = name.split(".")[0]
         (folder / name).write_text(texts.get(stem, nodeset.render(SIZES, copies=copies)))
@@ -55,6 +55,13 @@ def test_the_stepped_copy_guesses_no_node_that_a_gain_code_moves(tmp_path):
     assert all(name.startswith("xtia.") for name in nodes)
 
 
+def test_the_loop_copy_guesses_no_series_node_of_the_bank(tmp_path):
+    nodes = nodes_of(written(tmp_path), "xloop.nodeset")
+    assert not [name for name in nodes if re.fullmatch(r"xloop\.xfb\.r\d_\d+", name)]
+    assert float(nodes["xloop.xfb.x3"]) == pytest.approx(SIZES["figures"]["typical"]["vref_v"], rel=1e-3)
+    assert "xloop.xamp.hi" in nodes
+
+
 def test_a_figure_missing_from_the_design_file_stops_the_writer():
     sizes = {**SIZES, "figures": {**SIZES["figures"], "typical": dict(SIZES["figures"]["typical"])}}
     del sizes["figures"]["typical"]["tail_v"]
@@ -72,7 +79,7 @@ def test_a_figure_that_is_not_a_number_stops_the_writer():
 # CHECK AGAINST THE DECKS
 
 @pytest.mark.parametrize("stem, node, deck", [("tia", "x25k.xbias.pk", "wake"), ("xtia", "xtia.xbias.pk", "ac"),
-                                              ("xtia", "xtia.xfb.x2", "ac")])
+                                              ("xtia", "xtia.xfb.x2", "ac"), ("xloop", "xloop.xfb.x2", "loop")])
 def test_a_node_the_decks_need_and_the_file_lacks_fails(tmp_path, stem, node, deck):
     name = f"{stem}.nodeset"
     lines = [line for line in nodeset.render(SIZES, copies=nodeset.FILES[name]).splitlines()
