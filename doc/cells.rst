@@ -368,15 +368,19 @@ From the bottom, the rows are:
   (ACNRNCA) and the logic PMOS;
 * ``RT`` in the middle of its eight units ``RTX``, each as six straight segments of
   69.6 um, with the delay capacitors ``C1`` to ``C4`` over them;
-* ``RK`` and ``RSF`` in the middle of the eight parts of ``RB``, each as six straight
-  segments of 94.5 um, with ``CF`` over them as two columns of two squares;
+* ``RK`` and ``RSF`` in the middle of the eight parts of ``RB``, each part of ``RB`` as six
+  straight segments of 94.5 um and ``RK`` and ``RSF`` as two halves of three, placed
+  K S S K so that the three share one centroid, with ``CF`` over them as two columns of two
+  squares;
 * ``RF``, ``RR``, ``R1`` to ``R4``, ``RS`` and ``RC``, each as straight segments of about
   50 um.
 
 Every matched row has a dummy finger or a dummy segment at each end. A dummy MOS has gate,
 source and drain on its rail, and a dummy segment is shorted along its length and tied to
 ``vss``, so LVS drops both. The segments of one resistor are adjacent and joined in series
-on Metal2 at their ends, top and bottom in turn, and no resistor is bent. A resistor of N
+on Metal2 at their ends, top and bottom in turn, and no resistor is bent. The two halves of
+``RK`` and of ``RSF`` meet at their top ends through a net of their own (``kj``, ``sj``)
+on the tracks and the channel. A resistor of N
 segments has 2(N - 1) more contact ends than the schematic's single body. The kit's model
 gives each end 35 Ohm um over the width, so a resistor gains at most 0.5% (``RF``), and the
 stack and its units gain the same 0.3%, which keeps their ratio. The
@@ -389,7 +393,8 @@ Devices under 1.5 um wide, such as ``MSU``, ``MSH``, ``MSP``, ``MRP`` and the re
 switches, have no room for Metal2 straps between their gate bars, so their source and
 drain are led out on Metal1 to pads beyond the bars. The tracks and the channel lanes of
 this cell are 0.3 um wires at a 0.6 um pitch, and nets whose reaches are apart share a
-lane.
+lane. Every lane carries a label with the name of its net, a pin for a port and a plain
+label for an inner net, so that our own checks can find the devices by their nets.
 
 Magic names a generated device by a six-letter hash of its parameters and draws into an
 existing cell of that name. The 2/0.4 um PMOS and the 6/0.4 um PMOS of two fingers share
@@ -406,8 +411,8 @@ and ``tests/test_layout.py`` holds that case.
      - area
    * - ``tia_bias``
      - 190.1 um
-     - 473.5 um
-     - 90017 um2
+     - 474.8 um
+     - 90274 um2
 
 .. list-table::
    :header-rows: 1
@@ -421,10 +426,10 @@ and ``tests/test_layout.py`` holds that case.
    * - MOS gates, the dummies included
      - 4798 um2
    * - the rest: contacts and heads of the segments, spaces, tracks, channel and rings
-     - 63630 um2
+     - 63887 um2
 
-The figures come from ``layout/area.py`` on the GDS that ``make layout`` builds from commit
-d4fdedc. ``tests/test_area.py`` holds the rppd and cap_cmim areas to the sums of the
+The figures come from ``layout/area.py`` on the GDS that ``make layout`` builds from the
+commit that drew the degeneration array K S S K. ``tests/test_area.py`` holds the rppd and cap_cmim areas to the sums of the
 design file.
 
 ``tia_bias`` alone is more than twice the 0.04 mm2 of the stretch row ``area`` of the whole
@@ -432,7 +437,7 @@ TIA, so that row will be missed. The resistors set it. Their bodies alone are 21
 most of it in ``RB`` (8 x 2 x 567 um, 9074 um2), the units ``RTX`` (8 x 2 x 418 um,
 6682 um2) and ``RK`` with ``RSF`` (2269 um2), which are 2 um wide for the mismatch estimate
 of vref after the window (``RT``, ``MB`` in the table above). The largest MOS device is
-``MBX`` with 2560 um2 of gate. The wiring takes 70% of the box. Every net runs on tracks
+``MBX`` with 2560 um2 of gate. The wiring takes 71% of the box. Every net runs on tracks
 beside its row to one channel on the left, and the logic rows need a track for each of
 their 20 to 30 nets. A layout that wires the logic locally and the arrays through shared
 bands of tracks would take much of that back.
@@ -466,6 +471,82 @@ switch open, while ``pd`` is high.
    * - ``vdd``, ``vss``
      - supplies
      - 3.3 V and ground
+
+Layout of ``tia_dec``
+~~~~~~~~~~~~~~~~~~~~~
+
+``layout/tia_dec.tcl`` draws the decoder from the sizes of ``design/tia.toml`` with the
+row procedures of ``layout/rows.tcl``. The NMOS row sits in a p+ ring on ``vss`` and the
+PMOS row in an n-well with an n+ ring on ``vdd``, inside an outer p+ ring. Devices on one
+input are placed side by side and share its gate bar: the two inverters, then the NOR
+inputs on ``g1``, ``g1b``, ``g0``, ``g0b`` and ``pd`` in turn. The PMOS stacks of the NORs
+are wired in series through their inner nets ``a0`` to ``a3`` and ``b0`` to ``b3`` on the
+tracks and the channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - height
+     - area
+   * - ``tia_dec``
+     - 56.9 um
+     - 44.5 um
+     - 2534 um2
+
+.. image:: pictures/tia_dec.png
+   :width: 60%
+
+Matched groups of the drawn cells
+---------------------------------
+
+``layout/matching.py`` is our own check of the matched groups, in KLayout Python. It
+extracts the MOS fingers and the rppd segments of the flattened cell with their nets,
+named by the labels on the metal, and finds each member of a group by its nets: a MOS
+member by the net of its gates and one net of its sources or drains, a resistor member by
+the two nets at the ends of its series chains. A net that joins exactly two segment ends
+and nothing else lies inside a chain. A table in the check names the groups of each cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - groups
+     - limit of the centroid offset
+   * - ``tia_amp``
+     - ``MI1``/``MI2``
+     - 0.01 um in x and in y
+   * - ``tia_amp``
+     - ``MNM1``/``MNM2``, ``MNC1``/``MNC2``, ``MPS1``/``MPS2``, ``MPC1``/``MPC2``
+     - half the unit pitch
+   * - ``tia_fb``
+     - the four branches
+     - 0.01 um in x and in y
+   * - ``tia_bias``
+     - ``MN1``/``MN2``/``MNK``, ``MB``/``MBX``, ``MPK``/``MPS``/``MPB``,
+       ``MP1``/``MP2``/``MPN``/``MPR``, ``RT``/``RTX``, ``RK``/``RSF``/``RB``
+     - half the unit pitch
+
+A unit is one diffusion of MOS fingers or one rppd segment, and the unit pitch is the
+median distance between neighbouring units of the group in a row. Every row of a group
+must end at both sides in a dummy, a device whose every terminal is on the group's rail.
+Given the extracted netlist, each MOS member must hold as many devices there as fingers
+in the layout. The check fails on a group whose devices it cannot find, and on a missing
+or unreadable GDS or netlist. signoff runs it on the built GDS of each cell as the command
+benches ``matching_amp``, ``matching_fb`` and ``matching_bias``, judged in the rows of the
+same names. ``tests/test_matching.py`` holds it to cases drawn by
+``tests/cases/matching/draw.py``, whose centroids are worked by hand: an AABB pair, AB AB
+pairs, a row without its end dummies, a case just inside and one just past each limit, a
+group of three whose furthest pair is found in either order, resistor chains side by
+side, and a group with no devices.
+
+On the built cells every offset of a ``tia_bias`` group and of the input pair, the
+branches, ``MPS1``/``MPS2`` is 0.000 um. The AB BA AB pairs of ``tia_amp`` with an odd
+count of units a member are off by a third of their pitch: 0.760 um of 2.280 um for the
+mirror, 0.356 um of 1.780 um for the NMOS cascodes and 1.060 um of 5.300 um for the PMOS
+cascodes. The fault ``pair_not_centroid`` draws the pair AABB over AABB, which puts the two
+centroids 11.080 um apart, and must fail ``matching_amp``.
 
 Top cell ``tia``
 ----------------

@@ -22,9 +22,12 @@ def schematic(arguments):
     xschem.write_layout_parameters(
         Path(arguments.layout) / "tia_bias.params.tcl", views.tia_bias_layout(bias_sizes, sizes["kit"]),
         arguments.design)
+    decoder = design.decoder(sizes, arguments.design)
+    xschem.write_layout_parameters(
+        Path(arguments.layout) / "tia_dec.params.tcl", views.tia_dec_layout(decoder, sizes["kit"]), arguments.design)
     cells = {"tia_amp": views.tia_amp_instances(amp),
              "tia_bias": views.tia_bias_instances(bias_sizes),
-             "tia_dec": views.tia_dec_instances(design.decoder(sizes, arguments.design))}
+             "tia_dec": views.tia_dec_instances(decoder)}
     for cell, instances in cells.items():
         changed = xschem.write_parameters(Path(arguments.xschem) / f"{cell}.sch", instances)
         print(f"{cell}: schematic {'updated' if changed else 'unchanged'}")

@@ -110,18 +110,24 @@ def tia_bias_instances(sizes):
     return instances
 
 
+def _nested(table, keys):
+    return "{" + " ".join(
+        f"{role} {{" + " ".join(f"{key} {size[key]}" for key in keys) + "}" for role, size in table.items()) + "}"
+
+
 def tia_bias_layout(sizes, kit):
     """Tcl variables for layout/tia_bias.tcl: dicts of the device, resistor and capacitor roles."""
-    def nested(table, keys):
-        return "{" + " ".join(
-            f"{role} {{" + " ".join(f"{key} {size[key]}" for key in keys) + "}" for role, size in table.items()) + "}"
-
     return {
         "kit": kit,
-        "devices": nested(sizes["devices"], ("w", "l", "ng")),
-        "resistors": nested(sizes["resistors"], ("w", "l", "count")),
-        "capacitors": nested(sizes["capacitors"], ("side", "count")),
+        "devices": _nested(sizes["devices"], ("w", "l", "ng")),
+        "resistors": _nested(sizes["resistors"], ("w", "l", "count")),
+        "capacitors": _nested(sizes["capacitors"], ("side", "count")),
     }
+
+
+def tia_dec_layout(decoder, kit):
+    """Tcl variables for layout/tia_dec.tcl: a dict of the device roles."""
+    return {"kit": kit, "devices": _nested(decoder, ("w", "l", "ng"))}
 
 
 def tia_dec_instances(decoder):

@@ -52,6 +52,13 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
+# a label that names an inner net, for our own checks of the built GDS
+proc name_net {name layer x y} {
+    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
+        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
 proc pin {name index layer x y} {
     box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
         [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um

@@ -44,6 +44,39 @@ def load(path, cell_name):
     return layout, cell
 
 
+def net_at(l2n, metal, point):
+    # probe_net also finds a shape one database unit away, so the hit is held to the
+    # metal itself, edges included.
+    net = l2n.probe_net(metal, point)
+    if net is None:
+        return None
+    for polygon in l2n.shapes_of_net(net, metal, True).merged().each():
+        if polygon.inside(point):
+            return net
+    return None
+
+
+def read_labels(layout, cell, l2n, metals):
+    """Names of the extracted nets by cluster id, from the labels on each metal, and the
+    labels that lie on no metal of their layer."""
+    names = {}
+    strays = []
+    for (number, name), metal in zip(METALS, metals):
+        for datatype in LABEL_DATATYPES:
+            index = layout.find_layer(number, datatype)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each(db.Shapes.STexts):
+                text = shape.text
+                point = text.trans.disp
+                net = net_at(l2n, metal, point)
+                if net is None:
+                    strays.append((text.string, point, f"{number}/{datatype}", name))
+                else:
+                    names.setdefault(net.cluster_id, set()).add(text.string)
+    return names, strays
+
+
 class Extraction:
     """Nets of the flattened cell from GatPoly and the p+ tap up to TopMetal1, named
     by the labels on their metal."""
@@ -87,35 +120,7 @@ class Extraction:
         self.circuit = l2n.netlist().circuit_by_name(cell.name)
         self.cont = cont.dup().flatten()
         self.metal1 = self.metals[0].dup().flatten()
-        self.names = {}
-        self.stray_labels = []
-        self.read_labels()
-
-    def read_labels(self):
-        for (number, name), metal in zip(METALS, self.metals):
-            for datatype in LABEL_DATATYPES:
-                index = self.layout.find_layer(number, datatype)
-                if index is None:
-                    continue
-                for shape in self.cell.shapes(index).each(db.Shapes.STexts):
-                    text = shape.text
-                    point = text.trans.disp
-                    net = self.net_at(metal, point)
-                    if net is None:
-                        self.stray_labels.append((text.string, point, f"{number}/{datatype}", name))
-                    else:
-                        self.names.setdefault(net.cluster_id, set()).add(text.string)
-
-    def net_at(self, metal, point):
-        # probe_net also finds a shape one database unit away, so the hit is held to
-        # the metal itself, edges included.
-        net = self.l2n.probe_net(metal, point)
-        if net is None:
-            return None
-        for polygon in self.l2n.shapes_of_net(net, metal, True).merged().each():
-            if polygon.inside(point):
-                return net
-        return None
+        self.names, self.stray_labels = read_labels(layout, cell, l2n, self.metals)
 
     def net_names(self, net):
         return self.names.get(net.cluster_id, set())
@@ -275,11 +280,11 @@ class RingCheck:
         return self.rings[index].bbox().area()
 
 
-def netlist_gates(path, cell_name, gate_names):
-    """MOS devices of the cell's subcircuit in a SPICE netlist, counted by gate net."""
+def subcircuit_mos(path, cell_name):
+    """Drain, gate and source nets of each MOS device of the cell's subcircuit in a SPICE
+    netlist."""
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such file")
-    counts = dict.fromkeys(gate_names, 0)
     inside = found = False
     lines = []
     for line in open(path, errors="replace").read().splitlines():
@@ -287,6 +292,7 @@ def netlist_gates(path, cell_name, gate_names):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    devices = []
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -298,10 +304,19 @@ def netlist_gates(path, cell_name, gate_names):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword[0] in "xm" and len(words) > 5:
-            if words[5].endswith(("nmos", "pmos")) and words[2] in counts:
-                counts[words[2]] += 1
+            if words[5].endswith(("nmos", "pmos")):
+                devices.append((words[1], words[2], words[3]))
     if not found:
         raise CheckError(f"{path}: no subcircuit {cell_name}")
+    return devices
+
+
+def netlist_gates(path, cell_name, gate_names):
+    """MOS devices of the cell's subcircuit in a SPICE netlist, counted by gate net."""
+    counts = dict.fromkeys(gate_names, 0)
+    for _, gate, _ in subcircuit_mos(path, cell_name):
+        if gate in counts:
+            counts[gate] += 1
     return counts
 
 

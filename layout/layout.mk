@@ -4,7 +4,7 @@ MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout pictures
 
-layout: build/layout/tia_fb.gds build/layout/tia_amp.gds build/layout/tia_bias.gds
+layout: build/layout/tia_fb.gds build/layout/tia_amp.gds build/layout/tia_bias.gds build/layout/tia_dec.gds
 
 # Magic reads its script from the project root and would wait on stdin after a
 # Tcl error, so stdin is closed and a missing raw GDS stops the rule.
@@ -15,8 +15,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/extblock
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*.magic.gds $@
 
 # The pictures in doc/ are committed; this redraws them from the built GDS.
-pictures: build/layout/tia_amp.gds build/layout/tia_bias.gds
+pictures: build/layout/tia_amp.gds build/layout/tia_bias.gds build/layout/tia_dec.gds
 	klayout -zz -r layout/picture.py -rd gds=build/layout/tia_amp.gds \
 	  -rd png=doc/pictures/tia_amp.png -rd width=900
 	klayout -zz -r layout/picture.py -rd gds=build/layout/tia_bias.gds \
 	  -rd png=doc/pictures/tia_bias.png -rd width=600
+	klayout -zz -r layout/picture.py -rd gds=build/layout/tia_dec.gds \
+	  -rd png=doc/pictures/tia_dec.png -rd width=600

@@ -232,6 +232,9 @@ proc draw_row {index units x y0} {
     foreach u $overlays {
         set width [expr {$width + [dict get $u span]}]
     }
+    if {$width > $x - $start} {
+        error "capacitors of [format %.2f $width] um do not fit over row $index of [format %.2f [expr {$x - $start}]] um"
+    }
     set left [expr {($start + $x - $width) / 2}]
     foreach u $overlays {
         set centre [expr {$left + [dict get $u span] / 2}]
@@ -536,6 +539,11 @@ proc finish_channel {ports} {
         pin $net $index m3 [lane $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
         incr index
     }
+    dict for {net ys} $reaches {
+        if {$net ni $ports} {
+            name_net $net m3 [lane $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+        }
+    }
 }
 
 # RINGS
@@ -562,4 +570,57 @@ proc tie {net x y} {
     horizontal m1 [lane $net] $x $y 0.4
     stack [lane $net] $y 1 3
     reach_column $net $y
+}
+
+# The NMOS rows below first_pmos in a p+ ring with a tap between every two rows,
+# the PMOS rows up to last_pmos in an n-well with an n+ ring, and everything in
+# an outer p+ ring, with the channel packed left of rows_left. The rings are
+# placed before the tracks, because the lanes are packed from the reaches of the
+# tracks and of the ties of the rings.
+proc block_right {first last} {
+    global rows
+    set right 0
+    for {set index $first} {$index <= $last} {incr index} {
+        set right [expr {max($right, [lindex [dict get $rows $index] 2])}]
+    }
+    return $right
+}
+
+proc enclose {first_pmos last_pmos} {
+    global rows rows_left rows_top right_end track_pitch lane_count channel_right
+    set margin 1.5
+    set nmos_bottom [expr {[lindex [dict get $rows 0] 0] - $margin}]
+    set nmos_top [expr {[lindex [dict get $rows [expr {$first_pmos - 1}]] 1] + $margin}]
+    set nmos_right [expr {[block_right 0 [expr {$first_pmos - 1}]] + $margin}]
+    set well_bottom [expr {[lindex [dict get $rows $first_pmos] 0] - $margin}]
+    set well_top [expr {[lindex [dict get $rows $last_pmos] 1] + $margin}]
+    set well_right [expr {[block_right $first_pmos $last_pmos] + $margin}]
+    set outer_bottom 1.0
+
+    pack_lanes [list vss $nmos_bottom vdd $well_bottom vss $outer_bottom]
+    set channel_right [expr {$rows_left - 1.0}]
+    set outer_left [expr {$channel_right - $track_pitch * ($lane_count - 1) - 2.0}]
+
+    route_tracks
+
+    ring hvpsc hvpsd $rows_left $nmos_bottom $nmos_right $nmos_top
+    tie vss $rows_left $nmos_bottom
+
+    # a tap between every two NMOS rows, under their tracks, for the 20 um from a
+    # device to a tap that LU.b allows
+    for {set index 1} {$index < $first_pmos} {incr index} {
+        set below [lindex [dict get $rows [expr {$index - 1}]] 1]
+        set above [lindex [dict get $rows $index] 0]
+        strip hvpsc hvpsd $rows_left $nmos_right [expr {($below + $above) / 2}]
+    }
+
+    rectangle nwell [expr {$rows_left - 1.0}] [expr {$well_bottom - 1.0}] \
+        [expr {$well_right + 1.0}] [expr {$well_top + 1.0}]
+    ring hvnsc hvnsd $rows_left $well_bottom $well_right $well_top
+    tie vdd $rows_left $well_bottom
+
+    set outer_right [expr {$right_end + 4.5}]
+    set outer_top [expr {$rows_top + 2.5}]
+    ring hvpsc hvpsd $outer_left $outer_bottom $outer_right $outer_top
+    tie vss $outer_left $outer_bottom
 }

@@ -158,11 +158,17 @@ if {[dict get [resistor stack] w] != [dict get [resistor units] w] \
 }
 set stack_array [resistor_unit [dict get [resistor stack] w] [segments stack $stack_segments] $chains vss]
 
-# the feed degeneration RK and RSF in the middle of the boost's RB
+# The feed degeneration RK and RSF in the middle of the boost's RB, each split in
+# two halves placed K S S K, so that all three share one centroid. The halves of
+# one resistor meet on a net of their own at their top ends.
 set feed_segments 6
+set half [expr {$feed_segments / 2}]
+if {$half % 2 == 0} {
+    error "halves of $half segments end at the bottom and cannot meet at the top"
+}
 set half_boost [expr {[dict get [resistor boost_degeneration] count] / 2}]
 set chains [concat [lrepeat $half_boost [list vdd sb $feed_segments]] \
-    [list [list vdd sk $feed_segments] [list vdd ss $feed_segments]] \
+    [list [list vdd kj $half] [list vdd sj $half] [list ss sj $half] [list sk kj $half]] \
     [lrepeat $half_boost [list vdd sb $feed_segments]]]
 set degeneration_array [resistor_unit [dict get [resistor degeneration] w] \
     [segments degeneration $feed_segments] $chains vss]
@@ -243,56 +249,8 @@ set rows [dict create]
 lassign [stack_rows $row_list $gaps $rows_left 3.0] rows_top right_end
 
 # RINGS AND CHANNEL
-# The rings are placed first, because the lanes are packed from the reaches of
-# the tracks and of the ties of the rings.
 
-set ring_margin 1.5
-proc block_right {first last} {
-    global rows
-    set right 0
-    for {set index $first} {$index <= $last} {incr index} {
-        set right [expr {max($right, [lindex [dict get $rows $index] 2])}]
-    }
-    return $right
-}
-
-set nmos_bottom [expr {[lindex [dict get $rows 0] 0] - $ring_margin}]
-set nmos_top [expr {[lindex [dict get $rows [expr {$first_pmos - 1}]] 1] + $ring_margin}]
-set nmos_right [expr {[block_right 0 [expr {$first_pmos - 1}]] + $ring_margin}]
-set well_bottom [expr {[lindex [dict get $rows $first_pmos] 0] - $ring_margin}]
-set well_top [expr {[lindex [dict get $rows $last_pmos] 1] + $ring_margin}]
-set well_right [expr {[block_right $first_pmos $last_pmos] + $ring_margin}]
-set outer_bottom 1.0
-
-pack_lanes [list vss $nmos_bottom vdd $well_bottom vss $outer_bottom]
-set channel_right [expr {$rows_left - 1.0}]
-set outer_left [expr {$channel_right - $track_pitch * ($lane_count - 1) - 2.0}]
-
-route_tracks
-
-ring hvpsc hvpsd $rows_left $nmos_bottom $nmos_right $nmos_top
-tie vss $rows_left $nmos_bottom
-
-# A tap between every two NMOS rows, under their tracks, because the block is
-# taller than the 20 um that LU.b allows from a device to a tap.
-for {set index 1} {$index < $first_pmos} {incr index} {
-    set below [lindex [dict get $rows [expr {$index - 1}]] 1]
-    set above [lindex [dict get $rows $index] 0]
-    strip hvpsc hvpsd $rows_left $nmos_right [expr {($below + $above) / 2}]
-}
-
-rectangle nwell [expr {$rows_left - 1.0}] [expr {$well_bottom - 1.0}] \
-    [expr {$well_right + 1.0}] [expr {$well_top + 1.0}]
-ring hvnsc hvnsd $rows_left $well_bottom $well_right $well_top
-tie vdd $rows_left $well_bottom
-
-set outer_right [expr {$right_end + 4.5}]
-set outer_top [expr {$rows_top + 2.5}]
-ring hvpsc hvpsd $outer_left $outer_bottom $outer_right $outer_top
-tie vss $outer_left $outer_bottom
-
-# PORTS
-
+enclose $first_pmos $last_pmos
 finish_channel $ports
 
 gds write build/layout/tia_bias.magic.gds

@@ -326,6 +326,9 @@ pin out 2 m4 [expr {$x_left + 0.1}] $track_y(out)
 for {set k 0} {$k < $branches} {incr k} {
     pin s$k [expr {3 + $k}] m3 $select_x($k) [expr {$y_bottom + 0.1}]
 }
+for {set k 0} {$k < $branches} {incr k} {
+    name_net x$k m4 $node_x($k) $track_y($k)
+}
 pin vdd [expr {3 + $branches}] m1 [expr {$block_left + 0.5}] $y_vdd
 pin vss [expr {4 + $branches}] m1 [expr {$block_left + 0.5}] $y_vss
 

@@ -33,6 +33,17 @@ def python_exe():
     return path
 
 
+def drawn(python_exe, script, folder):
+    """A function that draws the named GDS case of a tests/cases script into folder."""
+    def draw(name):
+        path = folder / f"{name}.gds"
+        result = subprocess.run([python_exe, str(script), name, str(path)], capture_output=True, text=True,
+                                timeout=60)
+        assert result.returncode == 0, result.stderr
+        return path
+    return draw
+
+
 def bench_script(name):
     """A script of benches/, such as settle.py, loaded as a module."""
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")

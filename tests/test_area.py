@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import drawn
+
 from kakrxsizer.topology import TOPOLOGY
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,13 +24,7 @@ def area(python_exe):
 
 @pytest.fixture
 def case(python_exe, tmp_path):
-    def draw(name):
-        path = tmp_path / f"{name}.gds"
-        result = subprocess.run([python_exe, str(DRAW), name, str(path)], capture_output=True, text=True,
-                                timeout=60)
-        assert result.returncode == 0, result.stderr
-        return path
-    return draw
+    return drawn(python_exe, DRAW, tmp_path)
 
 
 def figures(result):

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import drawn
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "guard_ring.py"
 NETLISTS = ROOT / "tests" / "cases" / "guard_ring"
@@ -12,13 +14,7 @@ BUILT = ROOT / "build" / "layout" / "tia_amp.gds"
 
 @pytest.fixture
 def case(python_exe, tmp_path):
-    def draw(name):
-        path = tmp_path / f"{name}.gds"
-        result = subprocess.run([python_exe, str(DRAW), name, str(path)],
-                                capture_output=True, text=True, timeout=60)
-        assert result.returncode == 0, result.stderr
-        return path
-    return draw
+    return drawn(python_exe, DRAW, tmp_path)
 
 
 @pytest.fixture
