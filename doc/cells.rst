@@ -428,8 +428,8 @@ and ``tests/test_layout.py`` holds that case.
    * - the rest: contacts and heads of the segments, spaces, tracks, channel and rings
      - 63887 um2
 
-The figures come from ``layout/area.py`` on the GDS that ``make layout`` builds from the
-commit that drew the degeneration array K S S K. ``tests/test_area.py`` holds the rppd and cap_cmim areas to the sums of the
+The figures come from ``layout/area.py`` on the GDS that ``make layout`` builds from commit
+1f3cf4d. ``tests/test_area.py`` holds the rppd and cap_cmim areas to the sums of the
 design file.
 
 ``tia_bias`` alone is more than twice the 0.04 mm2 of the stretch row ``area`` of the whole

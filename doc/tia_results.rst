@@ -373,7 +373,17 @@ runs were made with ngspice on copies of the run's folder at fast_hot, with
 In the local run of ``make signoff`` on commit 2153567, the first drawing of ``tia_bias``
 (2026-12-21, eight cores), the rows read 56.70, 56.11, 56.55 and 57.50 degrees at
 fast_hot, all seven faults were caught, and ``cc_removed`` read 45.65 degrees at 50 kOhm
-and ``cc_removed_6k25`` 7.21 degrees at 6.25 kOhm, both at slow_cold.
+and ``cc_removed_6k25`` 7.21 degrees at 6.25 kOhm, both at slow_cold, with ``cc`` drawn as
+one 1.7 um cap_cmim.
+
+The two ``cc_removed`` entries now take ``cc`` out of the schematic and out of the layout,
+with no instance and nothing drawn. In the local run of ``.ci/run`` on commit 1f3cf4d
+(2026-12-21, six cores) the loop bench read 44.56 degrees at 50 kOhm (44.56 to 45.88 over
+the corners) and 5.77 degrees at 6.25 kOhm (5.77 to 6.65), both least at slow_cold. The
+wiring of ``hi`` still compensates the loop a little at the lowest crossover, so the 50 kOhm
+entry is caught by 5.4 degrees. The same run caught all eight faults, ``pair_not_centroid``
+by ``matching_amp``, and read the ``pm_*`` rows at 56.79, 56.25, 56.69 and 57.63 degrees at
+fast_hot and at least 58.69, 58.10, 58.36 and 59.04 degrees over the 40 samples.
 
 One copy stepped through the gain codes
 ---------------------------------------
