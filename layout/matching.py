@@ -190,7 +190,7 @@ def check_group(devices, group, netlist=None):
         for member, selector in members.items():
             if devices.member_of(kind, entry, index, selector):
                 found[member].append(entry)
-                entry["member"] = member
+                entry["member"] = (name, member)
                 break
     faults = []
     missing = [member for member, entries in found.items() if not entries]
@@ -214,14 +214,14 @@ def check_group(devices, group, netlist=None):
     dy = abs(centroids[worst[0]][1] - centroids[worst[1]][1])
 
     # rows and their end dummies
-    chosen = [entry for entries in found.values() for entry in entries]
-    heights = {round(entry["centre"][1] / ROW_UM) for entry in chosen}
+    rows = 0
     pitches = []
     dummies_missing = []
     for y, row in rows_of(pool):
-        inside = [entry for entry in row if entry.get("member") in members and entry in chosen]
+        inside = [entry for entry in row if entry.get("member", (None,))[0] == name]
         if not inside:
             continue
+        rows += 1
         first = row.index(inside[0])
         last = row.index(inside[-1])
         for side, position in (("left", first - 1), ("right", last + 1)):
@@ -252,7 +252,7 @@ def check_group(devices, group, netlist=None):
     placed = ", ".join(f"{member} {len(found[member])} at ({x:.3f}, {y:.3f})"
                        for member, (x, y) in centroids.items())
     summary = (f"{name}: {placed}; largest offset {dx:.3f} um in x and {dy:.3f} um in y ({bound}); "
-               f"{len(heights)} rows, end dummies {'missing' if dummies_missing else 'on ' + rail}")
+               f"{rows} rows, end dummies {'missing' if dummies_missing else 'on ' + rail}")
     return faults, summary
 
 
