@@ -393,6 +393,47 @@ cannot fall below about 20 s a run with this circuit and this simulator, and the
 run below about 15 minutes on two cores. The plan's budget for the whole run is 35 minutes
 on two cores, within which this run and those of CI fall.
 
+In the CI run of ``.ci/run`` on commit 1fffdad, on a clean clone held to two cores
+(``taskset -c 0,1``, 2026-12-21), ``signoff run signoff/tia.toml`` took 1735 s, of which the
+spec group took 1579 s and the faults 155 s, and the whole ``.ci/run`` took 2439 s, within
+the plan's 35 and 60 minutes. Summed over the runs of each bench, as in the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - run time summed
+     - median per run
+   * - ``wake``
+     - 43
+     - 1837 s
+     - 45.0 s
+   * - ``loop``
+     - 43
+     - 859 s
+     - 21.1 s
+   * - ``ac``
+     - 43
+     - 179 s
+     - 2.4 s
+   * - ``op``
+     - 43
+     - 152 s
+     - 3.1 s
+   * - ``noise``
+     - 43
+     - 61 s
+     - 1.2 s
+   * - ``startup``
+     - 3
+     - 44 s
+     - 15.0 s
+
+On commit fe39a09, with the layout of ``tia_dec``, the matching benches and one more fault,
+the same run held to ``taskset -c 2,3`` took 1835 s for ``signoff run signoff/tia.toml``
+(spec group 1681 s, faults 152 s) and 2614 s for the whole ``.ci/run``.
+
 With ``tia_bias`` laid out, the ``loop`` bench runs on three extracted cells. The extracted
 ``tia_bias`` holds one device for each of its 855 MOS fingers and 199 rppd segments, and
 about 3300 coupling capacitors, so the loop deck grew to 9153 circuit equations. Run alone
