@@ -67,8 +67,8 @@ def tia_amp_layout(amp, kit):
     return variables
 
 
-def _tcl_dict(size):
-    return "{" + " ".join(f"{key} {size[key]}" for key in ("w", "l", "ng")) + "}"
+def _tcl_dict(size, keys=("w", "l", "ng")):
+    return "{" + " ".join(f"{key} {size[key]}" for key in keys) + "}"
 
 
 def tia_fb_layout(bank, kit):
@@ -111,8 +111,7 @@ def tia_bias_instances(sizes):
 
 
 def _nested(table, keys):
-    return "{" + " ".join(
-        f"{role} {{" + " ".join(f"{key} {size[key]}" for key in keys) + "}" for role, size in table.items()) + "}"
+    return "{" + " ".join(f"{role} {_tcl_dict(size, keys)}" for role, size in table.items()) + "}"
 
 
 def tia_bias_layout(sizes, kit):

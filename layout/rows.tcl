@@ -1,5 +1,6 @@
 # Needs layout/draw.tcl first. A generator sets nets and channel_left before it
-# routes, and reads rows, stubs and levels after it has drawn its rows.
+# routes, or has enclose pack the lanes left of rows_left, and reads rows, stubs
+# and levels after it has drawn its rows.
 
 # DEVICES
 # Every device is drawn as units of a few fingers, so that the pairs can be
@@ -40,6 +41,13 @@ proc interleave {kind size fingers first second rail} {
 
 proc mos {kind device} {
     mos_cell sg13_hv_$kind $device
+}
+
+# a device of the generator's devices dict, all its fingers as one unit
+proc whole {kind role gate high low} {
+    global devices
+    set device [dict get $devices $role]
+    unit $kind [unit_device $device [dict get $device ng]] $gate $high $low
 }
 
 # ROWS
@@ -300,16 +308,7 @@ proc draw_rppd {index u x y0} {
     set ends(top) [expr {$middle + $l / 2 + 0.24}]
     set ends(low) [expr {$middle - $l / 2 - 0.24}]
     set position 0
-    set segments {}
-    if {$dummy ne ""} {
-        lappend segments dummy
-    }
-    foreach chain $chains {
-        lappend segments $chain
-    }
-    if {$dummy ne ""} {
-        lappend segments dummy
-    }
+    set segments [expr {$dummy eq "" ? $chains : [list dummy {*}$chains dummy]}]
     for {set k 0} {$k < $count - 1} {incr k} {
         dict lappend clear $index [expr {$first_x + ($k + 0.5) * $pitch}]
     }

@@ -13,12 +13,6 @@ proc size {role} {
     dict get $devices $role
 }
 
-# a whole device as one unit
-proc whole {kind role gate high low} {
-    set device [size $role]
-    unit $kind [unit_device $device [dict get $device ng]] $gate $high $low
-}
-
 # Units of several devices on one gate, placed row by row from patterns of
 # letters, with a dummy finger tied to the rail at each end of each row. The
 # letters must take all the fingers of each device.

@@ -6,12 +6,6 @@ source layout/rows.tcl
 # the pitch of tracks and lanes: 0.3 um wires and 0.3 um spaces
 set track_pitch 0.6
 
-proc whole {kind role gate high low} {
-    global devices
-    set device [dict get $devices $role]
-    unit $kind [unit_device $device [dict get $device ng]] $gate $high $low
-}
-
 # DEVICES
 # Each select is nor(g1 or its inverse, g0 or its inverse, pd). Devices on one
 # input sit side by side and share its gate bar.
