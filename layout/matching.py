@@ -208,8 +208,14 @@ def check_group(devices, group, netlist=None):
     centroids = {member: (statistics.fmean(entry["centre"][0] for entry in entries),
                           statistics.fmean(entry["centre"][1] for entry in entries))
                  for member, entries in found.items()}
+    # the worst pair by the measure of the limit: the larger of |dx| and |dy| for
+    # "equal", the distance for "half"
+    def apart(pair):
+        dx, dy = (abs(centroids[pair[0]][k] - centroids[pair[1]][k]) for k in (0, 1))
+        return max(dx, dy) if limit == "equal" else (dx ** 2 + dy ** 2) ** 0.5
+
     pairs = [(a, b) for i, a in enumerate(members) for b in list(members)[i + 1:]]
-    worst = max(pairs, key=lambda pair: max(abs(centroids[pair[0]][k] - centroids[pair[1]][k]) for k in (0, 1)))
+    worst = max(pairs, key=apart)
     dx = abs(centroids[worst[0]][0] - centroids[worst[1]][0])
     dy = abs(centroids[worst[0]][1] - centroids[worst[1]][1])
 
@@ -242,7 +248,7 @@ def check_group(devices, group, netlist=None):
                           f"{dy:.3f} um in y, over {EQUAL_UM} um")
     else:
         pitch = statistics.median(pitches) if pitches else 0.0
-        offset = (dx ** 2 + dy ** 2) ** 0.5
+        offset = apart(worst)
         bound = f"at most half the unit pitch of {pitch:.3f} um"
         if not pitches:
             faults.append(f"{name}: no unit pitch, every row holds one unit")

@@ -109,6 +109,13 @@ def test_three_members_report_the_pair_furthest_apart_in_either_order(case, chec
     assert "centroids of MN2 and MNK apart by 12.000 um" in output
 
 
+def test_the_pair_furthest_apart_is_judged_when_another_is_further_apart_in_x(case, check):
+    passed, output = verdict(check(case("core_diagonal"), "tia_bias", "core"), "matching_bias")
+    assert not passed
+    # by hand: sqrt(9^2 + 10^2) against the 12 um of MN1 and MN2, over half their 12 um pitch
+    assert "centroids of MN1 and MNK apart by 13.454 um, over half the unit pitch of 12.000 um" in output
+
+
 # RESISTOR CHAINS
 
 def test_resistor_chains_around_their_centre_pass(case, check):

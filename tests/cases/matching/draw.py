@@ -130,6 +130,20 @@ def core(letters):
     return drawing
 
 
+def core_rows(lower, upper):
+    """Two rows of core members, F for a device of no member between them."""
+    drawing = Drawing("tia_bias")
+    letters = dict(CORE, F=("pd", "vss", "vss"))
+    for number, row in enumerate((lower, upper)):
+        drawing.row(number * 10.0, [DUMMY] + [letters[letter] for letter in row] + [DUMMY])
+    return drawing
+
+
+# MN1 (A) at (3, 0), MN2 (B) at (15, 0) and MNK (K) at (12, 10): MN1 and MN2 are furthest
+# apart in x, 12 um, but MN1 and MNK are furthest apart, 13.454 um
+CASES["core_diagonal"] = lambda: core_rows("AFFFB", "FFFK")
+
+
 # MN1 (A) and MN2 (B) furthest apart in one, MN2 and MNK (K) in the other
 CASES["core_good"] = lambda: core("ABKKBA")
 CASES["core_first_pair_apart"] = lambda: core("AAKKBB")
