@@ -538,8 +538,9 @@ benches ``matching_amp``, ``matching_fb`` and ``matching_bias``, judged in the r
 same names. ``tests/test_matching.py`` holds it to cases drawn by
 ``tests/cases/matching/draw.py``, whose centroids are worked by hand: an AABB pair, AB AB
 pairs, a row without its end dummies, a case just inside and one just past each limit, a
-group of three whose furthest pair is found in either order, resistor chains side by
-side, and a group with no devices.
+group of three whose furthest pair is found in either order, one whose furthest pair lies on
+a diagonal while another pair is further apart in x, resistor chains side by side, and a
+group with no devices.
 
 On the built cells every offset of a ``tia_bias`` group and of the input pair, the
 branches, ``MPS1``/``MPS2`` is 0.000 um. The AB BA AB pairs of ``tia_amp`` with an odd
