@@ -62,7 +62,7 @@ include layout/layout.mk
 
 # ngspice stops on a few mismatch samples of the wake bench, which signoff then voids. Our
 # own check runs each of them again with a shorter step limit (doc/cells.rst).
-signoff: netlist layout size
+signoff: netlist layout extracted size
 	@start=$$(date +%s); status=0; signoff run signoff/tia.toml || status=$$?; \
 	echo "signoff run signoff/tia.toml took $$(( $$(date +%s) - start )) s"; \
 	start=$$(date +%s); $(PY) -m kakrxsizer rerun wake || status=1; \

@@ -13,6 +13,11 @@ cl out 0 2p
 
 .options itl1=1000
 
+* signoff runs the extracted cells with KLU, which ngspice cannot use for a noise analysis
+* ("Noise simulation is not (yet) supported with 'option KLU'"), so this deck takes the
+* default solver back.
+.options sparse
+
 .control
 set num_threads=1
 noise v(out) is lin 1 2meg 2meg

@@ -577,10 +577,95 @@ Top cell ``tia``
      - supplies
      - 3.3 V and ground
 
-Its figures are measured on the schematic until the cell is laid out: the ``op``,
-``wake`` and ``startup`` benches run on ``build/netlist/tia.spice``, and signoff holds the
-schematic to each row under the item ``ROW/schematic``. Every figure waits for the
-layout before it is signed off.
+Layout of ``tia``
+~~~~~~~~~~~~~~~~~
+
+``layout/tia.tcl`` reads the four built subcells from their GDS and wires them as
+``xschem/tia.sch`` does. Magic keeps the first of two subcells of one name that two GDS
+files share; they are the devices of the kit's generator, and one drawn differently under
+a shared name would fail the LVS of ``tia``.
+
+Every port of a subcell leaves at its bottom edge, below its outer ring, on a Metal3
+column: its lane in ``tia_amp``, ``tia_bias`` and ``tia_dec`` runs on past the ring, and
+``tia_fb`` leads ``out``, ``vdd`` and ``vss`` down its left side and ``in`` down the right
+side of its resistor row. Each generator writes these exits to
+``build/layout/CELL.exits.tcl``, with the place of each inner net's label. The one port
+that leaves at a top edge is ``in`` of ``tia_amp``, so that the extended lane of ``in``
+crosses the tracks of the PMOS rows, not those of ``out`` in the output row.
+
+.. image:: pictures/tia.png
+   :width: 480
+
+The floorplan, from the left:
+
+- a column of ``tia_amp`` at the bottom, ``tia_fb`` drawn mirrored above it, and
+  ``tia_dec`` above ``tia_fb``;
+- a spine of Metal3 trunks for ``out``, ``g1``, ``g0``, ``s3`` to ``s0``, ``pd``, ``vdd``
+  and ``vss``;
+- ``tia_bias``, whose channel faces the spine.
+
+Below each cell of the column a band of Metal4 tracks takes its exits to the trunks. The
+band under ``tia_amp`` also takes the exits of ``tia_bias``, so that ``vbn``, ``vbp``,
+``vcp`` and ``vref`` run on one track each from one cell to the other. In that band
+``vss`` lies between the bias lines and ``pd``, and inside ``tia_bias`` the lane of
+``vdd`` lies between ``pd`` and the bias lines; with ``pd`` beside ``vbn`` the first
+drawing coupled 52 fF between them.
+
+``in`` takes no track. ``tia_fb`` is mirrored so that its exit of ``in`` sits over that
+of ``tia_amp``, and one Metal3 column joins them across the band under ``tia_fb``, whose
+other exits all lie to its right and run right. The column is labelled ``in``. In the
+extracted ``tia`` of commit ``EXTRACTED_COMMIT`` (``build/extracted/tia.spice``), ``in``
+carries 76.9 fF of wiring, against 68.5 fF in the two subcells alone before the top cell
+existed and the 0.3 pF that the plan's Cin budget gives the bank and its wiring. Of it,
+32.4 fF go to ``vss``, none to ``out`` or to any net of ``tia_bias``, and 0.44 fF in all to
+``pd``, ``g0``, ``g1`` and the four selects. The figures are the sums of the extracted
+capacitors on ``in``.
+
+The ports ``out``, ``pd``, ``g0``, ``g1``, ``vdd`` and ``vss`` are labelled at the bottom
+ends of their trunks, on the cell's lower edge, and ``in`` on its column. ``vref`` is
+labelled on its track, and the bypass gate of the vref window on a patch of its lane in
+``tia_bias`` as ``xbias_bypass``, so that both keep their names in a netlist extracted
+under a layout fault.
+
+The supplies run on 4 um trunks and tracks, joined by arrays of vias. At the kit's
+high-end sheet resistance of Metal3 and Metal4, 103 mOhm a square
+(``ihp-sg13g2-extract.tech`` of the kit's Magic set-up), the path from the pin to the exit
+of each subcell is, by hand from the drawn lengths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcell
+     - ``vss``
+     - ``vdd``
+     - drop at 1.5 mA
+   * - ``tia_amp``
+     - 2.9 Ohm (25.9 squares of track, 2.4 of trunk)
+     - 2.6 Ohm (24.2 and 0.9)
+     - 4.4 mV
+   * - ``tia_bias``
+     - 1.0 Ohm (7.3 and 2.4)
+     - 1.0 Ohm (9.2 and 0.9)
+     - 1.6 mV
+   * - ``tia_fb``
+     - 3.4 Ohm (4.5 and 28.2)
+     - 3.1 Ohm (3.5 and 27.0)
+     - 5.1 mV
+   * - ``tia_dec``
+     - 7.6 Ohm (15.8 and 58.3)
+     - 7.6 Ohm (14.5 and 59.5)
+     - 11.5 mV
+
+The drop column takes the whole 1.5 mA of the limit through each path. ``tia_dec`` and
+``tia_fb`` draw only leakage and switching charge, so only the first two rows carry
+current, and together they carry the whole supply current: at most 4.4 mV on either rail.
+Inside ``tia_amp`` the 0.3 um lanes of ``vdd`` and ``vss`` are about 280 squares long, ten
+times the top cell's path; neither is in the extracted netlist, which holds capacitance
+only.
+
+The cell is 327.3 by 490.7 um, 160,610 um2, against the 40,000 um2 of the stretch row
+``area``. ``tia_bias`` alone is 90,451 um2, and the column beside it leaves about 200 um of
+its height empty.
 
 ngspice stops at the delay edges
 --------------------------------

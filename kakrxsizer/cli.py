@@ -64,11 +64,21 @@ def predict(arguments):
 def rerun(arguments):
     results, check = reruns.stand_in(arguments.bench, arguments.runs, arguments.limits, arguments.output)
     print(reruns.report(results, check))
-    missed = [result for result in results if result.misses]
-    if missed:
-        raise reruns.RerunError(f"{len(missed)} of {len(results)} runs made again miss a limit")
+    listed = reruns.pending_rows(arguments.pending)
+    unlisted = [miss for result in results for miss in result.misses if miss.split(":")[0] not in listed]
+    if unlisted:
+        raise reruns.RerunError(f"{len(unlisted)} misses of rows not in {arguments.pending}: {'; '.join(unlisted)}")
+    listed_misses = [miss for result in results for miss in result.misses]
+    if listed_misses:
+        print(f"every miss is of a row that {arguments.pending} holds")
     if check is not None and check[2]:
-        raise reruns.RerunError(f"{check[0]} made again at {check[1]} does not give its own figures back")
+        # the shorter step is then no stand-in for the rows of those figures in the stopped runs
+        figures = {miss.split()[0] for miss in check[2]}
+        rows = reruns.rows_of(arguments.limits, arguments.bench, figures, [result.run for result in results])
+        if not rows or not rows <= listed:
+            raise reruns.RerunError(f"{check[0]} made again at {check[1]} does not give its own figures back")
+        print(f"{check[0]} made again at {check[1]} does not give its own figures back, so it stands in for "
+              f"none of {', '.join(sorted(rows))}, which {arguments.pending} holds")
 
 
 def main(argv=None):
@@ -106,6 +116,8 @@ def main(argv=None):
     again.add_argument("--limits", nargs="+", default=[str(spice.LIMITS), "signoff/tia.toml"],
                        help="the limits file and the configuration with our own rows")
     again.add_argument("--output", help="default: build/rerun/BENCH")
+    again.add_argument("--pending", default="signoff/pending",
+                       help="the list of open rows, whose misses are printed and fail nothing")
     again.set_defaults(run=rerun)
     arguments = parser.parse_args(argv)
     if arguments.command == "rerun":

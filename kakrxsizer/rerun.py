@@ -1,5 +1,6 @@
 """Runs of a sign-off bench that ngspice stopped, run again with shorter step limits and held
-to the limits of the rows over mismatch samples that the stops left unmeasured."""
+to the limits of the rows that the stops left unmeasured: the rows over mismatch samples for
+a sample's run, and the rows at the corners for a corner's run."""
 
 import importlib.util
 import math
@@ -87,6 +88,24 @@ def rows(paths, bench):
     return found
 
 
+def corner_rows(paths, bench):
+    """(row, figure, min, max, None) of each row at the corners that the bench prints."""
+    found = []
+    for path in paths:
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RerunError(f"{path}: cannot read ({error})") from None
+        for row in data.get("spec", []):
+            bench_name, _, figure = str(row.get("figure", "")).partition(".")
+            if bench_name != bench or row.get("samples") or row.get("stretch"):
+                continue
+            if row.get("min") is None and row.get("max") is None:
+                raise RerunError(f"{path}: row {row.get('name')} has neither min nor max")
+            found.append((row["name"], figure, row.get("min"), row.get("max"), None))
+    return found
+
+
 def post_figures(run, names):
     """The figures that signoff's post script printed for a finished run."""
     log = run / "post.log"
@@ -101,8 +120,8 @@ def post_figures(run, names):
 def classify(folder, names, samples):
     """The sample runs of a bench folder, as (stopped runs, finished runs with the figures
     signoff measured). Every sample from 1 to samples must have a run, each run must either
-    hold the stop or a figure for each name, and a stop in a corner run or any other
-    failure line fails: nothing here stands in for those."""
+    hold the stop or a figure for each name, and any other failure line fails: nothing here
+    stands in for those. A corner's run may stop as a sample's may."""
     folder = Path(folder)
     runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
     if not runs:
@@ -119,8 +138,6 @@ def classify(folder, names, samples):
             raise RerunError(f"{run}: no run.log")
         text = log.read_text(errors="replace")
         if STOP.search(text):
-            if not SAMPLE.search(run.name):
-                raise RerunError(f"{run.name}: a corner run stopped, and its rows have no stand-in")
             stopped.append(run)
             continue
         failures = [line.strip() for line in text.splitlines() if spice.FAILURES.search(line)]
@@ -261,6 +278,10 @@ def stand_in(bench, runs, limits, out, simulate=None, workers=None):
     stops, finished = classify(runs, names, samples)
     if not stops:
         return [], None
+    at_corners = corner_rows(limits, bench)
+    for run in stops:
+        if not SAMPLE.search(run.name) and not at_corners:
+            raise RerunError(f"{run.name}: a corner run stopped, and no row at the corners reads bench {bench}")
     for run in stops:
         check_stop(settle, run, f"{bench}.dat")
     if not finished:
@@ -277,7 +298,8 @@ def stand_in(bench, runs, limits, out, simulate=None, workers=None):
 
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         done = list(pool.map(one, [*stops, worst]))
-    results = [Result(run.name, step, figures, judge(figures, limit_rows)) for run, step, figures in done[:-1]]
+    results = [Result(run.name, step, figures, judge(figures, limit_rows if SAMPLE.search(run.name) else at_corners))
+               for run, step, figures in done[:-1]]
     run, step, figures = done[-1]
     return results, (run.name, step, agreement({name: finished[run][name] for name in names}, figures))
 
@@ -295,3 +317,31 @@ def report(results, check=None):
         lines.append(f"{run}, finished in signoff, made again at a {step} step limit: "
                      + ("; ".join(misses) if misses else "its own figures within 2% and 0.2 mV"))
     return "\n".join(lines)
+
+
+# THE OPEN ROWS
+
+PENDING_ROW = re.compile(r"^\s*[\w*-]+:spec:([\w*]+)\s")
+
+
+def pending_rows(path):
+    """The rows of the specification that the pending list holds, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RerunError(f"{path}: pending list not found")
+    found = set()
+    for line in path.read_text().splitlines():
+        match = PENDING_ROW.match(line)
+        if match:
+            found.add(match.group(1))
+    return found
+
+
+def rows_of(paths, bench, figures, runs):
+    """The names of the rows that read these figures in the runs named: the rows over
+    samples for a sample's run, and the rows at the corners for a corner's."""
+    found = set()
+    for run in runs:
+        kind = rows(paths, bench) if SAMPLE.search(run) else corner_rows(paths, bench)
+        found |= {row for row, figure, *_ in kind if figure in figures}
+    return found

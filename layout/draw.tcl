@@ -52,8 +52,12 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
-# a label that names an inner net, for our own checks of the built GDS
+# a label that names an inner net, for our own checks of the built GDS and for
+# the top cell, which labels again the inner nets that benches read
+set named [dict create]
 proc name_net {name layer x y} {
+    global named
+    dict set named $name [list $layer [on_grid $x] [on_grid $y]]
     box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
         [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
     label $name c $layer
@@ -66,6 +70,25 @@ proc pin {name index layer x y} {
     select area label
     port make $index
     select clear
+}
+
+# A port's exit is its pin at the cell's edge, where the level above meets it.
+# The generator writes them to a file that the top cell's generator reads.
+set exits [dict create]
+proc exit_pin {name index layer x y} {
+    global exits
+    pin $name $index $layer $x $y
+    dict set exits $name [list $layer [on_grid $x] [on_grid $y]]
+}
+
+proc write_exits {cell path} {
+    global exits named
+    set file [open $path w]
+    puts $file "# Written by layout/$cell.tcl (make layout): the layer, x and y in um of each port's"
+    puts $file "# exit, and of each inner net's label. Do not edit."
+    puts $file [list dict set exits $cell $exits]
+    puts $file [list dict set labels $cell $named]
+    close $file
 }
 
 # DEVICES

@@ -472,9 +472,15 @@ proc pack_lanes {extra} {
             dict set high $net $y
         }
     }
+    # nets of one lowest reach in order of name, but the ports that leave at the edge
+    # in the order that exit_at lists them, nearest the rows first
+    global exit_at
+    set ranked [lsort -integer -index 2 [lmap net [lsort [dict keys $low]] {
+        list $net [dict get $low $net] [expr {[dict exists $exit_at $net] ? [lsearch [dict keys $exit_at] $net] : 1000}]
+    }]]
     set lane_of [dict create]
     set lane_ends {}
-    foreach entry [lsort -real -index 1 [lmap net [lsort [dict keys $low]] {list $net [dict get $low $net]}]] {
+    foreach entry [lsort -real -index 1 $ranked] {
         lassign $entry net bottom
         set chosen -1
         for {set k 0} {$k < [llength $lane_ends]} {incr k} {
@@ -523,19 +529,31 @@ proc route_tracks {} {
     }
 }
 
-# each lane from its lowest to its highest reach, and a pin on each port's lane
+# each lane from its lowest to its highest reach, and a pin on each port's lane.
+# A port that exit_at names runs on to that height past the outer ring, and its
+# pin sits there.
+set exit_at [dict create]
 proc finish_channel {ports} {
-    global reaches
+    global reaches exit_at
+    foreach net $ports {
+        if {![dict exists $reaches $net]} {
+            error "port $net reaches no device"
+        }
+        if {[dict exists $exit_at $net]} {
+            reach_column $net [dict get $exit_at $net]
+        }
+    }
     dict for {net ys} $reaches {
         vertical m3 [lane $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
     }
     set index 1
     foreach net $ports {
-        if {![dict exists $reaches $net]} {
-            error "port $net reaches no device"
+        if {[dict exists $exit_at $net]} {
+            exit_pin $net $index m3 [lane $net] [dict get $exit_at $net]
+        } else {
+            set ys [dict get $reaches $net]
+            pin $net $index m3 [lane $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
         }
-        set ys [dict get $reaches $net]
-        pin $net $index m3 [lane $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
         incr index
     }
     dict for {net ys} $reaches {
@@ -596,7 +614,8 @@ proc enclose {first_pmos last_pmos} {
     set well_right [expr {[block_right $first_pmos $last_pmos] + $margin}]
     set outer_bottom 1.0
 
-    pack_lanes [list vss $nmos_bottom vdd $well_bottom vss $outer_bottom]
+    global exit_at
+    pack_lanes [list vss $nmos_bottom vdd $well_bottom vss $outer_bottom {*}$exit_at]
     set channel_right [expr {$rows_left - 1.0}]
     set outer_left [expr {$channel_right - $track_pitch * ($lane_count - 1) - 2.0}]
 

@@ -37,7 +37,7 @@ set cascode_row [interleave pmos $pcascode [expr {[dict get $pcascode ng] / 5}] 
 # the input pair in its p+ ring, and the PMOS sources and cascodes in an n-well
 # with an n+ ring. cc sits left of the channel.
 
-set nets {hi vss out vdd pd vbn vcp vbp mir m1 m2 tail f2 f1 vref in}
+set nets {hi vss out pd vdd vbn vcp vbp mir m1 m2 tail f2 f1 vref in}
 set ports {in vref pd vbn vbp vcp out vdd vss}
 
 set row_list [list $output_row $mirror_row {*}$pair_rows $source_row $cascode_row]
@@ -124,8 +124,14 @@ via via3 [lane hi] $y_hi
 reach_column hi $y_hi
 
 # CHANNEL AND PORTS
+# Every port leaves at the bottom edge, below the outer ring, but in, which
+# leaves at the top edge, so that no lane of in crosses the tracks of out.
 
+foreach net $ports {
+    dict set exit_at $net [expr {$net eq "in" ? $outer_top + 1.0 : 0.0}]
+}
 finish_channel $ports
+write_exits tia_amp build/layout/tia_amp.exits.tcl
 
 gds write build/layout/tia_amp.magic.gds
 quit -noprompt

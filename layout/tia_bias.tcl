@@ -244,8 +244,18 @@ lassign [stack_rows $row_list $gaps $rows_left 3.0] rows_top right_end
 
 # RINGS AND CHANNEL
 
+# Every port leaves at the bottom edge, below the outer ring. Their lanes lie in
+# this order from the rows outwards: pd apart from the bias lines by vdd, and vss
+# between vref and the lanes of the logic.
+foreach net {pd vdd vbn vbp vcp vref vss} {
+    dict set exit_at $net 0.0
+}
+if {[lsort [dict keys $exit_at]] ne [lsort $ports]} {
+    error "the exits of tia_bias are not its ports"
+}
 enclose $first_pmos $last_pmos
 finish_channel $ports
+write_exits tia_bias build/layout/tia_bias.exits.tcl
 
 gds write build/layout/tia_bias.magic.gds
 quit -noprompt

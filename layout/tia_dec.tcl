@@ -50,8 +50,13 @@ set levels [dict create]
 set rows [dict create]
 lassign [stack_rows [list $nmos_row $pmos_row] {5.0} $rows_left 3.0] rows_top right_end
 
+# every port leaves at the bottom edge, below the outer ring
+foreach net $ports {
+    dict set exit_at $net 0.0
+}
 enclose 1 1
 finish_channel $ports
+write_exits tia_dec build/layout/tia_dec.exits.tcl
 
 gds write build/layout/tia_dec.magic.gds
 quit -noprompt

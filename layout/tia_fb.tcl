@@ -231,8 +231,9 @@ vertical m3 $x_tie $vss_y $y_vss
 rectangle m1 $block_right [expr {$y_vss - 0.2}] [expr {$x_tie + 0.2}] [expr {$y_vss + 0.2}]
 stack $x_tie $y_vss 1 3
 
-# select inputs down to the bottom edge
-set y_bottom $vss_y
+# select inputs down to the bottom edge, below the resistor row's lowest track and
+# below the NMOS tap row, whichever is lower
+set y_bottom [expr {min($vss_y, $y_vss - 1.0)}]
 for {set k 0} {$k < $branches} {incr k} {
     vertical m3 $select_x($k) $y_bottom $select_y($k)
 }
@@ -320,17 +321,38 @@ rectangle m6 [expr {$x_in - 0.82}] [expr {$y_stack - 0.82}] \
     [expr {max($x_in + 0.82, $left + 2.0)}] [expr {$y_caps + 4.0}]
 
 # PORTS
+# Every port leaves at the bottom edge, on Metal3 at the height of the lowest
+# track: out, vdd and vss down the left side, the selects under their
+# switches, and in down the right side of the resistor row, furthest from out.
 
-pin in 1 m3 $x_in $in_y
-pin out 2 m4 [expr {$x_left + 0.1}] $track_y(out)
+set x_in_exit [expr {$row_right + 1.0}]
+horizontal m3 $unit_x([lindex $in_units end]) $x_in_exit $in_y
+vertical m3 $x_in_exit $in_y $y_bottom
+
+via via3 $x_left $track_y(out)
+vertical m3 $x_left $track_y(out) $y_bottom
+
+set x_vdd_exit [expr {$x_left - 0.6}]
+horizontal m1 $x_vdd_exit $block_left $y_vdd 0.4
+stack $x_vdd_exit $y_vdd 1 3
+vertical m3 $x_vdd_exit $y_vdd $y_bottom
+
+set x_vss_exit [expr {$x_left - 1.2}]
+horizontal m1 $x_vss_exit $block_left $y_vss 0.4
+stack $x_vss_exit $y_vss 1 3
+vertical m3 $x_vss_exit $y_vss $y_bottom
+
+exit_pin in 1 m3 $x_in_exit $y_bottom
+exit_pin out 2 m3 $x_left $y_bottom
 for {set k 0} {$k < $branches} {incr k} {
-    pin s$k [expr {3 + $k}] m3 $select_x($k) [expr {$y_bottom + 0.1}]
+    exit_pin s$k [expr {3 + $k}] m3 $select_x($k) $y_bottom
 }
 for {set k 0} {$k < $branches} {incr k} {
     name_net x$k m4 $node_x($k) $track_y($k)
 }
-pin vdd [expr {3 + $branches}] m1 [expr {$block_left + 0.5}] $y_vdd
-pin vss [expr {4 + $branches}] m1 [expr {$block_left + 0.5}] $y_vss
+exit_pin vdd [expr {3 + $branches}] m3 $x_vdd_exit $y_bottom
+exit_pin vss [expr {4 + $branches}] m3 $x_vss_exit $y_bottom
+write_exits tia_fb build/layout/tia_fb.exits.tcl
 
 gds write build/layout/tia_fb.magic.gds
 quit -noprompt

@@ -212,7 +212,6 @@ def test_stops_in_both_edges_are_known(tmp_path):
 
 
 @pytest.mark.parametrize("special, message", [
-    ({"typical": {}}, "corner run stopped"),
     ({"typical_sample_4": {"log": "singular matrix: check nodes a and b\n"}}, "singular matrix"),
     ({"typical_sample_4": {"log": "", "figures": None}}, "neither stopped nor measured"),
     ({"typical_sample_4": {"log": "", "figures": {"t_wake_6k25": 0.3}}}, "neither stopped nor measured"),
@@ -225,6 +224,25 @@ def test_stops_in_both_edges_are_known(tmp_path):
 def test_runs_nothing_can_stand_in_for_fail(tmp_path, special, message):
     with pytest.raises(rerun.RerunError, match=message):
         stand_in(tmp_path, Simulator(), **special)
+
+
+# A CORNER'S RUN
+
+@pytest.mark.parametrize("wake, misses", [((0.3, 0.3, 0.3, 1.999), []), ((0.3, 0.3, 0.3, 2.001), ["wake_50k"])])
+def test_a_stopped_corner_run_is_judged_by_the_rows_at_the_corners(tmp_path, wake, misses):
+    columns = wake_columns(wake)
+    results, _ = stand_in(tmp_path, Simulator(by_run={"fast_hot": columns}), stopped=(), fast_hot={})
+    assert [result.run for result in results] == ["fast_hot"]
+    assert [miss.split(":")[0] for miss in results[0].misses] == misses
+
+
+def test_a_stopped_corner_run_with_no_row_at_the_corners_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "wake_50k_mc"\nfigure = "wake.t_wake_50k"\nmax = 2.0\nsamples = 40\n')
+    folder = tmp_path / "spec" / "wake"
+    make_runs(folder, (), fast_hot={})
+    with pytest.raises(rerun.RerunError, match="no row at the corners reads bench wake"):
+        rerun.stand_in("wake", folder, [limits], tmp_path / "out", Simulator(), workers=1)
 
 
 def test_a_missing_sample_run_fails(tmp_path):
@@ -282,12 +300,51 @@ def test_rows_read_from_the_limits():
                     "dv_vref_mv_mc": ("dv_vref_mv", None, 4, 40)}
 
 
+def command(tmp_path, pending_text, columns, name="typical_sample_7", stopped=(7,), **special):
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    make_runs(tmp_path / "spec" / "wake", stopped, **special)
+    return cli.main(["rerun", "wake", "--runs", str(tmp_path / "spec" / "wake"), "--output", str(tmp_path / "out"),
+                     "--limits", *map(str, LIMITS), "--pending", str(pending)])
+
+
 def test_command_fails_on_a_miss(tmp_path, monkeypatch, capsys):
     columns = wake_columns((0.3, 0.3, 0.3, 2.5))
-    make_runs(tmp_path / "spec" / "wake", (7,), typical_sample_7={"columns": columns})
     monkeypatch.setattr(spice, "run", Simulator(by_run={"typical_sample_7": columns}))
-    code = cli.main(["rerun", "wake", "--runs", str(tmp_path / "spec" / "wake"), "--output", str(tmp_path / "out"),
-                     "--limits", *map(str, LIMITS)])
+    # a row of another name in the list changes nothing
+    code = command(tmp_path, "tia:spec:wake_50k    open\n", columns, typical_sample_7={"columns": columns})
     assert code == 1
     captured = capsys.readouterr()
-    assert "wake_50k_mc: 2.4995 (at most 2)" in captured.out and "miss a limit" in captured.err
+    assert "wake_50k_mc: 2.4995 (at most 2)" in captured.out and "misses of rows not in" in captured.err
+
+
+def test_a_miss_of_a_row_in_the_pending_list_fails_nothing(tmp_path, monkeypatch, capsys):
+    columns = wake_columns((0.3, 0.3, 0.3, 2.5))
+    monkeypatch.setattr(spice, "run", Simulator(by_run={"typical_sample_7": columns}))
+    code = command(tmp_path, "tia:spec:wake_50k_mc    open\n", columns, typical_sample_7={"columns": columns})
+    assert code == 0
+    assert "every miss is of a row that" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("listed, code", [("tia:spec:dv_vref_mv_mc    open\n", 0),
+                                          ("tia:spec:dv_vref_mv    open\n", 1)])
+def test_a_check_that_misses_fails_unless_the_rows_it_stands_in_for_are_pending(tmp_path, monkeypatch, listed,
+                                                                                code):
+    # sample 1, the check, gives dv_vref_mv 0.21 mV away from what signoff measured, and
+    # sample 7 stopped, so the rows in question are the rows of dv_vref_mv over samples
+    monkeypatch.setattr(spice, "run", Simulator(by_run={"typical_sample_1": wake_columns(vref_mv=(1.21, 1, 1, 1))}))
+    assert command(tmp_path, listed, None) == code
+
+
+@pytest.mark.parametrize("listed, code", [("tia:spec:dv_vref_mv    open\n", 0), ("tia:spec:dv_vref_mv_mc    open\n", 1)])
+def test_for_a_stopped_corner_the_rows_in_question_are_those_at_the_corners(tmp_path, monkeypatch, listed, code):
+    monkeypatch.setattr(spice, "run", Simulator(by_run={"typical_sample_1": wake_columns(vref_mv=(1.21, 1, 1, 1))}))
+    assert command(tmp_path, listed, None, stopped=(), fast_hot={}) == code
+
+
+def test_a_missing_pending_list_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", Simulator())
+    make_runs(tmp_path / "spec" / "wake", (7,))
+    code = cli.main(["rerun", "wake", "--runs", str(tmp_path / "spec" / "wake"), "--output", str(tmp_path / "out"),
+                     "--limits", *map(str, LIMITS), "--pending", str(tmp_path / "none")])
+    assert code == 1

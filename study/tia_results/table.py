@@ -2,10 +2,13 @@
 specification at each corner and over its mismatch samples, with its limit and its
 margin to that limit.
 
-    build/venv/bin/python study/tia_results/table.py [VALUES_CSV]
+    build/venv/bin/python study/tia_results/table.py [VALUES_CSV [SCHEMATIC_CSV]]
 
 VALUES_CSV is the spec/values.csv of a run, build/signoff/tia/spec/values.csv unless given.
-A row without a value in the file is left out.
+A row without a value in the file is left out, and a corner without one is marked as not
+measured. Given SCHEMATIC_CSV, the values.csv of a run on the schematic, the table adds the
+schematic's worst value of each row and the change from it to the worst value of the first
+run.
 """
 
 import csv
@@ -45,31 +48,54 @@ def limit_text(row):
     return ", ".join(parts) or "none"
 
 
-def main(argv):
-    path = Path(argv[0]) if argv else ROOT / "build" / "signoff" / "tia" / "spec" / "values.csv"
+def read(path):
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"]))
+    return values
+
+
+def worst_of(entries, row):
+    return min((value for _, value, _ in entries), key=lambda value: margin(value, row))
+
+
+def main(argv):
+    path = Path(argv[0]) if argv else ROOT / "build" / "signoff" / "tia" / "spec" / "values.csv"
+    values = read(path)
+    schematic = read(Path(argv[1])) if len(argv) > 1 else None
     rows = limits()
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - row", "     - typical", "     - slow_cold", "     - fast_hot", "     - worst",
-             "     - limit", "     - margin"]
+    header = ["row", "typical", "slow_cold", "fast_hot", "worst", "limit", "margin"]
+    if schematic is not None:
+        header += ["schematic worst", "change"]
+    lines = [".. list-table::", "   :header-rows: 1", "", f"   * - {header[0]}", *(f"     - {h}" for h in header[1:])]
+
+    def compared(name, worst):
+        if schematic is None:
+            return []
+        if name not in schematic:
+            return ["     - not measured", "     -"]
+        before = worst_of(schematic[name], rows[name])
+        return [f"     - {before:.4g}", f"     - {worst - before:+.3g}"]
+
     for name, row in rows.items():
         if name not in values or row.get("stretch") or row.get("samples"):
             continue
         unit = values[name][0][2]
         by_corner = {where: value for where, value, _ in values[name]}
-        worst = min((value for value in by_corner.values()), key=lambda value: margin(value, row))
-        lines += [f"   * - ``{name}`` ({unit})", *(f"     - {by_corner[corner]:.4g}" for corner in CORNERS),
-                  f"     - {worst:.4g}", f"     - {limit_text(row)}", f"     - {margin(worst, row):.3g}"]
+        worst = worst_of(values[name], row)
+        lines += [f"   * - ``{name}`` ({unit})",
+                  *(f"     - {by_corner[corner]:.4g}" if corner in by_corner else "     - not measured"
+                    for corner in CORNERS),
+                  f"     - {worst:.4g}", f"     - {limit_text(row)}", f"     - {margin(worst, row):.3g}",
+                  *compared(name, worst)]
         mc = f"{name}_mc"
         if mc in values and mc in rows:
             samples = [value for _, value, _ in values[mc]]
-            least = min(samples, key=lambda value: margin(value, rows[mc]))
+            least = worst_of(values[mc], rows[mc])
             lines += [f"   * - ``{mc}`` ({unit}), {len(samples)} samples", f"     - {min(samples):.4g} to {max(samples):.4g}",
                       "     -", "     -", f"     - {least:.4g}", f"     - {limit_text(rows[mc])}",
-                      f"     - {margin(least, rows[mc]):.3g}"]
+                      f"     - {margin(least, rows[mc]):.3g}", *compared(mc, least)]
     print("\n".join(lines))
     return 0
 

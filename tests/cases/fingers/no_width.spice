@@ -1,0 +1,4 @@
+* a finger with no width
+.subckt one d g s vss
+X0 d g s vss sg13_hv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u l=1u pre_layout=0
+.ends one
