@@ -72,7 +72,7 @@ pending:
 	@echo "Pending (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
 
-pytest: tables netlist layout
+pytest: tables netlist layout extracted
 	$(PY) -m pytest -q
 
 test: pytest signoff pending

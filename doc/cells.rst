@@ -614,7 +614,7 @@ drawing coupled 52 fF between them.
 ``in`` takes no track. ``tia_fb`` is mirrored so that its exit of ``in`` sits over that
 of ``tia_amp``, and one Metal3 column joins them across the band under ``tia_fb``, whose
 other exits all lie to its right and run right. The column is labelled ``in``. In the
-extracted ``tia`` of commit ``EXTRACTED_COMMIT`` (``build/extracted/tia.spice``), ``in``
+extracted ``tia`` of commit 6874ba0 (``build/extracted/tia.spice``, signoff's extraction), ``in``
 carries 76.9 fF of wiring, against 68.5 fF in the two subcells alone before the top cell
 existed and the 0.3 pF that the plan's Cin budget gives the bank and its wiring. Of it,
 32.4 fF go to ``vss``, none to ``out`` or to any net of ``tia_bias``, and 0.44 fF in all to

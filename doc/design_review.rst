@@ -11,7 +11,9 @@ mismatch were reviewed each by a fresh reviewer who read the specification, the 
 the proposal: a window that runs only for an empty capacitor (V1 to V8, not built) and
 rppd in the sources of the stack feed and the boost (D1 to D7, built). The own check that
 runs the wake runs stopped by ngspice again, and the free steps of the wake bench through
-power-down, were reviewed the same way (W1 to W8).
+power-down, were reviewed the same way (W1 to W8). So was the sign-off of the extracted top
+cell, with its merged-finger netlist, KLU, the builds of the faults and the stand-in for a
+stopped corner run (T1 to T8).
 
 Every row names the test or run that covers it. A row whose part is not built yet says
 so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row in
@@ -369,3 +371,74 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
        counted at typical only.
      - The time of ``signoff run signoff/tia.toml`` that ``.ci/run`` prints, against the
        plan's 35 minutes on two cores.
+   * - T1
+     - The stand-in first tried a 14 ns step limit, at which the typical wake run of the
+       extracted ``tia`` never opens the vref window (``t_wake`` 0.61 to 0.81 us,
+       ``dv_vref_mv`` 30.9 mV), and a failed check of the step could have been excused by
+       the pending list.
+     - high
+     - A check that does not give its own figures back always fails, whatever the pending
+       list holds, so a shorter step that takes another path fails the build. A ladder
+       from 5 ns was tried on commit 6874ba0: sample 19 made again at 5 ns parted from its
+       stopped run by 0.505 mV of ``vref_12k5`` at 10.78 us, past the 0.5 mV that tells
+       two samples apart, so the ladder stays at 14, 10 and 5 ns until that test is set
+       for the extracted netlist. In the run of that commit, sample 10 made again at 14 ns
+       gave its own figures back. A figure of the times the bypass opens and closes,
+       against which a stand-in's events could be held, is not built.
+     - ``test_a_check_that_misses_fails_whatever_the_pending_list_holds`` in
+       ``tests/test_rerun.py``, the runs in ``doc/tia_results.rst``, and
+       ``unbuilt:case:window_events`` in ``signoff/pending`` (step 8).
+   * - T2
+     - A miss of a row that ``signoff/pending`` holds fails nothing, so a later change that
+       made a held row worse would pass.
+     - high
+     - Only rows held by exact name are excused. Holding the recorded figure of each held
+       row and failing when it grows is not built.
+     - ``test_command_fails_on_a_miss`` and ``test_a_miss_of_a_row_in_the_pending_list_fails_nothing``
+       in ``tests/test_rerun.py``, and ``unbuilt:case:held_figures`` in
+       ``signoff/pending`` (step 8).
+   * - T3
+     - Our stand-in judges the rows of a stopped corner run, which is signoff's check.
+     - high
+     - The stand-in signs nothing off. A row it stands in for stays in
+       ``signoff/pending`` under a ``tool:`` reason, and its figures are printed only. In
+       the run of commit 6874ba0 no corner stopped.
+     - ``test_a_stopped_corner_run_is_judged_by_the_rows_at_the_corners`` in
+       ``tests/test_rerun.py``.
+   * - T4
+     - The merge was shown on one current and the nominal wake figures only, while merging
+       the fingers of ``tia_amp`` moved the noise by 1.7% for a reason not traced.
+     - medium
+     - The fingers of ``tia_amp`` are not merged. The ac, op and noise figures at the three
+       corners and over 40 samples were compared between the merged and Magic's netlist
+       (``doc/sizing.rst``). The kit's mismatch of a device scales with its whole area,
+       as the schematic's devices of ng fingers do.
+     - The comparison run in ``doc/sizing.rst`` and ``tests/test_fingers.py``.
+   * - T5
+     - The geometry faults build the layout only, so the merged netlist is the one of the
+       last full build.
+     - medium
+     - Those faults are judged by ``lvs`` and by our checks of the GDS, and signoff
+       simulates no row for them. The faults that change sizes build the merged netlist
+       again.
+     - The faults of the run of commit 6874ba0 in ``doc/tia_results.rst``.
+   * - T6
+     - The extracted netlist, the reruns and the faults' extractions have no time budget.
+     - medium
+     - The CI run on two cores times each part.
+     - The closing figures of ``doc/sizing.rst``.
+   * - T7
+     - The tests never use KLU, and the noise deck relies on its ``.options sparse``
+       winning over the configuration's KLU.
+     - medium
+     - The noise runs of the sign-off run name SPARSE 1.3 as their solver and the others
+       KLU. Tests under KLU are not built, because the schematic's nodesets stop it.
+     - The run logs of ``build/signoff/tia/spec``.
+   * - T8
+     - signoff asks for half of Magic's capacitance only, so a merge that lost capacitors
+       could pass.
+     - low
+     - The merged netlist keeps every line but the MOS, and the same summed widths and
+       junction areas.
+     - ``test_the_merged_tia_keeps_every_capacitor_resistor_and_width`` in
+       ``tests/test_fingers.py``.

@@ -445,6 +445,26 @@ the matrix. With ``.options klu`` the whole deck took 16.4 s, and ``benches/marg
 read the same four margins to four decimals (59.2016, 58.7612, 59.1351 and 59.9447
 degrees), so the loop deck uses KLU. With the schematic of ``tia_bias`` the deck took 5.1 s.
 
+With ``tia`` laid out, every bench but ``loop`` runs on the extracted top cell. Magic's
+netlist of it holds one device for each of its 1123 MOS fingers, 216 rppd segments and
+3846 wiring capacitors. On the working tree of commit 6874ba0 before it was committed, the
+wake deck at typical, run alone on one core with signoff's extraction, did not finish in
+9 minutes with the default solver and took 218 s with KLU (``.options klu``). With the
+fingers of every MOS merged (``layout/fingers.py``) it took 47.5 s with KLU, and gave
+``t_wake`` within 1 ns and ``dv_vref_mv`` within 0.013 mV of the unmerged run. In a sign-off run on eight cores with the default
+solver the ac runs took 25 to 40 s each; the typical ac deck of that run took 5.5 s with
+KLU, with ``tz_50k`` equal to six digits and ``bw_50k`` within 0.02%. So signoff solves every run with KLU (``[spice]`` of
+``signoff/tia.toml``), and the noise deck, which ngspice cannot run under KLU, takes the
+default solver back with ``.options sparse``.
+
+Merged, the fingers of ``tia_amp`` moved the input noise at 50 kOhm and fast_hot from
+0.9992 to 1.0161 pA/rtHz, 1.7%, while the drain current of a case of four fingers moved
+by 0.04% (``tests/test_fingers.py``). With the fingers of ``tia_amp`` left as extracted and
+all others merged it read 0.9998 pA/rtHz, so ``make extracted`` merges every finger but
+those on ``in`` or an inner net of ``tia_amp``: 985 fingers into 129 devices. Where the
+1.7% comes from was not traced; the model takes a device of ng fingers otherwise than ng
+devices of one.
+
 Checks
 ------
 

@@ -72,13 +72,7 @@ def rerun(arguments):
     if listed_misses:
         print(f"every miss is of a row that {arguments.pending} holds")
     if check is not None and check[2]:
-        # the shorter step is then no stand-in for the rows of those figures in the stopped runs
-        figures = {miss.split()[0] for miss in check[2]}
-        rows = reruns.rows_of(arguments.limits, arguments.bench, figures, [result.run for result in results])
-        if not rows or not rows <= listed:
-            raise reruns.RerunError(f"{check[0]} made again at {check[1]} does not give its own figures back")
-        print(f"{check[0]} made again at {check[1]} does not give its own figures back, so it stands in for "
-              f"none of {', '.join(sorted(rows))}, which {arguments.pending} holds")
+        raise reruns.RerunError(f"{check[0]} made again at {check[1]} does not give its own figures back")
 
 
 def main(argv=None):

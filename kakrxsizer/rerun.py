@@ -18,7 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SETTLE = ROOT / "benches" / "settle.py"
 
 # Tried in turn. A stop depends on where the time points fall, so a run that stops at one
-# limit finishes at another (doc/cells.rst).
+# limit finishes at another (doc/cells.rst). On the extracted tia the nominal typical run
+# at 14 ns never opens the vref window, which only the check of the shorter step on a
+# finished sample can catch, so that check is never excused (doc/design_review.rst, T1).
 STEPS = ("14n", "10n", "5n")
 STOP = re.compile(r"timestep too small", re.IGNORECASE)
 STOP_TIME = re.compile(r"timestep too small;\s*time\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
@@ -336,12 +338,3 @@ def pending_rows(path):
             found.add(match.group(1))
     return found
 
-
-def rows_of(paths, bench, figures, runs):
-    """The names of the rows that read these figures in the runs named: the rows over
-    samples for a sample's run, and the rows at the corners for a corner's."""
-    found = set()
-    for run in runs:
-        kind = rows(paths, bench) if SAMPLE.search(run) else corner_rows(paths, bench)
-        found |= {row for row, figure, *_ in kind if figure in figures}
-    return found

@@ -143,3 +143,32 @@ def test_the_merged_device_draws_the_current_of_its_fingers(tmp_path):
     # its fingers
     assert figures["sat"] == pytest.approx(1.0, abs=1e-3)
     assert figures["lin"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_the_merged_tia_keeps_every_capacitor_resistor_and_width():
+    """The built extraction of tia against its merged netlist: the same wiring capacitors and
+    rppd segments line for line, and for each model, length and set of nets the same summed
+    width and junction figures."""
+    extracted = (ROOT / "build" / "extracted" / "tia.spice").read_text()
+    merged = (ROOT / "build" / "extracted" / "tia.merged.spice").read_text()
+
+    def others(text):
+        return sorted(line for line in text.splitlines()
+                      if line[:1] in "cCrR" or (line[:1] in "xX" and "sg13_hv_" not in line))
+
+    def sums(text):
+        totals = {}
+        for line in devices(text):
+            if "sg13_hv_" not in line:
+                continue
+            (_, drain, gate, source, bulk, model), values = words(line)
+            key = (model, gate, bulk, tuple(sorted((drain, source))), round(fingers.number(values["l"], "l") * 1e9))
+            entry = totals.setdefault(key, [0.0, 0.0])
+            entry[0] += fingers.number(values["w"], "w")
+            entry[1] += fingers.number(values["ad"], "ad") + fingers.number(values["as"], "as")
+        return {key: [round(value * 1e15) for value in entry] for key, entry in totals.items()}
+
+    assert others(extracted) == others(merged)
+    assert sum(1 for line in others(extracted) if line[:1] in "cC") > 3000
+    assert sums(extracted) == sums(merged)
+    assert len(devices(merged)) < len(devices(extracted)) / 2

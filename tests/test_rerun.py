@@ -326,20 +326,13 @@ def test_a_miss_of_a_row_in_the_pending_list_fails_nothing(tmp_path, monkeypatch
     assert "every miss is of a row that" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("listed, code", [("tia:spec:dv_vref_mv_mc    open\n", 0),
-                                          ("tia:spec:dv_vref_mv    open\n", 1)])
-def test_a_check_that_misses_fails_unless_the_rows_it_stands_in_for_are_pending(tmp_path, monkeypatch, listed,
-                                                                                code):
-    # sample 1, the check, gives dv_vref_mv 0.21 mV away from what signoff measured, and
-    # sample 7 stopped, so the rows in question are the rows of dv_vref_mv over samples
+@pytest.mark.parametrize("listed", ["", "tia:spec:dv_vref_mv_mc    open\ntia:spec:dv_vref_mv    open\n"])
+def test_a_check_that_misses_fails_whatever_the_pending_list_holds(tmp_path, monkeypatch, capsys, listed):
+    # sample 1, the check, gives dv_vref_mv 0.21 mV away from what signoff measured: the
+    # shorter step is then no stand-in for any run, whichever rows are open
     monkeypatch.setattr(spice, "run", Simulator(by_run={"typical_sample_1": wake_columns(vref_mv=(1.21, 1, 1, 1))}))
-    assert command(tmp_path, listed, None) == code
-
-
-@pytest.mark.parametrize("listed, code", [("tia:spec:dv_vref_mv    open\n", 0), ("tia:spec:dv_vref_mv_mc    open\n", 1)])
-def test_for_a_stopped_corner_the_rows_in_question_are_those_at_the_corners(tmp_path, monkeypatch, listed, code):
-    monkeypatch.setattr(spice, "run", Simulator(by_run={"typical_sample_1": wake_columns(vref_mv=(1.21, 1, 1, 1))}))
-    assert command(tmp_path, listed, None, stopped=(), fast_hot={}) == code
+    assert command(tmp_path, listed, None) == 1
+    assert "does not give its own figures back" in capsys.readouterr().err
 
 
 def test_a_missing_pending_list_fails(tmp_path, monkeypatch):

@@ -6,7 +6,9 @@ top-level wiring. The ac bench drives the whole extracted tia. The transimpedanc
 setting's feedback impedance, Rf || CF, is the closed loop's own response, which is close
 to two poles; its quality factor q is the magnitude where its phase has turned 90 degrees
 over the magnitude at 100 kHz, and the two-pole loop of that q has the margin
-pm with q = sqrt(cos(pm)) / sin(pm).
+pm with q = sqrt(cos(pm)) / sin(pm). As a second reading that assumes no order, the loop
+gain L = H / (1 - H) is taken from the same closed loop H, scaled to 1 at 100 kHz, and its
+margin read where |L| falls through 1.
 
     build/venv/bin/python study/tia_results/peaking.py [RUN_FOLDER] [CORNER]
 
@@ -75,6 +77,40 @@ def closed_loop_q(columns, setting, rf, cf):
     return magnitude / abs(reference)
 
 
+def direct_margin(columns, setting, rf, cf):
+    """Margin (degrees) of L = H / (1 - H), H the closed loop scaled to 1 at 100 kHz."""
+    frequencies = columns["frequency"]
+    values = [complex(a, b) for a, b in zip(columns[f"re_{setting}"], columns[f"im_{setting}"])]
+    closed = [value * (1 + 2j * math.pi * f * rf * cf) / rf for f, value in zip(frequencies, values)]
+    reference = at(frequencies, closed, 100e3)
+    phase, previous, found, last = 0.0, None, None, None
+    for f, value in zip(frequencies, closed):
+        if f <= 100e3:
+            continue
+        h = value / reference
+        if h == 1:
+            raise PeakingError(f"the closed loop at {setting} equals its 100 kHz value at {f:g} Hz")
+        loop = h / (1 - h)
+        angle = math.degrees(math.atan2(loop.imag, loop.real))
+        if previous is not None:
+            step = angle - previous
+            phase += step - 360 * round(step / 360)
+        else:
+            phase = angle
+        previous = angle
+        if abs(loop) < 1 and found is None and last is not None:
+            # the phase between the two points either side of the crossing, in log |L|;
+            # far below the crossing it is that of 1 - H, near 0 and of any sign, so the
+            # margin is read modulo a turn
+            part = math.log(last[0]) / (math.log(last[0]) - math.log(abs(loop)))
+            crossing = last[1] + part * (phase - last[1])
+            found = (180 + crossing + 180) % 360 - 180
+        last = (abs(loop), phase)
+    if found is None:
+        raise PeakingError(f"the loop gain at {setting} never falls through 1")
+    return found
+
+
 def loop_margins(folder, corner):
     margins = {}
     with open(Path(folder) / "values.csv", newline="") as handle:
@@ -97,14 +133,17 @@ def main(argv):
     unit = figures["unit_ohm"]
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - setting", "     - Rf (kOhm)", "     - CF (pF)", "     - q of the closed loop",
-             "     - margin from q (deg)", "     - loop bench (deg)", "     - difference (deg)"]
+             "     - margin from q (deg)", "     - margin of H / (1 - H) (deg)", "     - loop bench (deg)",
+             "     - q against the loop bench (deg)"]
     for index, setting in enumerate(SETTINGS):
         rf = unit * sizes["fb"]["units"][index]
         cf = sizes["fb"]["cf"]["c_pf"][index] * 1e-12 * figures["cap_scale"]
         q = closed_loop_q(columns, setting, rf, cf)
         from_q = margin_from_q(q)
+        direct = direct_margin(columns, setting, rf, cf)
         lines += [f"   * - {setting}", f"     - {rf / 1e3:.3f}", f"     - {cf * 1e12:.4g}", f"     - {q:.3f}",
-                  f"     - {from_q:.1f}", f"     - {margins[setting]:.1f}", f"     - {from_q - margins[setting]:+.1f}"]
+                  f"     - {from_q:.1f}", f"     - {direct:.1f}", f"     - {margins[setting]:.1f}",
+                  f"     - {from_q - margins[setting]:+.1f}"]
     print("\n".join(lines))
 
 

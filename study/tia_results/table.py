@@ -6,7 +6,9 @@ margin to that limit.
 
 VALUES_CSV is the spec/values.csv of a run, build/signoff/tia/spec/values.csv unless given.
 A row without a value in the file is left out, and a corner without one is marked as not
-measured. Given SCHEMATIC_CSV, the values.csv of a run on the schematic, the table adds the
+measured. A row over samples that the file lacks, because ngspice stopped one of its runs,
+is read from the post.log of each sample's run beside the file, with the count of runs
+that finished. Given SCHEMATIC_CSV, the values.csv of a run on the schematic, the table adds the
 schematic's worst value of each row and the change from it to the worst value of the first
 run.
 """
@@ -56,6 +58,18 @@ def read(path):
     return values
 
 
+def from_runs(folder, row):
+    """The figure of a row over samples from the post.log of each finished sample run."""
+    bench, _, figure = row["figure"].partition(".")
+    found = []
+    for log in sorted(Path(folder).glob(f"{bench}/typical_sample_*/post.log")):
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition("=")
+            if name.strip() == figure:
+                found.append(("typical", float(value), row.get("unit", "")))
+    return found
+
+
 def worst_of(entries, row):
     return min((value for _, value, _ in entries), key=lambda value: margin(value, row))
 
@@ -73,6 +87,10 @@ def main(argv):
     def compared(name, worst):
         if schematic is None:
             return []
+        if name not in schematic and rows[name].get("samples"):
+            found = from_runs(Path(argv[1]).parent, rows[name])
+            if found:
+                schematic[name] = found
         if name not in schematic:
             return ["     - not measured", "     -"]
         before = worst_of(schematic[name], rows[name])
@@ -90,10 +108,16 @@ def main(argv):
                   f"     - {worst:.4g}", f"     - {limit_text(row)}", f"     - {margin(worst, row):.3g}",
                   *compared(name, worst)]
         mc = f"{name}_mc"
+        if mc in rows and mc not in values:
+            found = from_runs(path.parent, rows[mc])
+            if found:
+                values[mc] = found
         if mc in values and mc in rows:
             samples = [value for _, value, _ in values[mc]]
             least = worst_of(values[mc], rows[mc])
-            lines += [f"   * - ``{mc}`` ({unit}), {len(samples)} samples", f"     - {min(samples):.4g} to {max(samples):.4g}",
+            counted = f"{len(samples)} samples" if len(samples) == rows[mc]["samples"] \
+                else f"{len(samples)} of {rows[mc]['samples']} samples"
+            lines += [f"   * - ``{mc}`` ({unit}), {counted}", f"     - {min(samples):.4g} to {max(samples):.4g}",
                       "     -", "     -", f"     - {least:.4g}", f"     - {limit_text(rows[mc])}",
                       f"     - {margin(least, rows[mc]):.3g}", *compared(mc, least)]
     print("\n".join(lines))
