@@ -66,10 +66,9 @@ def settle_module():
 
 # INPUTS
 
-def rows(paths, bench):
-    """(row, figure, min, max, samples) of each row over mismatch samples that the bench prints,
-    from the limits file and the rows of our own configuration."""
-    found = []
+def _bench_rows(paths, bench):
+    """(path, row, figure) of each row of the limits file and of our own configuration that
+    reads the bench, each with a limit."""
     for path in paths:
         try:
             data = tomllib.loads(Path(path).read_text())
@@ -77,14 +76,23 @@ def rows(paths, bench):
             raise RerunError(f"{path}: cannot read ({error})") from None
         for row in data.get("spec", []):
             bench_name, _, figure = str(row.get("figure", "")).partition(".")
-            if bench_name != bench or not row.get("samples"):
+            if bench_name != bench:
                 continue
             if row.get("min") is None and row.get("max") is None:
                 raise RerunError(f"{path}: row {row.get('name')} has neither min nor max")
-            if row.get("statistic"):
-                raise RerunError(f"{path}: row {row.get('name')} judges the {row['statistic']} of its samples, "
-                                 "which one sample made again cannot stand in for")
-            found.append((row["name"], figure, row.get("min"), row.get("max"), row["samples"]))
+            yield path, row, figure
+
+
+def rows(paths, bench):
+    """(row, figure, min, max, samples) of each row over mismatch samples that the bench prints."""
+    found = []
+    for path, row, figure in _bench_rows(paths, bench):
+        if not row.get("samples"):
+            continue
+        if row.get("statistic"):
+            raise RerunError(f"{path}: row {row.get('name')} judges the {row['statistic']} of its samples, "
+                             "which one sample made again cannot stand in for")
+        found.append((row["name"], figure, row.get("min"), row.get("max"), row["samples"]))
     if not found:
         raise RerunError(f"{', '.join(map(str, paths))}: no row over mismatch samples reads bench {bench}")
     return found
@@ -92,20 +100,8 @@ def rows(paths, bench):
 
 def corner_rows(paths, bench):
     """(row, figure, min, max, None) of each row at the corners that the bench prints."""
-    found = []
-    for path in paths:
-        try:
-            data = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise RerunError(f"{path}: cannot read ({error})") from None
-        for row in data.get("spec", []):
-            bench_name, _, figure = str(row.get("figure", "")).partition(".")
-            if bench_name != bench or row.get("samples") or row.get("stretch"):
-                continue
-            if row.get("min") is None and row.get("max") is None:
-                raise RerunError(f"{path}: row {row.get('name')} has neither min nor max")
-            found.append((row["name"], figure, row.get("min"), row.get("max"), None))
-    return found
+    return [(row["name"], figure, row.get("min"), row.get("max"), None)
+            for _, row, figure in _bench_rows(paths, bench) if not row.get("samples") and not row.get("stretch")]
 
 
 def post_figures(run, names):

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,6 +14,9 @@ BOLTZMANN = 1.380649e-23
 
 
 settle = bench_script("settle")
+spec_peaking = importlib.util.spec_from_file_location("peaking", ROOT / "study" / "tia_results" / "peaking.py")
+peaking = importlib.util.module_from_spec(spec_peaking)
+spec_peaking.loader.exec_module(peaking)
 margin = bench_script("margin")
 
 
@@ -50,16 +54,9 @@ def response(columns, setting):
     return frequencies, values
 
 
-def at(frequencies, values, frequency):
-    """A value at frequency, interpolated in log frequency."""
-    above = next(i for i, f in enumerate(frequencies) if f >= frequency)
-    part = math.log10(frequency / frequencies[above - 1]) / math.log10(frequencies[above] / frequencies[above - 1])
-    return values[above - 1] + part * (values[above] - values[above - 1])
-
-
 def bandwidth(frequencies, values):
     """-3 dB frequency against the 100 kHz value, as benches/ac.sp reads bw_50k."""
-    corner = abs(at(frequencies, values, 100e3)) / math.sqrt(2)
+    corner = abs(peaking.at(frequencies, values, 100e3)) / math.sqrt(2)
     for i in range(1, len(frequencies)):
         if frequencies[i] > 100e3 and abs(values[i]) < corner:
             low, high = math.log10(frequencies[i - 1]), math.log10(frequencies[i])
@@ -97,40 +94,23 @@ def test_bandwidth_of_the_data_is_the_one_the_bench_prints(benches, tmp_path):
 
 # THE LOOP BENCH AGAINST THE CLOSED LOOP OF THE AC BENCH
 
-def margin_from_q(q):
-    """Phase margin (degrees) of the two-pole loop whose closed loop has quality factor q:
-    q = sqrt(cos(pm)) / sin(pm), solved by bisection."""
-    low, high = 1.0, 89.0
-    for _ in range(100):
-        middle = (low + high) / 2
-        value = math.sqrt(math.cos(math.radians(middle))) / math.sin(math.radians(middle))
-        low, high = (middle, high) if value > q else (low, middle)
-    return (low + high) / 2
-
-
 def test_margin_against_the_closed_loop_at_6k25(benches):
     # The transimpedance over the feedback impedance Rf || CF is the closed loop's own
     # response, which at 6.25 kOhm is close to two poles. Its q is the magnitude where the
-    # phase has turned 90 degrees, over the magnitude at 100 kHz, and q gives the margin.
-    # A margin read 15 degrees off would be twice the 7.5 degrees allowed here.
+    # phase has turned 90 degrees, over the magnitude at 100 kHz, and q gives the margin
+    # (study/tia_results/peaking.py). A margin read 15 degrees off would be twice the
+    # 7.5 degrees allowed here.
     rf = SIZES["fb"]["unit"]["r_ohm"]
     cf = SIZES["fb"]["cf"]["c_pf"][0] * 1e-12
-    frequencies, values = response(finished(benches, "ac", "typical"), "6k25")
-    closed = [value * (1 + 2j * math.pi * f * rf * cf) / rf for f, value in zip(frequencies, values)]
-    reference = at(frequencies, closed, 100e3)
-    turned = [math.degrees(math.atan2((value / reference).imag, (value / reference).real)) for value in closed]
-    index = next(i for i, f in enumerate(frequencies) if f > 100e3 and turned[i] < -90)
-    part = (-90 - turned[index - 1]) / (turned[index] - turned[index - 1])
-    magnitude = abs(closed[index - 1]) + part * (abs(closed[index]) - abs(closed[index - 1]))
-    from_q = margin_from_q(magnitude / abs(reference))
+    from_q = peaking.margin_from_q(peaking.closed_loop_q(finished(benches, "ac", "typical"), "6k25", rf, cf))
     loop = finished(benches, "loop", "typical")["pm_6k25"]
     assert abs(from_q - loop) < 7.5, f"{loop:.1f} degrees from the loop bench, {from_q:.1f} from the closed loop"
 
 
 def test_margin_from_q_by_hand():
     # q of 1/sqrt(2) belongs to 65.5 degrees, and q of 1 to 51.8 degrees
-    assert margin_from_q(1 / math.sqrt(2)) == pytest.approx(65.53, abs=0.05)
-    assert margin_from_q(1.0) == pytest.approx(51.83, abs=0.05)
+    assert peaking.margin_from_q(1 / math.sqrt(2)) == pytest.approx(65.53, abs=0.05)
+    assert peaking.margin_from_q(1.0) == pytest.approx(51.83, abs=0.05)
 
 
 # NOISE
