@@ -1,14 +1,5 @@
-# The top cell tia: the four subcells, read from their built GDS, wired as in
-# xschem/tia.sch. Every port of a subcell leaves at one of its edges (its exit,
-# build/layout/CELL.exits.tcl). Exits drop on Metal3 to Metal4 tracks in a band
-# below their cell, and the tracks run to Metal3 trunks in a spine between the
-# column of tia_amp, tia_fb and tia_dec on the left and tia_bias on the right.
-# in alone takes no track: it runs straight up from the top of tia_amp to the
-# bottom of tia_fb, drawn mirrored so that its in leaves on the side nearest
-# tia_amp and every other track of its band lies to the right of in.
-#
-# Magic keeps the first of two subcells of one name that two GDS files share,
-# so a device drawn differently under one name would fail the LVS of tia.
+# Magic keeps the first of two subcells of one name that two GDS files share, so a
+# device drawn differently under one name would fail the LVS of tia.
 
 source layout/draw.tcl
 
@@ -48,9 +39,9 @@ proc width {net} {
     expr {$net in {vdd vss} ? $strap : $signal}
 }
 
-# PLACEMENT OF THE COLUMN
-# tia_amp at the left, tia_fb mirrored above it with its in over that of
-# tia_amp, tia_dec above tia_fb at the spine.
+# PLACEMENT
+# tia_fb is mirrored so that its in sits over that of tia_amp, and in alone
+# takes no track.
 proc exit_of {part net} {
     global exits
     lassign [dict get $exits $part $net] layer x y
