@@ -409,10 +409,11 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
      - The merge was shown on one current and the nominal wake figures only, while merging
        the fingers of ``tia_amp`` moved the noise by 1.7% for a reason not traced.
      - medium
-     - The fingers of ``tia_amp`` are not merged. The ac, op and noise figures at the three
-       corners and over 40 samples were compared between the merged and Magic's netlist
-       (``doc/sizing.rst``). The kit's mismatch of a device scales with its whole area,
-       as the schematic's devices of ng fingers do.
+     - The fingers of ``tia_amp`` are not merged; the rise was placed on its devices of the
+       fold nodes. The ac, op and noise figures at the three corners and over 40 samples
+       were compared between the merged netlist and Magic's (``doc/sizing.rst``). The
+       kit's mismatch of a device scales with its whole area, as the schematic's devices
+       of ng fingers do.
      - The comparison run in ``doc/sizing.rst`` and ``tests/test_fingers.py``.
    * - T5
      - The geometry faults build the layout only, so the merged netlist is the one of the
@@ -425,8 +426,10 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
    * - T6
      - The extracted netlist, the reruns and the faults' extractions have no time budget.
      - medium
-     - The CI run on two cores times each part.
-     - The closing figures of ``doc/sizing.rst``.
+     - The CI run on two cores times each part: 3419 s in all on commit 7745f4f, 3020 s of
+       it summed over the wake runs. Merging every finger to win time made the check of
+       the shorter step fail, and was taken back.
+     - The table of run times in ``doc/sizing.rst``.
    * - T7
      - The tests never use KLU, and the noise deck relies on its ``.options sparse``
        winning over the configuration's KLU.

@@ -457,13 +457,72 @@ KLU, with ``tz_50k`` equal to six digits and ``bw_50k`` within 0.02%. So signoff
 ``signoff/tia.toml``), and the noise deck, which ngspice cannot run under KLU, takes the
 default solver back with ``.options sparse``.
 
-Merged, the fingers of ``tia_amp`` moved the input noise at 50 kOhm and fast_hot from
-0.9992 to 1.0161 pA/rtHz, 1.7%, while the drain current of a case of four fingers moved
-by 0.04% (``tests/test_fingers.py``). With the fingers of ``tia_amp`` left as extracted and
-all others merged it read 0.9998 pA/rtHz, so ``make extracted`` merges every finger but
-those on ``in`` or an inner net of ``tia_amp``: 985 fingers into 129 devices. Where the
-1.7% comes from was not traced; the model takes a device of ng fingers otherwise than ng
-devices of one.
+Merged, the fingers of ``tia_amp`` raise the input noise at 50 kOhm and fast_hot from
+0.9992 to 1.0161 pA/rtHz, 1.7%, while the drain current of a case of four fingers moves
+by 0.04% (``tests/test_fingers.py``). Merging every finger but those on ``in``, ``f1`` and
+``f2`` (the input pair, the PMOS sources and their cascodes) read 1.0017 pA/rtHz, and every
+finger but those of ``tia_amp`` 0.9998 pA/rtHz, so the rise comes from the devices on the
+fold nodes, where the model takes a device of ng fingers otherwise than ng devices of one.
+Why was not traced.
+
+So ``make extracted`` merges every finger but those on ``in`` or an inner net of
+``tia_amp``, 985 fingers into 129 devices.
+
+The CI run of ``.ci/run`` on commit 7745f4f, on a clean clone held to two cores
+(``taskset -c 0,1``, 2026-12-21), took 3419 s in all, of which ``make tables`` took 142 s,
+pytest 266 s, ``signoff run signoff/tia.toml`` 2796 s (spec group 2477 s, faults 318 s)
+and the stopped wake runs made again 106 s. Summed over the runs of each bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - run time summed
+     - median per run
+   * - ``wake``
+     - 43
+     - 3020 s
+     - 69.1 s
+   * - ``loop``
+     - 43
+     - 708 s
+     - 16.0 s
+   * - ``noise``
+     - 43
+     - 442 s
+     - 9.0 s
+   * - ``op``
+     - 43
+     - 284 s
+     - 6.2 s
+   * - ``ac``
+     - 43
+     - 243 s
+     - 5.2 s
+   * - ``startup``
+     - 3
+     - 133 s
+     - 45.3 s
+
+That leaves three minutes of the 60. A wake run at typical took 55.9 s alone on one core
+on this netlist and 41.5 s with every finger merged. Commit 4b15e46 merged every finger to
+win that time, and its local ``make signoff`` failed in ``kakrxsizer rerun``: ngspice
+stopped the fast_hot wake run, and sample 37, made again at 14 ns as the check of the
+shorter step, gave ``t_wake_6k25`` 0.61 us against the 1.19 us that signoff measured, the
+window of ``doc/tia_results.rst`` that does not open. That change was taken back.
+
+On the netlist of commit 6874ba0, the figures of the ac, op and noise benches from its
+``make signoff`` run and those on Magic's netlist of the same layout, from
+``signoff sim -D tia_netlist=build/extracted/tia.spice signoff/tia.toml ac op noise`` on
+that commit, agree at the three corners within 0.008% in ``bw_50k``, 0.06% in
+``noise_50k`` (0.9998 against 0.9992 pA/rtHz at fast_hot) and 0.005% in ``idd_active``,
+and to the printed digits in ``tz`` and the gain steps. Over the 40 samples the means
+agree within 0.1%. The spreads differ more, because the merged netlist draws one mismatch
+sample for a merged device where Magic's draws one for each finger: the standard deviation
+of ``tz_6k25`` is 28.7 against 16.4 Ohm, of ``noise_50k`` 10.9 against 9.5 fA/rtHz, and the
+offset 2.36 against 2.50 mV. The kit scales the mismatch of a device with its whole area,
+so both spread as the devices of the schematic would, over different draws of 40.
 
 Checks
 ------

@@ -394,6 +394,13 @@ small-signal rows move little: ``bw_50k`` falls 7% at slow_cold, the least margi
 fast_hot move by under 1 degree, and ``tz`` by under 0.1%. The noise at 50 kOhm and fast_hot grows 1.2%, from 0.988
 to 1.000 pA/rtHz against 1.2.
 
+The stretch row ``idd_pd`` reads 63 uA at slow_cold, against 1.3 pA on the schematic.
+That operating point, with ``pd`` asserted, converged only by ngspice's transient fallback
+after gmin and source stepping failed, so the figure is of a circuit that had not settled.
+The earlier run with every finger merged read 1.2 pA there. A transient that holds ``pd``
+until the supply current settles would measure it; it is listed under ``misses:`` in
+``signoff/pending``.
+
 Every fault was caught by its figure in this run, on the extracted netlist of the patched
 build:
 

@@ -35,9 +35,12 @@ build/layout/tia.gds: layout/tia.tcl layout/draw.tcl layout/extblock.py \
 	test -f build/layout/tia.magic.gds
 	$(PYTHON_EXE) layout/extblock.py build/layout/tia.magic.gds $@
 
-# signoff's extraction of tia, with the parallel fingers of each MOS merged
+# signoff's extraction of tia, with the parallel fingers of each MOS merged, but those on
+# in or on an inner net of tia_amp: merged, those moved the input noise at 50 kOhm and
+# fast_hot by 1.7% (doc/sizing.rst)
+MERGED_NETS = (?!in$$|xamp_).*
 extracted: build/extracted/tia.merged.spice
 build/extracted/tia.merged.spice: build/layout/tia.gds build/netlist/tia.spice layout/fingers.py signoff/tia.toml \
     layout/layout.mk
 	signoff extract -D tia_netlist= signoff/tia.toml tia
-	$(PYTHON_EXE) layout/fingers.py build/extracted/tia.spice $@
+	$(PYTHON_EXE) layout/fingers.py --nets '$(MERGED_NETS)' build/extracted/tia.spice $@
