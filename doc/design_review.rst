@@ -427,8 +427,9 @@ so, names the step of the plan that adds the cover, and has an ``unbuilt:`` row 
      - The extracted netlist, the reruns and the faults' extractions have no time budget.
      - medium
      - The CI run on two cores times each part: 3419 s in all on commit 7745f4f, 3020 s of
-       it summed over the wake runs. Merging every finger to win time made the check of
-       the shorter step fail, and was taken back.
+       it summed over the wake runs. Merging every finger of ``tia`` to win time made the
+       check of the shorter step fail, and was taken back. The loop bench takes
+       ``tia_bias`` with its fingers merged, three times as fast.
      - The table of run times in ``doc/sizing.rst``.
    * - T7
      - The tests never use KLU, and the noise deck relies on its ``.options sparse``

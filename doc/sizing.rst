@@ -505,12 +505,20 @@ and the stopped wake runs made again 106 s. Summed over the runs of each bench:
      - 133 s
      - 45.3 s
 
-That leaves three minutes of the 60. A wake run at typical took 55.9 s alone on one core
+That left three minutes of the 60. A wake run at typical took 55.9 s alone on one core
 on this netlist and 41.5 s with every finger merged. Commit 4b15e46 merged every finger to
 win that time, and its local ``make signoff`` failed in ``kakrxsizer rerun``: ngspice
 stopped the fast_hot wake run, and sample 37, made again at 14 ns as the check of the
 shorter step, gave ``t_wake_6k25`` 0.61 us against the 1.19 us that signoff measured, the
 window of ``doc/tia_results.rst`` that does not open. That change was taken back.
+
+The loop bench instantiates ``tia_bias`` apart, and signoff gave it Magic's netlist of
+that cell, with its 855 fingers. With them merged into 81 devices
+(``build/extracted/tia_bias.merged.spice``, the ``extracted`` of ``tia_bias``) the loop
+deck at typical took 6.4 s against 21.3 s alone on one core, and read the four margins
+within 0.0004 degrees. The margins at fast_hot of ``signoff sim`` on the merged cell
+(56.69, 56.09, 56.52 and 57.47 degrees) are those of the run of commit 6874ba0 to four
+digits. The matching check counts the fingers of a merged device by its ``ng``.
 
 On the netlist of commit 6874ba0, the figures of the ac, op and noise benches from its
 ``make signoff`` run and those on Magic's netlist of the same layout, from

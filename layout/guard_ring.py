@@ -281,8 +281,8 @@ class RingCheck:
 
 
 def subcircuit_mos(path, cell_name):
-    """Drain, gate and source nets of each MOS device of the cell's subcircuit in a SPICE
-    netlist."""
+    """Drain, gate and source nets and finger count (ng, 1 where not given) of each MOS
+    device of the cell's subcircuit in a SPICE netlist."""
     if not os.path.isfile(path):
         raise CheckError(f"{path}: no such file")
     inside = found = False
@@ -305,18 +305,26 @@ def subcircuit_mos(path, cell_name):
             inside = False
         elif inside and keyword[0] in "xm" and len(words) > 5:
             if words[5].endswith(("nmos", "pmos")):
-                devices.append((words[1], words[2], words[3]))
+                fingers = 1
+                for word in words[6:]:
+                    key, _, value = word.partition("=")
+                    if key.lower() == "ng":
+                        try:
+                            fingers = int(value)
+                        except ValueError:
+                            raise CheckError(f"{path}: {words[0]} has ng={value}, not a whole number") from None
+                devices.append((words[1], words[2], words[3], fingers))
     if not found:
         raise CheckError(f"{path}: no subcircuit {cell_name}")
     return devices
 
 
 def netlist_gates(path, cell_name, gate_names):
-    """MOS devices of the cell's subcircuit in a SPICE netlist, counted by gate net."""
+    """MOS fingers of the cell's subcircuit in a SPICE netlist, counted by gate net."""
     counts = dict.fromkeys(gate_names, 0)
-    for _, gate, _ in subcircuit_mos(path, cell_name):
+    for _, gate, _, fingers in subcircuit_mos(path, cell_name):
         if gate in counts:
-            counts[gate] += 1
+            counts[gate] += fingers
     return counts
 
 
@@ -342,7 +350,7 @@ def check(path, cell_name, gate_names, supply, netlist=None):
         if not found:
             report.fault(f"net {name}: reaches no gate")
         elif devices is not None and devices[name] != len(found):
-            report.fault(f"net {name}: {len(found)} gates in the layout, {devices[name]} MOS devices "
+            report.fault(f"net {name}: {len(found)} gates in the layout, {devices[name]} MOS fingers "
                          f"in the netlist")
         gates.extend((name, polygon) for polygon in found)
 

@@ -37,10 +37,14 @@ build/layout/tia.gds: layout/tia.tcl layout/draw.tcl layout/extblock.py \
 
 # signoff's extraction of tia, with the parallel fingers of each MOS merged, but those on
 # in or on an inner net of tia_amp: merged, those moved the input noise at 50 kOhm and
-# fast_hot by 1.7% (doc/sizing.rst)
+# fast_hot by 1.7% (doc/sizing.rst); and that of tia_bias, every finger merged
 MERGED_NETS = (?!in$$|xamp_).*
-extracted: build/extracted/tia.merged.spice
+extracted: build/extracted/tia.merged.spice build/extracted/tia_bias.merged.spice
 build/extracted/tia.merged.spice: build/layout/tia.gds build/netlist/tia.spice layout/fingers.py signoff/tia.toml \
     layout/layout.mk
-	signoff extract -D tia_netlist= signoff/tia.toml tia
+	signoff extract -D tia_netlist= -D bias_netlist= signoff/tia.toml tia
 	$(PYTHON_EXE) layout/fingers.py --nets '$(MERGED_NETS)' build/extracted/tia.spice $@
+build/extracted/tia_bias.merged.spice: build/layout/tia_bias.gds build/netlist/tia.spice layout/fingers.py \
+    signoff/tia.toml layout/layout.mk
+	signoff extract -D tia_netlist= -D bias_netlist= signoff/tia.toml tia_bias
+	$(PYTHON_EXE) layout/fingers.py build/extracted/tia_bias.spice $@

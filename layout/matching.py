@@ -197,13 +197,13 @@ def check_group(devices, group, netlist=None):
     if missing:
         return [f"{name}: no devices of {', '.join(missing)}"], ""
 
-    # each MOS member holds as many devices in the extracted netlist as fingers here
+    # each MOS member holds as many fingers in the extracted netlist as here
     if netlist is not None and kind == "mos":
         for member, (_, gate, drain) in members.items():
-            count = sum(1 for d, g, s in netlist if g == gate and drain in (d, s))
+            count = sum(fingers for d, g, s, fingers in netlist if g == gate and drain in (d, s))
             if count != len(found[member]):
                 faults.append(f"{name}: {member} has {len(found[member])} fingers in the layout and {count} "
-                              f"devices in the netlist")
+                              f"in the netlist")
 
     centroids = {member: (statistics.fmean(entry["centre"][0] for entry in entries),
                           statistics.fmean(entry["centre"][1] for entry in entries))

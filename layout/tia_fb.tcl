@@ -321,9 +321,9 @@ rectangle m6 [expr {$x_in - 0.82}] [expr {$y_stack - 0.82}] \
     [expr {max($x_in + 0.82, $left + 2.0)}] [expr {$y_caps + 4.0}]
 
 # PORTS
-# Every port leaves at the bottom edge, on Metal3 at the height of the lowest
-# track: out, vdd and vss down the left side, the selects under their
-# switches, and in down the right side of the resistor row, furthest from out.
+# Every port leaves at the bottom edge on Metal3: out, vdd and vss down the left
+# side, the selects under their switches, and in down the right side of the
+# resistor row, furthest from out.
 
 set x_in_exit [expr {$row_right + 1.0}]
 horizontal m3 $unit_x([lindex $in_units end]) $x_in_exit $in_y

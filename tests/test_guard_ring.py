@@ -156,7 +156,7 @@ def test_gates_as_in_the_netlist(case, check):
 
 def test_netlist_with_a_gate_the_layout_lacks(case, check):
     output = failed(check(case("good"), "--netlist", str(NETLISTS / "amp_third.spice")))
-    assert "net in: 1 gates in the layout, 2 MOS devices in the netlist" in output
+    assert "net in: 1 gates in the layout, 2 MOS fingers in the netlist" in output
     assert "net vref" not in output
 
 

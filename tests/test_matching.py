@@ -187,7 +187,7 @@ def test_netlist_short_of_a_finger_fails(python_exe, case):
     result = netlist_check(python_exe, case("pair_good"), DRAW.parent / "pair_mi1_short.spice")
     passed, output = verdict(result, "matching_amp")
     assert not passed
-    assert "MI1 has 4 fingers in the layout and 3 devices in the netlist" in output
+    assert "MI1 has 4 fingers in the layout and 3 in the netlist" in output
     assert "MI2 has" not in output
 
 
@@ -195,3 +195,23 @@ def test_missing_netlist_fails(python_exe, case, tmp_path):
     result = netlist_check(python_exe, case("pair_good"), tmp_path / "none.spice")
     assert result.returncode == 2
     assert "no such file" in result.stderr
+
+
+def test_a_merged_device_counts_its_fingers(python_exe, tmp_path):
+    # the netlist of a cell whose parallel fingers were merged gives one device of ng fingers
+    read = ("import sys; sys.path.insert(0, sys.argv[1]); from guard_ring import CheckError, subcircuit_mos\n"
+            "try:\n    print(subcircuit_mos(sys.argv[2], 'one'))\nexcept CheckError as error:\n    print(error)\n")
+    netlist = tmp_path / "merged.spice"
+
+    def devices(text):
+        netlist.write_text(text)
+        result = subprocess.run([python_exe, "-c", read, str(ROOT / "layout"), str(netlist)],
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stderr
+        return result.stdout.strip()
+
+    assert devices(".subckt one d g s vss\nX0 d g s vss sg13_hv_nmos w=15u l=1u ng=3\n"
+                   "X1 d2 g2 s vss sg13_hv_nmos w=5u l=1u\n.ends one\n") == \
+        "[('d', 'g', 's', 3), ('d2', 'g2', 's', 1)]"
+    assert "ng=three, not a whole number" in devices(
+        ".subckt one d g s vss\nX0 d g s vss sg13_hv_nmos w=15u l=1u ng=three\n.ends one\n")

@@ -23,7 +23,7 @@ Both commands do all the set-up on a fresh machine. They create a Python environ
 
 Sign-off is the `signoff` command of the machine, which the project needs and does not contain. It judges what the project has built against `signoff/tia.limits.toml`, a copy of the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. Today the cells, benches and faults that are not built yet stand there, so the verdict is OPEN.
 
-The benches `ac` (transimpedance, bandwidth and gain steps), `noise`, `op`, `wake` and `startup` run on the extracted `tia`. signoff simulates it from `build/extracted/tia.merged.spice`, signoff's own extraction with the parallel fingers of every MOS but those of `tia_amp` merged into one device each (`layout/fingers.py`), which it holds to the schematic and to Magic's capacitance; with one device a finger a wake run took four times as long (`doc/sizing.rst`). `loop` runs on `tia_amp`, `tia_fb` and `tia_bias`, wired as in `tia` with the loop broken between the amplifier and the feedback bank, and signoff gives it the extracted netlists of all three. signoff solves every run with KLU (`[spice]` of `signoff/tia.toml`), five to ten times faster on the extracted cells, but `noise`, which takes the default solver back because ngspice has no noise analysis under KLU. The tests simulate the schematic with the default solver. The command bench `guard` runs our own guard-ring check, `layout/guard_ring.py` in KLayout Python, on the built GDS of `tia_amp`, and `matching_amp`, `matching_fb` and `matching_bias` run our own check of the matched groups, `layout/matching.py`, on the built GDS of each cell (`doc/cells.rst`). `op`, `ac`, `loop` and `noise` hold one copy that steps through the four gain codes, and `wake` four copies side by side, one per code. Every bench but `startup` starts from a DC operating point guided by `build/benches/xtia.nodeset` (the stepped copy), `build/benches/xloop.nodeset` (the copy of the loop bench) or `build/benches/tia.nodeset` (the four copies), which `make netlist` writes from the figures of `design/tia.toml` (`build/venv/bin/python -m kakrxsizer nodeset`), and `startup` from the operating point at zero supply. The `wake` and `startup` figures come from `benches/settle.py`, which reads the waveforms that the decks write, and the phase margins of `loop` from `benches/margin.py`, which unwraps the phase of the loop gain before it reads the margin. `doc/tia_results.rst` lists the figures of a sign-off run. ngspice stops with "timestep too small" at the delay edges of `tia_bias` on some wake runs, because it retries a failed Newton solve of the kit's OSDI models from the diverged iterate (`doc/cells.rst`); on the extracted `tia` it stops on some corners or samples too. signoff leaves a row with such a run unmeasured, and its pending row starts with `tool:`. `make signoff` then runs `build/venv/bin/python -m kakrxsizer rerun wake`, our own check that stands in for those runs: it runs each stopped run's deck again with a shorter step limit, checks that it is the same sample, and holds its figures to the rows over mismatch samples for a sample's run and to the rows at the corners for a corner's, and it fails the build where it cannot and where a row that `signoff/pending` does not hold misses.
+The benches `ac` (transimpedance, bandwidth and gain steps), `noise`, `op`, `wake` and `startup` run on the extracted `tia`. signoff simulates it from `build/extracted/tia.merged.spice`, signoff's own extraction with the parallel fingers of every MOS but those of `tia_amp` merged into one device each (`layout/fingers.py`), which it holds to the schematic and to Magic's capacitance; with one device a finger a wake run took four times as long (`doc/sizing.rst`). `loop` runs on `tia_amp`, `tia_fb` and `tia_bias`, wired as in `tia` with the loop broken between the amplifier and the feedback bank, and signoff gives it the extracted netlists of all three, that of `tia_bias` with its fingers merged too. signoff solves every run with KLU (`[spice]` of `signoff/tia.toml`), five to ten times faster on the extracted cells, but `noise`, which takes the default solver back because ngspice has no noise analysis under KLU. The tests simulate the schematic with the default solver. The command bench `guard` runs our own guard-ring check, `layout/guard_ring.py` in KLayout Python, on the built GDS of `tia_amp`, and `matching_amp`, `matching_fb` and `matching_bias` run our own check of the matched groups, `layout/matching.py`, on the built GDS of each cell (`doc/cells.rst`). `op`, `ac`, `loop` and `noise` hold one copy that steps through the four gain codes, and `wake` four copies side by side, one per code. Every bench but `startup` starts from a DC operating point guided by `build/benches/xtia.nodeset` (the stepped copy), `build/benches/xloop.nodeset` (the copy of the loop bench) or `build/benches/tia.nodeset` (the four copies), which `make netlist` writes from the figures of `design/tia.toml` (`build/venv/bin/python -m kakrxsizer nodeset`), and `startup` from the operating point at zero supply. The `wake` and `startup` figures come from `benches/settle.py`, which reads the waveforms that the decks write, and the phase margins of `loop` from `benches/margin.py`, which unwraps the phase of the loop gain before it reads the margin. `doc/tia_results.rst` lists the figures of a sign-off run. ngspice stops with "timestep too small" at the delay edges of `tia_bias` on some wake runs, because it retries a failed Newton solve of the kit's OSDI models from the diverged iterate (`doc/cells.rst`); on the extracted `tia` it stops on some corners or samples too. signoff leaves a row with such a run unmeasured, and its pending row starts with `tool:`. `make signoff` then runs `build/venv/bin/python -m kakrxsizer rerun wake`, our own check that stands in for those runs: it runs each stopped run's deck again with a shorter step limit, checks that it is the same sample, and holds its figures to the rows over mismatch samples for a sample's run and to the rows at the corners for a corner's, and it fails the build where it cannot and where a row that `signoff/pending` does not hold misses.
 
 ## What the project needs
 
