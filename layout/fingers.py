@@ -71,7 +71,7 @@ def merge(text, where="netlist", nets=None):
     """The netlist text with parallel MOS fingers merged, only those on nets that all match
     the compiled expression nets where given; returns it and the counts of the fingers
     merged and of the devices they became."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for number_, line in lines_of(text, where):
         place = f"{where}: line {number_}"
         stripped = line.strip()
@@ -91,7 +91,6 @@ def merge(text, where="netlist", nets=None):
                tuple(sorted(device["rest"].items())))
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(device)
     fingers = sum(len(group) for group in groups.values())
