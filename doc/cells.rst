@@ -67,6 +67,11 @@ stacked NMOS cascode mirror (``MNC1``, ``MNC2``, ``MNM1``, ``MNM2``) with its di
 to ``vss`` sets the dominant pole, and the follower ``MF`` with its sink ``MFS`` drives
 ``out``.
 
+The transimpedance, bandwidth and phase margins given for the TIA are small-signal figures
+about the quiescent output at ``vref``. ``out`` stays linear only up to the headroom of the
+follower, well below the 2.3 V to which the switches of ``tia_fb`` are sized, so the echo
+amplitude must not be planned from the range of the switches.
+
 .. list-table::
    :header-rows: 1
 

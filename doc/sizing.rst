@@ -90,9 +90,9 @@ on 2026-12-20, with ``tia_bias`` sized in the same run.
      - slow_cold
      - fast_hot
    * - supply current with ``tia_bias`` (mA)
-     - 0.627
-     - 0.523
-     - 0.810
+     - 0.733
+     - 0.611
+     - 0.947
    * - input pair gm (mS)
      - 0.653
      - 0.594
